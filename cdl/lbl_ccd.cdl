@@ -31,6 +31,13 @@
 * (with those fingers, a 0.60/0.13 diode: 440 ps and 182 fJ against 408 ps and 157 fJ), as it
 * takes the read current from the mirror;
 * the inverters' sizes move the delay by under 3 %.
+* Changed after the 64 x 1 column (column_ccd/column_ckccd): with MP_I2 at 0.60 um (band A at
+* 0.60) OUTp, which drives the column's Metal4 global line and a merge gate, rose so slowly that
+* the controlled-keeper column's read at ss was unfinished at the end of evaluate (Q 0.84 V <
+* 0.9 VDD; LBL -> OUT 0.88 ns, OUT -> Q 0.64 ns against footless's 0.59 and 0.49 ns). Band A is
+* now 1.00 um (MP_I2 and each MP_I1 finger): the ss column read ends at full swing (RS -> Q
+* 1.63 ns). The wider band needs its own NWell edge and a taller head ([head_ccd] nwell_y,
+* height in rules/slice.toml).
 * Port 0 reads NOT Q (its stack hangs on QB), port 1 reads Q.
 .INCLUDE bitcell.cdl
 .SUBCKT lbl_ccd CLK OUT0 OUT1 DIN RS0_0 RS0_1 RS0_2 RS0_3 RS0_4 RS0_5 RS0_6 RS0_7 RS0_8 RS0_9 RS0_10 RS0_11 RS0_12 RS0_13 RS0_14 RS0_15 
@@ -57,21 +64,21 @@ MP_D0 LBL0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
 MP_MA0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_MB0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_REF0 DYN0 VDD VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A0 X0 DYN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP_I1B0 X0 DYN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I1A0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MP_I1B0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I1A0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MN_I1B0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I20 OUT0 X0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_D1 LBL1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
 MP_MA1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_MB1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_REF1 DYN1 VDD VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A1 X1 DYN1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP_I1B1 X1 DYN1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I1A1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MP_I1B1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I1A1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MN_I1B1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I21 OUT1 X1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 .ENDS lbl_ccd

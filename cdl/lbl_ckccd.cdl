@@ -34,21 +34,21 @@ MP_D0 LBL0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
 MP_MA0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_MB0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_REF0 DYN0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A0 X0 DYN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP_I1B0 X0 DYN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I1A0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MP_I1B0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I1A0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MN_I1B0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I20 OUT0 X0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_D1 LBL1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
 MP_MA1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_MB1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_REF1 DYN1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A1 X1 DYN1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP_I1B1 X1 DYN1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I1A1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MP_I1B1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I1A1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MN_I1B1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MN_I21 OUT1 X1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 .ENDS lbl_ckccd

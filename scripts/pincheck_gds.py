@@ -6,7 +6,7 @@ pins.json: {"PIN": [["Metal1", [x1, y1, x2, y2]], ...]} in um (from the LEF's PO
 
 Magic writes, for this kit: drawn metal on L/0, each port as a box on L/2 (pin purpose) with
 its name as text on L/25; internal labels are text on L/25 outside any L/2 box. Nets are traced
-through Metal1-Via1-Metal2-Via2-Metal3 only (no diffusion or poly), named by the L/25 texts.
+through Metal1-Via1-Metal2-Via2-Metal3-Via3-Metal4 only (no diffusion or poly), named by the L/25 texts.
 
 For every LEF pin rect on layer L: the part of the rect not covered by the drawn L/0 shapes of
 the net with the pin's name is reported (must be empty). Also reported: GDS pins (text inside
@@ -17,8 +17,10 @@ import json
 
 import klayout.db as db
 
-METALS = {"Metal1": (8, 0, 8, 2, 8, 25), "Metal2": (10, 0, 10, 2, 10, 25), "Metal3": (30, 0, 30, 2, 30, 25)}
-VIAS = [("Via1", (19, 0), "Metal1", "Metal2"), ("Via2", (29, 0), "Metal2", "Metal3")]
+METALS = {"Metal1": (8, 0, 8, 2, 8, 25), "Metal2": (10, 0, 10, 2, 10, 25), "Metal3": (30, 0, 30, 2, 30, 25),
+          "Metal4": (50, 0, 50, 2, 50, 25)}
+VIAS = [("Via1", (19, 0), "Metal1", "Metal2"), ("Via2", (29, 0), "Metal2", "Metal3"),
+        ("Via3", (49, 0), "Metal3", "Metal4")]
 
 
 def main():

@@ -56,6 +56,14 @@ def test_benches_extracted(bc, extracted, cn):
     assert m["snm_hold_v"] > 0.2 * v and m["snm_read_v"] > 0.2 * v
 
 
+def test_verilog_committed_equals_regenerated(bc, extracted, build_root):
+    """The committed model carries the tt write delays of this module's own tt measurement."""
+    from keeperbench import ROOT, views
+    if not views.load_measure("bitcell", build=build_root):
+        bc.measure("tt")
+    assert views.verilog_text("bitcell", build=build_root) == (ROOT / "verilog" / "bitcell.v").read_text()
+
+
 def _storage_contact(bc):
     """The only contact of P1's drain on Q (PMOS band, over the Q Metal1)."""
     c = bc.layout()

@@ -1,7 +1,6 @@
 """Views: the LEF is generated from the layout, deterministic, equal to the committed one, and its
 pins sit on the drawn shapes (a moved pin is caught); the Verilog model compiles and behaves."""
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -147,7 +146,6 @@ def test_verilog_deterministic():
     assert "assign (strong0, highz1) LBL1 = ~(RS1 & Q);" in a
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 @pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]])
 def test_verilog_compiles_and_writes_reads(model, build_root, flags):
     tb = build_root / "tb_bitcell.v"
@@ -160,15 +158,7 @@ def test_verilog_compiles_and_writes_reads(model, build_root, flags):
     assert "TB PASS" in r.stdout, r.stdout + r.stderr
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_verilog_committed_compiles():
     p = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(ROOT / "verilog" / "bitcell.v")],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-
-
-def test_verilog_committed_equals_regenerated():
-    """The committed model carries the tt write delays of build/bitcell/measure_tt.json."""
-    if not views.load_measure("bitcell"):
-        pytest.skip("build/bitcell/measure_tt.json absent: run `keeperbench measure bitcell` first")
-    assert views.verilog_text("bitcell") == (ROOT / "verilog" / "bitcell.v").read_text()

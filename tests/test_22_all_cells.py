@@ -25,7 +25,8 @@ def test_no_cell_equals_a_kit_cell(built, build_root):
     assert len(res) == len(built) and not equal, equal
 
 
-@pytest.mark.parametrize("name", sorted(p.stem for p in (ROOT / "lef").glob("*.lef")))
+@pytest.mark.parametrize("name", sorted(p.stem for p in (ROOT / "lef").glob("*.lef")
+                                  if not p.stem.startswith("column_")))   # columns: column_checks.py
 def test_lef_pins_on_shapes(built, build_root, name):
     assert name in built, f"lef/{name}.lef has no cell of that name"
     res = pincheck.check(name, gds=built[name], run_dir=build_root / name / "pincheck")

@@ -5,7 +5,6 @@ netlists, views; the planted fault (CLK and SEL swapped on the driver's evaluate
 
 Bounds are set from what the function needs (an edge inside its half cycle, full swing, no false
 select), with the measured values in the comments (extracted, tcyc 2 ns)."""
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -203,10 +202,10 @@ def test_lef_regenerated_equals_committed_and_pins_on_shapes(flows, build_root, 
 
 
 @pytest.mark.parametrize("name", ["rs_driver", "gbl_merge"])
-def test_verilog_committed_equals_regenerated(name):
-    if not views.load_measure(name):
-        pytest.skip(f"build/{name}/measure_tt.json absent: run `keeperbench measure {name}` first")
-    assert views.verilog_text(name) == (ROOT / "verilog" / f"{name}.v").read_text()
+def test_verilog_committed_equals_regenerated(drv_meas, gbl_meas, build_root, name):
+    """The model's delays come from this module's own tt measurement (build_root/NAME/)."""
+    assert views.load_measure(name, build=build_root), "no tt measurement under build_root"
+    assert views.verilog_text(name, build=build_root) == (ROOT / "verilog" / f"{name}.v").read_text()
 
 
 TB = {
@@ -244,7 +243,6 @@ endmodule
 }
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 @pytest.mark.parametrize("name", ["rs_driver", "gbl_merge"])
 @pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]])
 def test_verilog_compiles_and_behaves(build_root, name, flags):

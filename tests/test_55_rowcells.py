@@ -14,7 +14,6 @@ the two full Liberty grids (3 cells x 49 points x 2 corners).
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -117,8 +116,6 @@ def test_lef_and_verilog_equal_committed(flows, name, build_root):
 
 
 def test_verilog_models_simulate(tmp_path):
-    if not shutil.which("iverilog"):
-        pytest.skip("iverilog not installed")
     tb = tmp_path / "tb.v"
     tb.write_text("""`timescale 1ns/1ps
 module tb; reg a = 0; wire y, x2, x4; integer bad = 0;

@@ -21,7 +21,8 @@ READ_WORD = 63
 # line, merge) must complete inside the evaluate half at ss; 3 ns (the blocks' period) does not
 # even at tt (CLK -> Q1 is 1.5 ns). One period for every column and the static reference.
 TCLK = 6e-9
-TSTEP = "10p"          # 10 ps: the read delay equals a 5 ps run's to 0.1 ps on column_footless
+TSTEP = "20p"          # max step: the read delay equals a 10 ps run's to 0.1 % (column_ckccd, ss)
+                       # in half the time (10 ps equalled a 5 ps run's to 0.1 ps, column_footless)
 OPTIONS = "klu"        # KLU: 1.5x faster on the column, results identical to the default solver
 
 
@@ -171,3 +172,33 @@ def una(b: lb.Block, c: Corner, run_dir: Path, points: int | None = None) -> dic
         hi, lo = first, (max(below) if below else lo)
         rnd += 1
     return {"una_avg_v": (lo + hi) / 2, "una_avg_immune_to_top": immune, "una_target_v": c.una_target}
+
+
+def verilog_check(model: Path, name: str, read: dict, v: float, run_dir: Path) -> list[str]:
+    """The read bench's vectors through the column's Verilog model (Icarus): word READ_WORD
+    stores 1 and SEL1 of it is high for two cycles, then an idle cycle. Q1 is strobed where
+    run_read strobes it (end of precharge, end of evaluate, over the idle cycle); a SPICE level
+    above 0.9 VDD reads 1, below 0.1 VDD 0, between reads X and is a mismatch."""
+    from keeperbench import vectors as vc
+    T, w = TCLK, READ_WORD
+    lvl = lambda x: 1 if x > 0.9 * v else 0 if x < 0.1 * v else "x"   # noqa: E731
+    want = [("precharge", T + T / 2 - 10e-12, lvl(read["q_low_in_precharge_v"])),
+            ("evaluate", 2 * T - 10e-12, lvl(read["q_high_in_evaluate_v"])),
+            ("idle", 3 * T - 10e-12, lvl(read["idle_q_max_v"]))]
+    ev = [(0.2e-9, f"SEL1_{w} = 1;"), (2 * T + 0.2e-9, f"SEL1_{w} = 0;")]
+    for c in range(3):
+        ev += [(c * T + T / 2, "CLKIN = 1;"), ((c + 1) * T, "CLKIN = 0;")]
+    ev += [(t, f'$display("S {tag} %b", Q1);') for tag, t, _ in want]
+    regs = ["CLKIN", "DIN"] + [f"SEL{p}_{i}" for p in (0, 1) for i in range(WORDS)]
+    tb = ["`timescale 1ns/1ps", "module tb;"] + [f"  reg {r} = 0;" for r in regs]
+    tb += ["  wire Q0, Q1;", "  wire VDD = 1'b1, VSS = 1'b0;",
+           f"  {name} dut({', '.join(f'.{p}({p})' for p in regs + ['Q0', 'Q1', 'VDD', 'VSS'])});",
+           ] + vc.timed_initial(f"dut.q = {WORDS}'b0; dut.q[{w}] = 1'b1;", ev)
+    stdout = vc.run_icarus(tb, model, name, run_dir)
+    got = {f[1]: f[2] for f in (ln.split() for ln in stdout.splitlines()) if len(f) == 3 and f[0] == "S"}
+    bad = []
+    for tag, _, s in want:
+        g = got.get(tag)
+        if s == "x" or g != str(s):
+            bad.append(f"{tag}: spice {s}, verilog {g}")
+    return bad

@@ -2,7 +2,7 @@
 net on the same layer, and the pin sets of the LEF and the GDS must be equal.
 
 The geometry is done by scripts/pincheck_gds.py under the Python that has klayout ($PYTHON_EXE).
-Nets are traced on Metal1-Via1-Metal2-Via2-Metal3 and named by Magic's port/label texts (L/25);
+Nets are traced on Metal1-Via1-Metal2-Via2-Metal3-Via3-Metal4 and named by Magic's port/label texts (L/25);
 GDS pins are texts inside Magic's pin boxes (L/2)."""
 from __future__ import annotations
 

@@ -166,6 +166,17 @@ def papers_section(res: dict) -> list[str]:
                 rows.append(f"  ((VDD-Vtn)/VDD)^2 = {ratio:.2f} with Vtn = {b['vtn_diode_v']:.3f} V measured on "
                             f"the extracted diode at its operating point; measured switching-energy ratio "
                             f"{b.get('switching_energy_ratio', float('nan')):.2f}.")
+    for name, what in (("column_partitioned_merged", "one shared Dyn-0 per port, as seed 000"),
+                       ("column_partitioned", "partitioned blocks into the global merge")):
+        for cn in CORNERS:
+            a = res.get("column_footless", {}).get(f"measure_{cn}")
+            b = res.get(name, {}).get(f"measure_{cn}")
+            if a and b:
+                rows.append(f"- {name} ({what}) against column_footless at {cn}: read delay "
+                            f"{100 * (b['read_delay_s'] / a['read_delay_s'] - 1):+.0f} %, energy per read "
+                            f"{100 * (b['energy_read_j'] / a['energy_read_j'] - 1):+.0f} % (Asyaei's register "
+                            f"file: delay -{p['asyaei_rf']['delay_gain_pct']} %, power "
+                            f"-{p['asyaei_rf']['power_gain_pct']} %).")
     d = p["daimary_table"]
     for name, key in (("lbl_ckccd", "CKCCD"), ("lbl_ccd", "CCD")):
         r = res.get(name, {}).get("measure_tt")

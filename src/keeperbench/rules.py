@@ -32,9 +32,12 @@ SCHEMA: dict[str, tuple[str, ...]] = {
     "slice_rg": ("pitch_x", "lbl0_x", "lbl1_x", "din_x", "vdd_x", "vss_x", "rgnd0_x", "rgnd1_x",
                  "out0_x"),
     # current-comparison head (lbl_ccd): validated in _validate_head_ccd
-    "head_ccd": ("height",),
+    "head_ccd": ("height", "nwell_y"),
     # diode-partitioned head and its replica mirror (lbl_partitioned): _validate_head_partitioned
     "head_partitioned": ("height", "nwell_y"),
+    # shared-Dyn-0 partitioned column (column_partitioned_merged): _validate_dyn0_stage
+    "head_partitioned_dyn1": ("height", "nwell_y"),
+    "dyn0_stage": ("height", "nwell_y", "bias_y", "clk_y", "dyn_x", "in_y"),
 }
 M3_TRACKS = ("wwl_y", "rs0_y", "rs1_y", "bias_y")
 M2_TRACKS = ("lbl0_x", "lbl1_x", "din_x", "vdd_x", "vss_x")
@@ -153,6 +156,7 @@ def _validate(r: Rules) -> None:
     _validate_slice_rg(r)
     _validate_head_ccd(r)
     _validate_head_partitioned(r)
+    _validate_dyn0_stage(r)
 
 
 # --- read-path periphery (issue 5): rs_driver and gbl_merge keys ------------------------------
@@ -224,8 +228,8 @@ def _validate_slice_rg(r: Rules) -> None:
 
 # --- current-comparison head (lbl_ccd): [head_ccd] ------------------------------------------------
 def _validate_head_ccd(r: Rules) -> None:
-    """The head's tracks (clk_y, bias_y) and NWell edge are shared: the taller head must hold
-    them inside, off its VSS rail. Whether the devices fit is the cell's own check."""
+    """The head's tracks (clk_y, bias_y) are shared: the taller head must hold them inside, off
+    its VSS rail, and in its NWell part. Whether the devices fit is the cell's own check."""
     d = r.data
     hc, hh = d["head_ccd"]["height"], d["head"]["height"]
     if hc < hh:
@@ -235,6 +239,9 @@ def _validate_head_ccd(r: Rules) -> None:
     for k in ("clk_y", "bias_y"):
         if d["head"][k] + m3w / 2 > hc - half:
             raise r.error(f"head.{k} lies on the VSS rail of the head_ccd slice")
+    nw = d["head_ccd"]["nwell_y"]
+    if not d["head"]["nwell_y"] <= nw < hc - half:
+        raise r.error(f"head_ccd.nwell_y = {nw} must lie between head.nwell_y and the VSS rail")
 
 
 # --- diode-partitioned head (lbl_partitioned, replica_bias): [head_partitioned] -------------------
@@ -254,6 +261,37 @@ def _validate_head_partitioned(r: Rules) -> None:
         y = d["head"][k]
         if y - m3w / 2 < half or y + m3w / 2 > min(hp - half, nw):
             raise r.error(f"head.{k} = {y} must lie between the VDD rail and head_partitioned.nwell_y")
+
+
+# --- shared-Dyn-0 partitioned column: [head_partitioned_dyn1], [dyn0_stage] --------------------------
+def _validate_dyn0_stage(r: Rules) -> None:
+    """The Dyn-1 head and the Dyn-0 stage are slices with rails on both edges: their NWell edges
+    inside; the stage's two Metal3 tracks off its rails, a track pitch apart; its Dyn-0 column in
+    the left half (the port-1 stage is the rotated image) and its landing (a Via2/Via3 stack on a
+    minimum-area Metal3 post) clear of both tracks. Whether the devices fit is the cells' check."""
+    d = r.data
+    half, m3w, w = d["rails"]["width"] / 2, d["metal3"]["width"], d["slice"]["pitch_x"]
+    hd1 = d["head_partitioned_dyn1"]
+    if not rule("NW.c") < hd1["nwell_y"] < hd1["height"] - rule("NW.d"):
+        raise r.error(f"head_partitioned_dyn1.nwell_y = {hd1['nwell_y']} must lie inside the slice "
+                      f"(0 .. {hd1['height']})")
+    g = d["dyn0_stage"]
+    if not rule("NW.c") < g["nwell_y"] < g["height"] - rule("NW.d"):
+        raise r.error(f"dyn0_stage.nwell_y = {g['nwell_y']} must lie inside the slice (0 .. {g['height']})")
+    for k in ("bias_y", "clk_y"):
+        if g[k] - m3w / 2 < half or g[k] + m3w / 2 > g["height"] - half:
+            raise r.error(f"dyn0_stage.{k} = {g[k]} lies on a rail of the stage slice; move it inside")
+    if abs(g["clk_y"] - g["bias_y"]) < m3w + rule("Mn.b") - 1e-9:
+        raise r.error("dyn0_stage.clk_y and bias_y closer than Metal3 width + space")
+    if not 0 < g["dyn_x"] < w / 2:
+        raise r.error("dyn0_stage.dyn_x must lie in the left half of the slice (port 0's stage)")
+    post = rule("Mn.d") / m3w / 2 + 0.0025                    # the landing's Metal3 half-height
+    for k in ("bias_y", "clk_y"):
+        if abs(g[k] - g["in_y"]) < post + m3w / 2 + rule("Mn.b") - 1e-9:
+            raise r.error(f"dyn0_stage.in_y = {g['in_y']}: the Dyn-0 landing's Metal3 would touch the "
+                          f"{k} track; move it at least {post + m3w / 2 + rule('Mn.b'):.3f} away")
+    if g["in_y"] - post < 0 or g["in_y"] + post > g["height"]:
+        raise r.error("dyn0_stage.in_y: the Dyn-0 landing must lie inside the stage slice")
 
 
 def _numbers(v):

@@ -100,6 +100,7 @@ def run_column(name: str, una: bool = True) -> dict:
         m["area_block_um2"] = out["area_core_um2"]      # the report's FOM area: the core
         out[f"measure_{cn}"] = m
         write_json(f.dir / f"measure_{cn}.json", {"cell": name, "corner": cn, "netlist": f.pex.name, **m})
+    views.regenerate(name)
     out["seconds"] = round(time.time() - t0, 1)
     write_json(STUDY / f"{name}.json", out)
     return out

@@ -88,7 +88,6 @@ def verilog_outputs(model: Path, name: str, run_dir: Path, cycles: list[Cycle], 
                     extra_inputs=()) -> list[dict]:
     """Drive the model with the same edges (ns timescale) and strobe at the same times."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    ns = lambda t: f"{t * 1e9:.3f}"  # noqa: E731
     sig = _stim(cycles, 1.0, words)
     regs = ["CLK", "DIN"] + [f"RS{p}_{i}" for p in (0, 1) for i in range(words)] + [f"WWL_{i}" for i in range(words)]
     ev: list[tuple[float, str]] = []
@@ -101,34 +100,43 @@ def verilog_outputs(model: Path, name: str, run_dir: Path, cycles: list[Cycle], 
                 last = val
     for k in range(len(cycles)):
         ev.append((k * T + STROBE, f'$display("S {k} %b %b", OUT0, OUT1);'))
-    ev.sort(key=lambda e: e[0])
     tb = ["`timescale 1ns/1ps", "module tb;"]
     tb += [f"  reg {r} = 0;" for r in regs] + [f"  reg {x} = 1;" for x in extra_inputs]
     tb += ["  wire OUT0, OUT1;", "  wire VDD = 1'b1, VSS = 1'b0;"]
     conns = ", ".join(f".{p}({p})" for p in ["CLK", "OUT0", "OUT1", "DIN"] + regs[2:] + list(extra_inputs) + ["VDD", "VSS"])
-    tb += [f"  {name} dut({conns});", "  initial begin", f"    dut.q = {words}'b0;"]
-    now = 0.0
-    for t, stmt in ev:
-        if t > now:
-            tb.append(f"    #{ns(t - now)};")
-            now = t
-        tb.append(f"    {stmt}")
-    tb += ["    $finish;", "  end", "endmodule"]
-    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
-    exe = run_dir / "tb.vvp"
-    p = subprocess.run([kit.tool("iverilog"), "-g2012", "-gspecify", "-o", str(exe), str(run_dir / "tb.v"),
-                        str(model)], capture_output=True, text=True)
-    if p.returncode:
-        raise FlowError(f"iverilog failed: {p.stderr.strip().splitlines()[:1]}", cell=name, step="vectors")
-    p = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=run_dir)
+    tb += [f"  {name} dut({conns});"] + timed_initial(f"dut.q = {words}'b0;", ev)
     out = []
-    for ln in p.stdout.splitlines():
+    for ln in run_icarus(tb, model, name, run_dir).splitlines():
         f = ln.split()
         if f and f[0] == "S":
             out.append({"OUT0": _bit(f[2]), "OUT1": _bit(f[3])})
     if len(out) != len(cycles):
         raise FlowError("Verilog run did not strobe every cycle", cell=name, step="vectors")
     return out
+
+
+def timed_initial(setup: str, ev: list[tuple[float, str]]) -> list[str]:
+    """The testbench's initial block and end: setup, then each (time s, statement) in time order
+    after a #delay in ns, then $finish."""
+    tb, now = ["  initial begin", f"    {setup}"], 0.0
+    for t, stmt in sorted(ev, key=lambda e: e[0]):
+        if t > now:
+            tb.append(f"    #{(t - now) * 1e9:.3f};")
+            now = t
+        tb.append(f"    {stmt}")
+    return tb + ["    $finish;", "  end", "endmodule"]
+
+
+def run_icarus(tb: list[str], model: Path, name: str, run_dir: Path) -> str:
+    """Compile the testbench lines with the model (Icarus, specify delays on) and run it; stdout."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
+    exe = run_dir / "tb.vvp"
+    p = subprocess.run([kit.tool("iverilog"), "-g2012", "-gspecify", "-o", str(exe), str(run_dir / "tb.v"),
+                        str(model)], capture_output=True, text=True)
+    if p.returncode:
+        raise FlowError(f"iverilog failed: {p.stderr.strip().splitlines()[:1]}", cell=name, step="vectors")
+    return subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=run_dir).stdout
 
 
 def _bit(s: str):

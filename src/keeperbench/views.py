@@ -8,7 +8,7 @@ so that a regenerated file equals the committed one byte for byte:
   compare_committed(name)                     {"lef": bool, "verilog": bool} (equal or not)
 
 LEF: SIZE from the cell's abutment box (prBoundary), PINs exactly on the drawn port shapes,
-OBS for the rest of Metal1..Metal3 (union of the non-pin shapes minus the pin shapes, covered by
+OBS for the rest of Metal1..Metal4 (union of the non-pin shapes minus the pin shapes, covered by
 few maximal rectangles, see rect_cover).
 
 Verilog: a model per cell (MODELS below, or a `verilog_model(measure)` function in the cell's
@@ -27,8 +27,9 @@ from keeperbench.layout import Cell, Rect
 # Magic layer -> the kit's LEF routing layer (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef)
 LEF_LAYER = {"m1": "Metal1", "metal1": "Metal1",
              "m2": "Metal2", "metal2": "Metal2",
-             "m3": "Metal3", "metal3": "Metal3"}
-LEF_ORDER = ["Metal1", "Metal2", "Metal3"]
+             "m3": "Metal3", "metal3": "Metal3",
+             "m4": "Metal4", "metal4": "Metal4"}
+LEF_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
 NM = 1000          # LEF database units per micron; all geometry is handled in integer nm
 
 LEF_DIR = ROOT / "lef"
@@ -206,7 +207,7 @@ def lef_pins(cell: Cell) -> list[LefPin]:
         lay = lef_layer(p.layer)
         if lay is None:
             raise FlowError(f"port {p.name} is on Magic layer '{p.layer}', which has no LEF layer; "
-                            f"draw ports on m1, m2 or m3", cell=cell.name, step="lef")
+                            f"draw ports on m1, m2, m3 or m4", cell=cell.name, step="lef")
         by.setdefault(p.name, []).append((p, lay))
     pins = []
     for name in sorted(by):
@@ -224,18 +225,23 @@ def lef_pins(cell: Cell) -> list[LefPin]:
     return pins
 
 
-def lef_obs(cell: Cell) -> list[tuple[str, IRect]]:
-    """Metal1..Metal3 that is not pin: drawn shapes minus erased shapes minus pin shapes."""
+def lef_obs(cell: Cell, block: bool = False) -> list[tuple[str, IRect]]:
+    """Metal1..Metal4 that is not pin: drawn shapes minus erased shapes minus pin shapes.
+    block=True (macros such as the columns, whose drawn metal would make a LEF of megabytes):
+    the whole abutment box on every layer the cell draws, minus the pin shapes."""
     out = []
     for lay in LEF_ORDER:
         add = [_i(r) for l, r in cell.shapes if lef_layer(l) == lay]
-        sub = [_i(r) for l, r in cell.erase if lef_layer(l) == lay]
-        sub += [_i(p.rect) for p in cell.ports if lef_layer(p.layer) == lay]
+        sub = [_i(p.rect) for p in cell.ports if lef_layer(p.layer) == lay]
+        if block:
+            add = [_i(Rect(0, 0, cell.width, cell.height))] if add else []
+        else:
+            sub += [_i(r) for l, r in cell.erase if lef_layer(l) == lay]
         out += [(lay, r) for r in rect_cover(add, sub)]
     return out
 
 
-def lef_text(cell: Cell, site: str | None = None, cls: str = "CORE") -> str:
+def lef_text(cell: Cell, site: str | None = None, cls: str = "CORE", block_obs: bool = False) -> str:
     if cell.width <= 0 or cell.height <= 0:
         raise FlowError("has no abutment box (width/height)", cell=cell.name, step="lef")
     L = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
@@ -261,7 +267,7 @@ def lef_text(cell: Cell, site: str | None = None, cls: str = "CORE") -> str:
                 last = lay
             L.append(f"        RECT {_f(r[0])} {_f(r[1])} {_f(r[2])} {_f(r[3])} ;")
         L += ["    END", f"  END {p.name}"]
-    obs = lef_obs(cell)
+    obs = lef_obs(cell, block_obs)
     if obs:
         L.append("  OBS")
         last = None
@@ -275,9 +281,9 @@ def lef_text(cell: Cell, site: str | None = None, cls: str = "CORE") -> str:
     return "\n".join(L)
 
 
-def write_lef(cell: Cell, path, site: str | None = None, cls: str = "CORE") -> Path:
+def write_lef(cell: Cell, path, site: str | None = None, cls: str = "CORE", block_obs: bool = False) -> Path:
     path = Path(path)
-    _write(path, lef_text(cell, site, cls))
+    _write(path, lef_text(cell, site, cls, block_obs))
     return path
 
 
@@ -424,7 +430,9 @@ def regenerate(name: str, commit: bool = False, build: Path | None = None) -> di
     also lef/NAME.lef and verilog/NAME.v. Cells without a Verilog model get the LEF only."""
     d = (build or BUILD) / name
     from keeperbench.cells import get
-    out = {"lef": write_lef(_layout(name), d / f"{name}.lef", site=getattr(get(name), "LEF_SITE", None))}
+    mod = get(name)
+    out = {"lef": write_lef(_layout(name), d / f"{name}.lef", site=getattr(mod, "LEF_SITE", None),
+                            cls=getattr(mod, "LEF_CLASS", "CORE"), block_obs=getattr(mod, "LEF_BLOCK_OBS", False))}
     try:
         v = verilog_text(name, build)
     except FlowError:
@@ -453,6 +461,20 @@ def compare_committed(name: str, build: Path | None = None) -> dict[str, bool]:
 # ---------------------------------------------------------------------------------------------
 # local bit-line blocks (every domino variant shares the behaviour; delays are its own)
 # ---------------------------------------------------------------------------------------------
+def block_storage(words: int) -> list[str]:
+    """Model lines of a block's select buses rs0/rs1 and its storage q, written from DIN while
+    WWL_i is high."""
+    cat = lambda names: "{" + ", ".join(reversed(names)) + "}"   # noqa: E731
+    return [f"wire [{words - 1}:0] rs0 = {cat([f'RS0_{i}' for i in range(words)])};",
+            f"wire [{words - 1}:0] rs1 = {cat([f'RS1_{i}' for i in range(words)])};",
+            f"wire [{words - 1}:0] wwl = {cat([f'WWL_{i}' for i in range(words)])};",
+            f"reg [{words - 1}:0] q;",
+            "integer i;",
+            "always @(wwl or DIN)",
+            f"  for (i = 0; i < {words}; i = i + 1)",
+            "    if (wwl[i] !== 1'b0) q[i] <= (wwl[i] === 1'b1) ? DIN : 1'bx;"]
+
+
 def lbl_model(name: str, measure: dict | None = None, words: int = 16, extra_inputs=()) -> str:
     """Local block of `words` bit cells and a domino head per read port.
 
@@ -474,16 +496,7 @@ def lbl_model(name: str, measure: dict | None = None, words: int = 16, extra_inp
     ports = ([("input", "CLK"), ("output", "OUT0"), ("output", "OUT1"), ("input", "DIN")]
              + [("input", n) for n in rs[0] + rs[1] + wwl]
              + [("input", n) for n in extra_inputs] + [("inout", "VDD"), ("inout", "VSS")])
-    cat = lambda names: "{" + ", ".join(reversed(names)) + "}"   # noqa: E731
-    body = [
-        f"wire [{words - 1}:0] rs0 = {cat(rs[0])};",
-        f"wire [{words - 1}:0] rs1 = {cat(rs[1])};",
-        f"wire [{words - 1}:0] wwl = {cat(wwl)};",
-        f"reg [{words - 1}:0] q;",
-        "integer i;",
-        "always @(wwl or DIN)",
-        f"  for (i = 0; i < {words}; i = i + 1)",
-        "    if (wwl[i] !== 1'b0) q[i] <= (wwl[i] === 1'b1) ? DIN : 1'bx;",
+    body = block_storage(words) + [
         "reg o0, o1;",
         "always @(CLK or rs0 or rs1 or q) begin",
         "  if (CLK === 1'b0) begin o0 = 1'b0; o1 = 1'b0; end",

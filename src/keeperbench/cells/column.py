@@ -29,6 +29,8 @@ from keeperbench.tech import rule
 
 WORDS_PER_BLOCK = 16
 BLOCKS = 4
+LEF_CLASS = "BLOCK"         # a macro: OBS over the whole box on each drawn layer, pins cut out
+LEF_BLOCK_OBS = True
 
 
 def driver_width(r: Rules) -> float:
@@ -70,12 +72,16 @@ def _stack_m1_m4(c: Cell, x: float, y: float, m2w: float, m3w: float) -> None:
 
 
 def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FAN_IN,
-                  template=None, replica=None) -> Cell:
+                  template=None, replica=None, stage=None) -> Cell:
     """template: the variant's view of the rule file (e.g. rules.slice_rg_view for a wider bit
     cell); its bit-column numbers (pitch, Metal2 straps and Din) are used for the bit column.
     replica: a bias slice (the leakage-replica mirror) placed under the clock buffer, VSS to VSS;
     one mirror for the whole column, its BIAS on a Metal4 track in the left driver column up to
-    every head's bias track."""
+    every head's bias track (and the stages' bias tracks).
+    stage: a shared-node stage (e.g. dyn0_stage) in each merge's place, one per port (port 1's
+    rotated by 180 degrees): the blocks then leave their port-p node as DYNp (no OUTp, and no
+    CLK or BIAS of their own), every block's DYNp runs on ONE Metal4 track onto the stage's DYN
+    landing, and the stage's OUT is Qp."""
     col = r["column"]
     rv = template(r) if template else r
     blk = variant.create_layout(r)                       # head + 16 rows
@@ -84,7 +90,8 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
     drv0 = rs_driver.create_layout(r, port=0, name="rs_driver_p0")
     drv1 = rs_driver.create_layout(r, port=1, name="rs_driver_p1")
     Wd = drv0.width
-    mrg = gbl_merge.create_layout(r, merge_fan_in)
+    mrg = stage.create_layout(r) if stage else gbl_merge.create_layout(r, merge_fan_in)
+    exits = ("DYN0", "DYN1") if stage else ("OUT0", "OUT1")
     cbuf = get("okb_clkbuf_4").create_layout(r)
     hl = col["link_height"]
     lv_lo, lv_mid, lv_hi = sorted(col["link_levels"])
@@ -122,9 +129,10 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
             if p.name.startswith(("RS0_", "RS1_", "WWL_")):
                 base, i = p.name.rsplit("_", 1)
                 c.labels.append((f"{base}_{16 * k + int(i)}", p.layer, rr))
-            elif p.name in ("OUT0", "OUT1"):
+            elif p.name in exits:
                 xo[(k, int(p.name[-1]))] = (rr.cx, rr.y1 if not flip else rr.y2)
-                c.labels.append((f"LOUT{p.name[-1]}_B{k}", p.layer, rr))
+                if not stage:
+                    c.labels.append((f"LOUT{p.name[-1]}_B{k}", p.layer, rr))
             elif p.name == "DIN" and k == BLOCKS - 1:
                 c.port("DIN", p.layer, rr, "input")
             elif p.name == "VDD" and k == 0:
@@ -174,27 +182,36 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
 
     # --- merges ------------------------------------------------------------------------------
     c.place(mrg, xb, plan["M0"])
-    c.place(mrg, xb, plan["M1"], mirror_x=True)
-    ins = {i: _port(mrg, f"IN{i}").rect for i in range(merge_fan_in)}
-    # block k -> merge input: port 0 IN0..3 in order, port 1 IN7..4 (reversed) so that block 0's
-    # two stubs, which share L2 with the clock and Q1, never reach toward each other
-    used = {0: list(range(BLOCKS)), 1: list(range(merge_fan_in - 1, merge_fan_in - BLOCKS - 1, -1))}
-    tracks = {(k, p): xb + ins[used[p][k]].cx for p in (0, 1) for k in range(BLOCKS)}
+    c.place(mrg, xb, plan["M1"], mirror_x=True, mirror_y=bool(stage))
+    if stage:
+        # one landing per port: the stage's DYN (port 1's stage is rotated, its landing mirrored)
+        din_ = _port(mrg, "DYN").rect
+        tracks = {(k, p): xb + (din_.cx if p == 0 else W - din_.cx) for p in (0, 1) for k in range(BLOCKS)}
+        y_in = {0: din_.cy, 1: din_.cy}
+    else:
+        ins = {i: _port(mrg, f"IN{i}").rect for i in range(merge_fan_in)}
+        # block k -> merge input: port 0 IN0..3 in order, port 1 IN7..4 (reversed) so that block
+        # 0's two stubs, which share L2 with the clock and Q1, never reach toward each other
+        used = {0: list(range(BLOCKS)), 1: list(range(merge_fan_in - 1, merge_fan_in - BLOCKS - 1, -1))}
+        tracks = {(k, p): xb + ins[used[p][k]].cx for p in (0, 1) for k in range(BLOCKS)}
+        y_in = {0: col["merge_in_y"], 1: col["merge_in_y"]}
     x_clk4 = max(tracks.values()) + col["clk_m4_dx"]
     if x_clk4 + m4w / 2 > xb + W - rule("Mn.b") / 2:
         raise r.error("column: no room for the clock Metal4 track right of the merge inputs")
     # merge input stacks: Via2 on the input line, Via3 onto the Metal4 track above it
+    yins = {}
     for p, key, flip in ((0, "M0", False), (1, "M1", True)):
-        yin = plan[key] + (col["merge_in_y"] if not flip else mrg.height - col["merge_in_y"])
-        for k in range(BLOCKS):
-            dv.via2(c, tracks[(k, p)], yin, m2_dir="v", m3_dir="v")
-            dv.via3(c, tracks[(k, p)], yin, m3_dir="v")
-            _m3_post(c, tracks[(k, p)], yin, m3w)
+        yin = yins[p] = plan[key] + (y_in[p] if not flip else mrg.height - y_in[p])
+        for xt_ in sorted({tracks[(k, p)] for k in range(BLOCKS)}):
+            dv.via2(c, xt_, yin, m2_dir="v", m3_dir="v")
+            dv.via3(c, xt_, yin, m3_dir="v")
+            _m3_post(c, xt_, yin, m3w)
     # unused inputs tied to VSS on the rail shared with L1 (Via1 on the merge's input line)
-    for p, yedge in ((0, plan["L1"]), (1, plan["M1"])):
+    for p, yedge in (() if stage else ((0, plan["L1"]), (1, plan["M1"]))):
         for i in set(range(merge_fan_in)) - set(used[p]):
             dv.via1(c, xb + ins[i].cx, yedge, m1_dir="h", m2_dir="v")
     mout = _port(mrg, "OUT").rect
+    xq_ = {0: xb + mout.cx, 1: xb + (W - mout.cx if stage else mout.cx)}
 
     # --- links ------------------------------------------------------------------------------
     def link(key: str, vdd: bool):
@@ -235,24 +252,31 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
             dv.via3(c, xt, ys)
     # Metal4 tracks: from each merge input up to the block's stub
     for (k, p), xt in tracks.items():
-        ym = plan["M0" if p == 0 else "M1"] + (col["merge_in_y"] if p == 0 else mrg.height - col["merge_in_y"])
+        ym = yins[p]
         ys = stubs[(k, p)]
         c.paint("m4", xt - m4w / 2, min(ym, ys) - 0.15, xt + m4w / 2, max(ym, ys) + 0.15)
-        c.labels.append((f"GBL{p}_{k}", "m4", box(xt - m4w / 2, ys - m4w / 2, xt + m4w / 2, ys + m4w / 2)))
+        if stage:
+            if k == 0:
+                c.labels.append((f"DYN{p}", "m4", box(xt - m4w / 2, ym - m4w / 2, xt + m4w / 2, ym + m4w / 2)))
+        else:
+            c.labels.append((f"GBL{p}_{k}", "m4", box(xt - m4w / 2, ys - m4w / 2, xt + m4w / 2, ys + m4w / 2)))
     # outputs of the column: merge 0's OUT leaves into L0, merge 1's (flipped) into L2
-    xq = xb + mout.cx
-    for nm, yq, ye in (("Q0", y_l0 + lv_hi, plan["M0"]), ("Q1", y_l2 + lv_lo, plan["M1"] + mrg.height)):
+    for p, nm, yq, ye in ((0, "Q0", y_l0 + lv_hi, plan["M0"]), (1, "Q1", y_l2 + lv_lo, plan["M1"] + mrg.height)):
+        xq = xq_[p]
         c.paint("m2", xq - m2w / 2, min(yq, ye), xq + m2w / 2, max(yq, ye))
         dv.via2(c, xq, yq, m2_dir="v", m3_dir="h")
         c.port(nm, "m3", c.paint("m3", xq, yq - m3w / 2, Wc, yq + m3w / 2), "output")
     # --- clock: buffer output -> Metal4 track -> every head and merge clock line --------------
     ytop = y
-    c.paint("m4", x_clk4 - m4w / 2, y_l0 + lv_lo - 0.15, x_clk4 + m4w / 2, ytop - hl + lv_mid + 0.15)
-    for key, flip, hy in (("M0", False, r["gbl_merge"]["clk_y"]), ("M1", True, r["gbl_merge"]["clk_y"])):
+    blk_clk = any(p.name == "CLK" for p in blk.ports)      # blocks without a clock: the track
+    y_clk_top = (ytop - hl if blk_clk else y_l2) + lv_mid   # stops at the drivers' clock in L2
+    c.paint("m4", x_clk4 - m4w / 2, y_l0 + lv_lo - 0.15, x_clk4 + m4w / 2, y_clk_top + 0.15)
+    hy = r["gbl_merge"]["clk_y"] if not stage else _port(mrg, "CLK").rect.cy
+    for key, flip in (("M0", False), ("M1", True)):
         yk = plan[key] + (hy if not flip else mrg.height - hy)
         dv.via3(c, x_clk4, yk)
-    clk_blk = _port(blk, "CLK").rect.cy
-    for k, key in enumerate(("B0", "B1", "B2", "B3")):
+    for k, key in enumerate(("B0", "B1", "B2", "B3") if blk_clk else ()):
+        clk_blk = _port(blk, "CLK").rect.cy
         yk = plan[key] + (clk_blk if k % 2 == 0 else blk.height - clk_blk)
         dv.via3(c, x_clk4, yk)
     # drivers' clock lines (Metal2, both driver columns) meet the clock on Metal3 in L2
@@ -305,13 +329,18 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
         x_b4 = col["bias4_x"]
         yb_rep = _port(rep, "BIAS").rect.cy
         yc_rep = _port(rep, "CLK").rect.cy
-        yb_blk = _port(blk, "BIAS").rect.cy
-        ys_bias = [yb_rep] + [plan[k] + (yb_blk if i % 2 == 0 else blk.height - yb_blk)
-                              for i, k in enumerate(("B0", "B1", "B2", "B3"))]
+        ys_bias = [yb_rep]
+        if any(p.name == "BIAS" for p in blk.ports):
+            yb_blk = _port(blk, "BIAS").rect.cy
+            ys_bias += [plan[k] + (yb_blk if i % 2 == 0 else blk.height - yb_blk)
+                        for i, k in enumerate(("B0", "B1", "B2", "B3"))]
+        if stage:                                # the stages' own bias tracks
+            yb_st = _port(mrg, "BIAS").rect.cy
+            ys_bias += [plan["M0"] + yb_st, plan["M1"] + mrg.height - yb_st]
         for yy in ys_bias:
             _m3_bar(c, x_b4, xb + 0.3, yy, m3w)
             dv.via3(c, x_b4, yy, m3_dir="h")
-        c.paint("m4", x_b4 - m4w / 2, ys_bias[0] - 0.15, x_b4 + m4w / 2, ys_bias[-1] + 0.15)
+        c.paint("m4", x_b4 - m4w / 2, min(ys_bias) - 0.15, x_b4 + m4w / 2, max(ys_bias) + 0.15)
         c.labels.append(("BIAS", "m4", box(x_b4 - m4w / 2, yb_rep - m4w / 2, x_b4 + m4w / 2, yb_rep + m4w / 2)))
         dv.via3(c, x_clk4, yc_rep)
         c.paint("m4", x_clk4 - m4w / 2, yc_rep - 0.15, x_clk4 + m4w / 2, y_l0 + lv_lo)
@@ -320,3 +349,45 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
     for xk in (xs_vdd, xs_vss):
         c.paint("m2", xk - m2w / 2, y_l3, xk + m2w / 2, y_l3 + hl)
     return c
+
+
+def verilog_model(name: str, m: dict | None = None) -> str:
+    """The 64 x 1 read column seen from its pins: CLKIN (through the drawn clock buffer),
+    decoded selects SEL0_i / SEL1_i (through the footed read-select drivers), Q0 / Q1.
+
+    CLKIN low: precharge, Q0 = Q1 = 0. CLKIN high: evaluate, Qp rises once SELp_i is high on a
+    word whose port-p storage gate is high (port 0 reads QB, port 1 reads Q) and holds to the end
+    of the phase. The write word lines are not pins of the read column: the storage q is set by
+    the testbench (as the benches set it with .ic). Delay: CLKIN -> Qp, the tt clock-to-output
+    of the extracted column's steady-state read (measured on port 1; port 0 is its mirror)."""
+    from keeperbench.views import _ns, write_verilog
+    m = m or {}
+    words = WORDS_PER_BLOCK * BLOCKS
+    sp: dict[str, float] = {}
+    if "clk_to_q_s" in m:
+        sp["tCLKQ"] = _ns(m["clk_to_q_s"])
+        src = f"measured at tt on {m.get('netlist', '?')}"
+    else:
+        src = "no measurement found: zero-delay model"
+    sel = {p: [f"SEL{p}_{i}" for i in range(words)] for p in (0, 1)}
+    ports = ([("input", "CLKIN"), ("input", "DIN"), ("output", "Q0"), ("output", "Q1")]
+             + [("input", n) for n in sel[0] + sel[1]] + [("inout", "VDD"), ("inout", "VSS")])
+    cat = lambda names: "{" + ", ".join(reversed(names)) + "}"   # noqa: E731
+    body = [
+        f"wire [{words - 1}:0] sel0 = {cat(sel[0])};",
+        f"wire [{words - 1}:0] sel1 = {cat(sel[1])};",
+        f"reg [{words - 1}:0] q;",
+        "reg o0, o1;",
+        "always @(CLKIN or sel0 or sel1 or q) begin",
+        "  if (CLKIN === 1'b0) begin o0 = 1'b0; o1 = 1'b0; end",
+        "  else if (CLKIN === 1'b1) begin",
+        "    if (|(sel0 & ~q)) o0 = 1'b1;",
+        "    if (|(sel1 & q)) o1 = 1'b1;",
+        "  end else begin o0 = 1'bx; o1 = 1'bx; end",
+        "end",
+        "assign Q0 = o0;",
+        "assign Q1 = o1;",
+    ]
+    spec = ["(CLKIN => Q0) = tCLKQ;", "(CLKIN => Q1) = tCLKQ;"] if sp else []
+    return write_verilog(name, ports, body, spec, specparams=sp,
+                         comment=f"64 x 1 read-port column, 2 read ports. Delays: {src}.")

@@ -5,7 +5,12 @@ from keeperbench.cells import column, lbl_ckccd
 NAME = "column_ckccd"
 CDL = "column_ckccd.cdl"
 driver_width = column.driver_width
+LEF_CLASS, LEF_BLOCK_OBS = column.LEF_CLASS, column.LEF_BLOCK_OBS
 
 
 def create_layout(r, name: str = NAME):
     return column.create_column(r, lbl_ckccd, name)
+
+
+def verilog_model(m: dict | None = None) -> str:
+    return column.verilog_model(NAME, m)

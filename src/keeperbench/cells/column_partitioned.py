@@ -11,7 +11,12 @@ from keeperbench.cells import column, lbl_partitioned, replica_bias
 NAME = "column_partitioned"
 CDL = "column_partitioned.cdl"
 driver_width = column.driver_width
+LEF_CLASS, LEF_BLOCK_OBS = column.LEF_CLASS, column.LEF_BLOCK_OBS
 
 
 def create_layout(r, name: str = NAME):
     return column.create_column(r, lbl_partitioned, name, replica=replica_bias)
+
+
+def verilog_model(m: dict | None = None) -> str:
+    return column.verilog_model(NAME, m)

@@ -48,6 +48,18 @@ class Sizes:
     wn_inv: float = 0.50      # output inverter NMOS
 
 
+def rails_and_taps(c: Cell, r: Rules, nwell_y: float) -> None:
+    """VDD + ntap1 on the bottom edge, VSS + ptap1 on the top edge, NWell up to nwell_y and past
+    the side edges: the frame of every slice under the column (merge and Dyn-0 stages)."""
+    W, H = c.width, c.height
+    th, hw, enc = r["taps"]["height"] / 2, r["rails"]["width"] / 2, rule("Cnt.c")
+    c.paint("nwell", -rule("NW.c"), -th - rule("NW.e"), W + rule("NW.c"), nwell_y)
+    for net, y, tap, cont, use in (("VDD", 0.0, "nsd", "nsc", "power"), ("VSS", H, "psd", "psc", "ground")):
+        c.paint(tap, 0, y - th, W, y + th)
+        c.paint(cont, enc, y - th + enc, W - enc, y + th - enc)
+        c.port(net, "m1", c.paint("m1", 0, y - hw, W, y + hw), "inout", use)
+
+
 def create_layout(r: Rules, fan_in: int = FAN_IN, s: Sizes = Sizes(), name: str | None = None) -> Cell:
     if not isinstance(fan_in, int) or isinstance(fan_in, bool) or fan_in < 1:
         raise r.error(f"gbl_merge: fan_in must be a positive int, not {fan_in!r}")
@@ -68,11 +80,7 @@ def create_layout(r: Rules, fan_in: int = FAN_IN, s: Sizes = Sizes(), name: str 
     c = Cell(name, W, H)
 
     # --- rails, taps, NWell (past the side edges, as in the head slices) ----------------------
-    c.paint("nwell", -rule("NW.c"), -th - rule("NW.e"), W + rule("NW.c"), g["nwell_y"])
-    for net, y, tap, cont, use in (("VDD", 0.0, "nsd", "nsc", "power"), ("VSS", H, "psd", "psc", "ground")):
-        c.paint(tap, 0, y - th, W, y + th)
-        c.paint(cont, enc, y - th + enc, W - enc, y + th - enc)
-        c.port(net, "m1", c.paint("m1", 0, y - hw, W, y + hw), "inout", use)
+    rails_and_taps(c, r, g["nwell_y"])
 
     # --- pull-down band under the VSS tap: [VSS] IN0 [X] IN1 [VSS] ... -------------------------
     items = [(C, "VSS")]

@@ -22,7 +22,7 @@ Head half-slice (port 0; port 1 is its mirror image), VDD at the bottom, VSS at 
          [VSS] MN_REF (L = keeper_l, gate = VDD) [DYN]            NMOS row 2 (reference)
          [OUT] MN_I2 [VSS] MN_I1 [X] MN_I1 [VSS|                  NMOS row 1 (inverters)
             OUT (Metal1, 0.975)   X pc -- X (Metal1)              gap: gate contacts
-    ----------------------------------------------------------- NWell edge (head.nwell_y)
+    ----------------------------------------------------------- NWell edge (head_ccd.nwell_y)
          [OUT] MP_I2 [VDD] MP_I1 [X] MP_I1 [VDD|                  PMOS band A (inverters)
                           \\__ DYN pc (poly bar) __/
          REF gate tie (poly down to the VDD column); CLK pc -> via stack (Metal3 head.clk_y)
@@ -62,7 +62,8 @@ class Sizes:
     wp_band: float = 0.30     # band B width: precharge, diode, each of the two mirror fingers
     pre_l: float = 0.13       # precharge length
     diode_l: float = 0.34     # diode length (band B reaches the slice centre with it)
-    wp_inv: float = 0.60      # band A width: MP_I2, each MP_I1 finger
+    wp_inv: float = 1.00      # band A width: MP_I2, each MP_I1 finger (0.60 left the column
+                              # read unfinished at ss: see cdl/lbl_ccd.cdl)
     wn_inv: float = 0.40      # NMOS row 1 width: MN_I2, each MN_I1 finger
 
 
@@ -94,6 +95,10 @@ def head_height(r: Rules) -> float:
     return r["head_ccd"]["height"]
 
 
+def head_nwell_y(r: Rules) -> float:
+    return r["head_ccd"]["nwell_y"]
+
+
 def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     """ref_gate: the reference's gate net, VDD (CCD: a fixed reference) or LBL (lbl_ckccd: the
     reference throttled by the network it is compared with)."""
@@ -101,7 +106,7 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
         raise ValueError(f"ref_gate {ref_gate!r}: VDD or LBL")
     W2 = r.pitch_x / 2
     hh = r["head"]
-    H = head_height(r)
+    H, nwell_y = head_height(r), head_nwell_y(r)
     c = Cell("half", W2, H)
     cw, enc = rule("Cnt.a"), rule("Cnt.c")
     pad = cw / 2 + rule("Cnt.d")                      # poly pad half-size around a contact
@@ -176,8 +181,8 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
         if abs(aa.contact(net) - bb.contact(net)) > 1e-6:
             raise err("lbl_ccd band A is off band B's contact pattern")
     atop = a0 + s.wp_inv
-    if atop > hh["nwell_y"] - rule("NW.c") + 1e-9:
-        raise err(f"lbl_ccd band A ({s.wp_inv} um) overruns head.nwell_y - NW.c")
+    if atop > nwell_y - rule("NW.c") + 1e-9:
+        raise err(f"lbl_ccd band A ({s.wp_inv} um) overruns head_ccd.nwell_y - NW.c")
     for net in ("VDDb", "VDDc"):
         x = aa.contact(net)
         dv.wire(c, "m1", [(x, yb), (x, a0 + s.wp_inv / 2)], m1w)
@@ -207,7 +212,7 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     if x_xp + pad + rule("Gat.b") > aa.gate("I1a") - gl / 2 + 1e-9:
         raise err("no room for the X contact of I2 between the OUT column and I1's gate")
     y_x = snap(y_o + v1e + m1s + cw / 2 + rule("M1.c1"))
-    n0 = snap(max(hh["nwell_y"] + rule("NW.d"), y_x + cw / 2 + rule("M1.c1") + m1s - enc,
+    n0 = snap(max(nwell_y + rule("NW.d"), y_x + cw / 2 + rule("M1.c1") + m1s - enc,
                   y_x + pc_act))
     band_n = [(C, "OUT"), (G, "I2"), (C, "VSSb"), (G, "I1a"), (C, "X"), (G, "I1b"), (C, "VSSc")]
     nn = dv.chain(c, xa0, n0, s.wn_inv, "n", band_n)
@@ -287,7 +292,7 @@ def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_ccd_head") -> Cel
     return hd.mirror_halves(name, r, head_half(r, s),
                             {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
                             {"LBL": ("LBL0", "LBL1"), "DYN": ("DYN0", "DYN1")},
-                            height=head_height(r))
+                            height=head_height(r), nwell_y=head_nwell_y(r))
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:

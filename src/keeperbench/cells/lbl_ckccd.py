@@ -53,7 +53,7 @@ def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_ckccd_head") -> C
     return hd.mirror_halves(name, r, ccd.head_half(r, s, ref_gate="LBL"),
                             {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
                             {"LBL": ("LBL0", "LBL1"), "DYN": ("DYN0", "DYN1")},
-                            height=head_height(r))
+                            height=head_height(r), nwell_y=ccd.head_nwell_y(r))
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:

@@ -101,10 +101,15 @@ def _k():
                 row=2 * pad + rule("Gat.b"))                   # pitch of stacked pad rows
 
 
-def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
+def head_half(r: Rules, s: Sizes = Sizes(), dyn0_stage: bool = True) -> Cell:
+    """dyn0_stage=False: the Dyn-1 part alone (B3, B4, the partition diode B6; no B1, B2, B5),
+    for a column whose blocks share one Dyn-0 stage (cells/dyn0_stage.py): DYN leaves on its
+    Metal2 column through the bottom edge (port DYN); no CLK, BIAS or OUT. Height and NWell edge
+    from [head_partitioned_dyn1]."""
     k = _k()
     cw, enc, gl, pad, B2R, R2B, ROW = (k[n] for n in ("cw", "enc", "gl", "pad", "b2r", "r2b", "row"))
-    hh, hp, m2 = r["head"], r["head_partitioned"], r["metal2"]
+    hh, m2 = r["head"], r["metal2"]
+    hp = r["head_partitioned" if dyn0_stage else "head_partitioned_dyn1"]
     W2 = r.pitch_x / 2
     H = hp["height"]
     m1w, m2w, m3w = r["metal1"]["width"], m2["width"], r["metal3"]["width"]
@@ -126,56 +131,62 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
         raise r.error("the lbl_partitioned head's four Metal2 columns do not fit around the straps")
     xout = hh["out0_x"]
 
-    # --- B1: [VDD] M_P1 [KP] M_P2 [DYN] M_Pre [VDD] ------------------------------------------
-    b1y = th + rule("pSD.d1") + rule("pSD.i")              # pSD stops pSD.d1 short of the ntap
-    b1 = dv.chain(c, x0, b1y, s.w_pre, "p", [(C, "VDD"), (G, "P1"), (C, "KP"), (G, "P2"),
-                                             (C, "DYN"), (G, "PRE"), (C, "VDD")])
-    for x in b1.contacts["VDD"]:
-        dv.wire(c, "m1", [(x, b1y + s.w_pre / 2), (x, 0)], m1w)
-    top = b1y + s.w_pre
-    t1, t2 = top + B2R, top + B2R + ROW
-    t3 = t2 + ROW
-    # BIAS: M_P1's gate -> stack onto head.bias_y under LBL's column (LBL stops above it)
-    x = b1.gate("P1")
-    c.paint("poly", x - gl / 2, top, x + gl / 2, t1)
-    dv.poly_contact(c, x, t1, "h")
-    dv.wire(c, "m1", [(x, t1), (x_lbl, t1)], m1w)
-    dv.stack_m1_m3(c, x_lbl, t1, hh["bias_y"], m2w, m1_wire=x - x_lbl, grow="+x")
-    # CLK: M_Pre's gate, jogged right onto the CLK column; via onto head.clk_y on the way up
-    x = b1.gate("PRE")
-    c.paint("poly", x - gl / 2, top, x + gl / 2, t1)
-    c.paint("poly", x - gl / 2, t1 - pad, x_clk + pad, t1 + pad)
-    dv.poly_contact(c, x_clk, t1, "v")
-    dv.via1(c, x_clk, t1, m1_dir="v", m1_area=True, grow="+x")
-    dv.via2(c, x_clk, hh["clk_y"], m2_dir="v", m3_dir="h")
-    # DYN: the shared drain up to t2, left onto the DYN column
-    x = b1.contact("DYN")
-    dv.wire(c, "m1", [(x, b1y + s.w_pre / 2), (x, t2), (x_dyn, t2)], m1w)
-    dv.via1(c, x_dyn, t2, m1_dir="h")
-    # OUT: M_P2's gate -> pad at t3 -> OUT column; the column jogs to head.out0_x in B1
-    x = b1.gate("P2")
-    c.paint("poly", x - gl / 2, top, x + gl / 2, t3)
-    dv.poly_contact(c, x, t3, "h")
-    y_ov1 = t3 - 0.05          # via pad kept a Metal1 space (diagonally) from B2's centre strip
-    dv.wire(c, "m1", [(x, t3), (x_out, t3), (x_out, y_ov1)], m1w)
-    dv.via1(c, x_out, y_ov1, m1_dir="v")
-    yjog = b1y + s.w_pre / 2
-    dv.wire(c, "m2", [(xout, 0), (xout, yjog), (x_oc, yjog), (x_oc, y_ov1), (x_out, y_ov1)], m2w)
-    c.port("OUT", "m2", c.paint("m2", xout - m2w / 2, 0, xout + m2w / 2, m2w), "output")
+    if dyn0_stage:
+        # --- B1: [VDD] M_P1 [KP] M_P2 [DYN] M_Pre [VDD] ------------------------------------------
+        b1y = th + rule("pSD.d1") + rule("pSD.i")              # pSD stops pSD.d1 short of the ntap
+        b1 = dv.chain(c, x0, b1y, s.w_pre, "p", [(C, "VDD"), (G, "P1"), (C, "KP"), (G, "P2"),
+                                                 (C, "DYN"), (G, "PRE"), (C, "VDD")])
+        for x in b1.contacts["VDD"]:
+            dv.wire(c, "m1", [(x, b1y + s.w_pre / 2), (x, 0)], m1w)
+        top = b1y + s.w_pre
+        t1, t2 = top + B2R, top + B2R + ROW
+        t3 = t2 + ROW
+        # BIAS: M_P1's gate -> stack onto head.bias_y under LBL's column (LBL stops above it)
+        x = b1.gate("P1")
+        c.paint("poly", x - gl / 2, top, x + gl / 2, t1)
+        dv.poly_contact(c, x, t1, "h")
+        dv.wire(c, "m1", [(x, t1), (x_lbl, t1)], m1w)
+        dv.stack_m1_m3(c, x_lbl, t1, hh["bias_y"], m2w, m1_wire=x - x_lbl, grow="+x")
+        # CLK: M_Pre's gate, jogged right onto the CLK column; via onto head.clk_y on the way up
+        x = b1.gate("PRE")
+        c.paint("poly", x - gl / 2, top, x + gl / 2, t1)
+        c.paint("poly", x - gl / 2, t1 - pad, x_clk + pad, t1 + pad)
+        dv.poly_contact(c, x_clk, t1, "v")
+        dv.via1(c, x_clk, t1, m1_dir="v", m1_area=True, grow="+x")
+        dv.via2(c, x_clk, hh["clk_y"], m2_dir="v", m3_dir="h")
+        # DYN: the shared drain up to t2, left onto the DYN column
+        x = b1.contact("DYN")
+        dv.wire(c, "m1", [(x, b1y + s.w_pre / 2), (x, t2), (x_dyn, t2)], m1w)
+        dv.via1(c, x_dyn, t2, m1_dir="h")
+        # OUT: M_P2's gate -> pad at t3 -> OUT column; the column jogs to head.out0_x in B1
+        x = b1.gate("P2")
+        c.paint("poly", x - gl / 2, top, x + gl / 2, t3)
+        dv.poly_contact(c, x, t3, "h")
+        y_ov1 = t3 - 0.05          # via pad kept a Metal1 space (diagonally) from B2's centre strip
+        dv.wire(c, "m1", [(x, t3), (x_out, t3), (x_out, y_ov1)], m1w)
+        dv.via1(c, x_out, y_ov1, m1_dir="v")
+        yjog = b1y + s.w_pre / 2
+        dv.wire(c, "m2", [(xout, 0), (xout, yjog), (x_oc, yjog), (x_oc, y_ov1), (x_out, y_ov1)], m2w)
+        c.port("OUT", "m2", c.paint("m2", xout - m2w / 2, 0, xout + m2w / 2, m2w), "output")
 
-    # --- B2: [OUT] M_PINV [VDD|centre] ----------------------------------------------------------
-    b2y = t3 + R2B
-    b2 = dv.chain(c, xr0, b2y, s.w_pinv, "p", [(C, "OUT"), (G, "PINV"), (C, "VDD")])
-    dv.wire(c, "m1", [(b2.contact("OUT"), b2y + s.w_pinv / 2), (b2.contact("OUT"), t3)], m1w)
-    top = b2y + s.w_pinv
-    t4 = top + B2R
-    x = b2.gate("PINV")
-    xp = x - (gl / 2 + rule("Gat.b") / 2 + 0.12)          # pad jogged off the centre spine
-    c.paint("poly", x - gl / 2, top, x + gl / 2, t4)
-    c.paint("poly", xp - pad, t4 - pad, x + gl / 2, t4 + pad)
-    dv.poly_contact(c, xp, t4, "h")
-    dv.wire(c, "m1", [(xp, t4), (x_dyn, t4)], m1w)
-    dv.via1(c, x_dyn, t4, m1_dir="h")
+        # --- B2: [OUT] M_PINV [VDD|centre] ----------------------------------------------------------
+        b2y = t3 + R2B
+        b2 = dv.chain(c, xr0, b2y, s.w_pinv, "p", [(C, "OUT"), (G, "PINV"), (C, "VDD")])
+        dv.wire(c, "m1", [(b2.contact("OUT"), b2y + s.w_pinv / 2), (b2.contact("OUT"), t3)], m1w)
+        top = b2y + s.w_pinv
+        t4 = top + B2R
+        x = b2.gate("PINV")
+        xp = x - (gl / 2 + rule("Gat.b") / 2 + 0.12)          # pad jogged off the centre spine
+        c.paint("poly", x - gl / 2, top, x + gl / 2, t4)
+        c.paint("poly", xp - pad, t4 - pad, x + gl / 2, t4 + pad)
+        dv.poly_contact(c, xp, t4, "h")
+        dv.wire(c, "m1", [(xp, t4), (x_dyn, t4)], m1w)
+        dv.via1(c, x_dyn, t4, m1_dir="h")
+
+    else:
+        # no B1/B2: the cross-couple pad rows start just clear of the VDD rail and the ntap
+        y2 = _up(max(th + rule("Gat.d") + pad, r["rails"]["width"] / 2 + rule("M1.b") + cw / 2))
+        t4 = y2 - ROW
 
     # --- B3: [LBL] M_K [VDDL] M_PN1 [N1]; their cross-couple below the band ---------------------
     y2 = t4 + ROW              # M_PN1 gate (LBL) pad row
@@ -222,12 +233,14 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     b4y = _up(yj + m1w / 2 + rule("M1.b") - enc)
     nw = hp["nwell_y"]
     if not (b3top + rule("NW.c") - 1e-9 <= nw <= b4y - rule("NW.d") + 1e-9):
-        raise r.error(f"head_partitioned.nwell_y = {nw} must lie in [{b3top + rule('NW.c'):.3f}, "
+        raise r.error(f"{'head_partitioned' if dyn0_stage else 'head_partitioned_dyn1'}.nwell_y = {nw} must lie in [{b3top + rule('NW.c'):.3f}, "
                       f"{b4y - rule('NW.d'):.3f}] for these sizes (PMOS top {b3top:.3f}, NMOS bottom "
                       f"{b4y:.3f})")
 
     # --- B4: [N1] M_NN1 [VSS]  +  [VDDL] M_DL [VDD|centre] --------------------------------------
-    b4 = dv.chain(c, b1.contact("KP") - cw / 2 - enc, b4y, s.w_nn1, "n", [(C, "N1"), (G, "NN1"), (C, "VSS")])
+    x_kp = (b1.contact("KP") if dyn0_stage else   # where B1's KP contact is (or would be)
+            x0 + dv.chain_length([(C, "VDD"), (G, "P1"), (C, "KP")]) - cw / 2 - enc)
+    b4 = dv.chain(c, x_kp - cw / 2 - enc, b4y, s.w_nn1, "n", [(C, "N1"), (G, "NN1"), (C, "VSS")])
     b4r = dv.chain(c, xr0, b4y, s.w_dl, "n", [(C, "VDDL"), (G, "DL"), (C, "VDD")])
     b4top = b4y + max(s.w_nn1, s.w_dl)
     xn1b = b4.contact("N1")
@@ -250,42 +263,56 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     # --- B5: [DYN] M_1 . M_Eval [VSS]; ch4 below it: M_1 gate <- N1, VSS bar ---------------------
     ta = b4top + B2R
     tv = _up(ta + cw / 2 + rule("M1.c1") + rule("M1.b") + m1w / 2)
-    b5y = _up(tv + R2B)
-    b5 = dv.chain(c, x0, b5y, s.w_ae, "n", [(C, "DYN"), (G, "A1"), (D, "E"), (G, "EV"), (C, "VSS")])
-    b5r = dv.chain(c, xr0, b5y, s.w_ninv, "n", [(C, "OUT"), (G, "NINV"), (C, "VSS")])
-    xa = b5.gate("A1")
-    c.paint("poly", xa - gl / 2, ta, xa + gl / 2, b5y)
-    dv.poly_contact(c, xa, ta, "h")
-    dv.wire(c, "m1", [(xa, ta), (xn1b, ta), (xn1b, b4y + s.w_nn1 / 2)], m1w)
-    xvs4, xvs5 = b4.contact("VSS"), b5.contact("VSS")
-    dv.wire(c, "m1", [(xvs4, b4y + s.w_nn1 / 2), (xvs4, tv), (xc, tv)], m1w)
-    dv.wire(c, "m1", [(xvs5, b5y + s.w_ae / 2), (xvs5, tv)], m1w)
-    c.paint("m1", min(xvs4, xvs5) - m1w / 2, tv - m1w / 2, max(xvs4, xvs5) + m1w / 2, b5y + enc)
-    b5top = b5y + max(s.w_ae, s.w_ninv)
+    if dyn0_stage:
+        b5y = _up(tv + R2B)
+        b5 = dv.chain(c, x0, b5y, s.w_ae, "n", [(C, "DYN"), (G, "A1"), (D, "E"), (G, "EV"), (C, "VSS")])
+        b5r = dv.chain(c, xr0, b5y, s.w_ninv, "n", [(C, "OUT"), (G, "NINV"), (C, "VSS")])
+        xa = b5.gate("A1")
+        c.paint("poly", xa - gl / 2, ta, xa + gl / 2, b5y)
+        dv.poly_contact(c, xa, ta, "h")
+        dv.wire(c, "m1", [(xa, ta), (xn1b, ta), (xn1b, b4y + s.w_nn1 / 2)], m1w)
+        xvs4, xvs5 = b4.contact("VSS"), b5.contact("VSS")
+        dv.wire(c, "m1", [(xvs4, b4y + s.w_nn1 / 2), (xvs4, tv), (xc, tv)], m1w)
+        dv.wire(c, "m1", [(xvs5, b5y + s.w_ae / 2), (xvs5, tv)], m1w)
+        c.paint("m1", min(xvs4, xvs5) - m1w / 2, tv - m1w / 2, max(xvs4, xvs5) + m1w / 2, b5y + enc)
+        b5top = b5y + max(s.w_ae, s.w_ninv)
 
-    # --- ch5: M_Eval gate -> CLK column; DYN bar; B6: [LBL] M_D [DYN] + [OUT] M_NINV [VSS|centre]
-    e2 = b5top + B2R
-    e3 = e2 + ROW
-    xe = b5.gate("EV")
-    xep = _up(xa + gl / 2 + rule("Gat.b") + pad)           # pad a poly space off M_1's end cap
-    c.paint("poly", xe - gl / 2, b5top, xe + gl / 2, e2)
-    c.paint("poly", xe - gl / 2, e2 - pad, xep + pad, e2 + pad)
-    dv.poly_contact(c, xep, e2, "h")
-    dv.wire(c, "m1", [(xep, e2), (x_clk, e2)], m1w)
-    dv.via1(c, x_clk, e2, m1_dir="v")                         # narrow pad: OUT's via is beside it
-    b6y = e3 + R2B
+        # --- ch5: M_Eval gate -> CLK column; DYN bar; B6: [LBL] M_D [DYN] + [OUT] M_NINV [VSS|centre]
+        e2 = b5top + B2R
+        e3 = e2 + ROW
+        xe = b5.gate("EV")
+        xep = _up(xa + gl / 2 + rule("Gat.b") + pad)           # pad a poly space off M_1's end cap
+        c.paint("poly", xe - gl / 2, b5top, xe + gl / 2, e2)
+        c.paint("poly", xe - gl / 2, e2 - pad, xep + pad, e2 + pad)
+        dv.poly_contact(c, xep, e2, "h")
+        dv.wire(c, "m1", [(xep, e2), (x_clk, e2)], m1w)
+        dv.via1(c, x_clk, e2, m1_dir="v")                         # narrow pad: OUT's via is beside it
+        b6y = e3 + R2B
+    else:
+        # no B5: only B4's VSS bar to the centre spine; the DYN bar (M_D's gate contacts) above it
+        xvs4 = b4.contact("VSS")
+        dv.wire(c, "m1", [(xvs4, b4y + s.w_nn1 / 2), (xvs4, tv), (xc, tv)], m1w)
+        e3 = _up(max(tv + m1w / 2 + rule("M1.b") + cw / 2,
+                      b4top + rule("Gat.c") + rule("Gat.b") + pad))
+        b6y = e3 + R2B
     b6 = dv.chain(c, x0, b6y, s.w_d, "n", [(C, "LBL"), (G, "D", s.l_d), (C, "DYN"), (G, "D2", s.l_d),
                                            (C, "LBL")])
     b6top = b6y + s.w_d
-    xi, xdg, xd5 = b5r.gate("NINV"), b6.gate("D"), b5.contact("DYN")
-    xip = xi - (gl / 2 + rule("Gat.b") / 2 + 0.12)
-    c.paint("poly", xi - gl / 2, b5y + s.w_ninv, xi + gl / 2, e3)     # M_NINV's gate up to the DYN bar
-    c.paint("poly", xip - pad, e3 - pad, xi + gl / 2, e3 + pad)
-    dv.poly_contact(c, xip, e3, "h")
+    xdg = b6.gate("D")
+    if dyn0_stage:
+        xi, xd5 = b5r.gate("NINV"), b5.contact("DYN")
+        xip = xi - (gl / 2 + rule("Gat.b") / 2 + 0.12)
+        c.paint("poly", xi - gl / 2, b5y + s.w_ninv, xi + gl / 2, e3)     # M_NINV's gate up to the DYN bar
+        c.paint("poly", xip - pad, e3 - pad, xi + gl / 2, e3 + pad)
+        dv.poly_contact(c, xip, e3, "h")
     for x in (xdg, b6.gate("D2")):                           # M_D: gates tied to the drain (DYN)
         c.paint("poly", x - s.l_d / 2, e3, x + s.l_d / 2, b6y)
         dv.poly_contact(c, x, e3, "h")
-    dv.wire(c, "m1", [(xd5, b5y + s.w_ae / 2), (xd5, e3), (xip, e3)], m1w)
+    if dyn0_stage:
+        dv.wire(c, "m1", [(xd5, b5y + s.w_ae / 2), (xd5, e3), (xip, e3)], m1w)
+    else:                                                    # the DYN bar: the via and both gates
+        xd5 = b6.gate("D2")
+        dv.wire(c, "m1", [(min(x_dyn, xdg), e3), (xd5, e3)], m1w)
     dv.via1(c, x_dyn, e3, m1_dir="h")
     # DYN drain onto the DYN column: the via as near the drain as a Metal2 space off the strap
     strap_lo = min(m2["vdd_x"], r.pitch_x - m2["vss_x"]) - m2w / 2
@@ -297,30 +324,40 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     y_l6 = b6top - enc + rule("M1.b") + m1w / 2               # LBL: second finger's source, over the band
     xl6 = b6.contacts["LBL"]
     dv.wire(c, "m1", [(xl6[0], b6y + s.w_d / 2), (xl6[0], y_l6), (xl6[1], y_l6), (xl6[1], b6y + s.w_d / 2)], m1w)
-    # OUT via above M_NINV, a Metal1 space over its contacts (no notch against its own drain
-    # strip, none against the centre VSS contact), clear of the CLK via on e2
-    yov = _up(b5y + s.w_ninv - enc + rule("M1.b") + rule("V1.a") / 2 + rule("V1.c1"))
-    dv.wire(c, "m1", [(x_out, b5y + s.w_ninv / 2), (x_out, yov)], m1w)   # from M_NINV's drain strip
-    dv.via1(c, x_out, yov, m1_dir="v")
+    if dyn0_stage:
+        # OUT via above M_NINV, a Metal1 space over its contacts (no notch against its own drain
+        # strip, none against the centre VSS contact), clear of the CLK via on e2
+        yov = _up(b5y + s.w_ninv - enc + rule("M1.b") + rule("V1.a") / 2 + rule("V1.c1"))
+        dv.wire(c, "m1", [(x_out, b5y + s.w_ninv / 2), (x_out, yov)], m1w)   # from M_NINV's drain strip
+        dv.via1(c, x_out, yov, m1_dir="v")
     need = max(b6top + rule("pSD.j") + rule("pSD.c1") + th,
                y_l6 + m1w / 2 + rule("M1.b") + r["rails"]["width"] / 2)
     if need > H + 1e-9:
-        raise r.error(f"head_partitioned.height = {H} is too low for these sizes (needs {_up(need)})")
+        raise r.error(f"{'head_partitioned' if dyn0_stage else 'head_partitioned_dyn1'}.height = {H} "
+                      f"is too low for these sizes (needs {_up(need)})")
 
     # --- Metal2 columns, Metal1 spines, Metal3 tracks ---------------------------------------------
     dv.wire(c, "m2", [(x_lbl, H), (x_lbl, b3y + s.w_k / 2)], m2w)
-    dv.wire(c, "m2", [(x_dyn, t2), (x_dyn, e3), (x_dv, e3), (x_dv, b6y + s.w_d / 2)], m2w)
-    dv.wire(c, "m2", [(x_clk, t1), (x_clk, e2)], m2w)
-    dv.wire(c, "m2", [(x_oc, y_ov1), (x_oc, yov), (x_out, yov)], m2w)
+    dv.wire(c, "m2", [(x_dyn, t2 if dyn0_stage else 0), (x_dyn, e3), (x_dv, e3), (x_dv, b6y + s.w_d / 2)], m2w)
+    if dyn0_stage:
+        dv.wire(c, "m2", [(x_clk, t1), (x_clk, e2)], m2w)
+        dv.wire(c, "m2", [(x_oc, y_ov1), (x_oc, yov), (x_out, yov)], m2w)
     sp = rule("M1.a") / 2                                     # half a spine; the mirror adds the rest
     c.paint("m1", xc - sp, 0, xc, b4y + s.w_dl / 2)          # VDD spine
     c.paint("m1", xc - sp, tv - m1w / 2, xc, H)              # VSS spine
     c.label("LBL", "m2", c.paint("m2", x_lbl - m2w / 2, H - m2w, x_lbl + m2w / 2, H))
-    c.port("CLK", "m3", c.paint("m3", 0, hh["clk_y"] - m3w / 2, W2, hh["clk_y"] + m3w / 2), "input", "clock")
-    c.port("BIAS", "m3", c.paint("m3", 0, hh["bias_y"] - m3w / 2, W2, hh["bias_y"] + m3w / 2), "input")
+    if dyn0_stage:
+        c.port("CLK", "m3", c.paint("m3", 0, hh["clk_y"] - m3w / 2, W2, hh["clk_y"] + m3w / 2), "input", "clock")
+        c.port("BIAS", "m3", c.paint("m3", 0, hh["bias_y"] - m3w / 2, W2, hh["bias_y"] + m3w / 2), "input")
+    else:                                                    # Dyn-0 leaves through the bottom edge
+        c.port("DYN", "m2", c.paint("m2", x_dyn - m2w / 2, 0, x_dyn + m2w / 2, m2w), "inout")
     c.label("DYN", "m1", box(xd5 - m1w / 2, e3 - m1w / 2, xd5 + m1w / 2, e3 + m1w / 2))
     c.label("N1_", "m1", box(xn1b - m1w / 2, yj - m1w / 2, xn1b + m1w / 2, yj + m1w / 2))
     c.label("VDDL", "m1", box(xdlp - m1w / 2, yg1 - m1w / 2, xdlp + m1w / 2, yg1 + m1w / 2))
+    if not dyn0_stage:
+        c.geometry = dict(t4=t4, y2=y2, y1=y1, b3y=b3y, b3top=b3top, yg1=yg1, yg2=yg2, yj=yj, b4y=b4y,
+                          tv=tv, e3=e3, b6y=b6y, b6top=b6top, x_dyn=x_dyn, xdg=xdg, xdg2=b6.gate("D2"))
+        return c
     c.label("KP", "m1", box(b1.contact("KP") - m1w / 2, b1y + enc, b1.contact("KP") + m1w / 2, b1y + s.w_pre - enc))
     c.geometry = dict(b1y=b1y, t1=t1, t2=t2, t3=t3, b2y=b2y, t4=t4, y2=y2, y1=y1, b3y=b3y,
                       b3top=b3top, yg1=yg1, yg2=yg2, yj=yj, b4y=b4y, ta=ta, tv=tv, b5y=b5y,
@@ -333,19 +370,21 @@ LABELS = {"LBL": ("LBL0", "LBL1"), "DYN": ("DYN0", "DYN1"), "N1_": ("N1_0", "N1_
           "VDDL": ("VDDL0", "VDDL1"), "KP": ("KP0", "KP1")}
 
 
-def create_head(r: Rules, s: Sizes = Sizes(), name: str = HEAD) -> Cell:
-    """The head slice alone (DRC between tap cells; it has its own taps)."""
-    hp = r["head_partitioned"]
-    half = head_half(r, s)
+def create_head(r: Rules, s: Sizes = Sizes(), name: str = HEAD, dyn0_stage: bool = True) -> Cell:
+    """The head slice alone (DRC between tap cells; it has its own taps). dyn0_stage=False: the
+    Dyn-1 part alone (see head_half), ports DYN0/DYN1 at the bottom edge."""
+    hp = r["head_partitioned" if dyn0_stage else "head_partitioned_dyn1"]
+    half = head_half(r, s, dyn0_stage)
     c = hd.mirror_halves(name, r, half, {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK"),
-                                         "BIAS": ("BIAS", "BIAS")}, LABELS,
+                                         "BIAS": ("BIAS", "BIAS"), "DYN": ("DYN0", "DYN1")}, LABELS,
                          height=hp["height"], nwell_y=hp["nwell_y"])
     c.geometry = half.geometry
     return c
 
 
-def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
-    head = create_head(r, s)
+def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME, dyn0_stage: bool = True,
+                  head_name: str = HEAD) -> Cell:
+    head = create_head(r, s, head_name, dyn0_stage)
     blk = hd.local_block(name, r, head)
     for nm, layer, rr in head.labels:        # local_block keeps the head's ports, not its labels
         if nm.startswith(("DYN", "N1_", "VDDL", "KP")):

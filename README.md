@@ -56,10 +56,14 @@ python -m keeperbench.characterise compare --corner tt        # characteriser ag
 | `gbl_merge` | N-input dynamic OR merging the local blocks (fan-in a parameter, 8 drawn) |
 | `rs_driver` | footed domino read-select driver, pitch-matched to a bit-cell row |
 | `okb_inv_2`, `okb_clkbuf_2`, `okb_clkbuf_4` | static row cells on the kit's CoreSite, with Liberty |
+| `lbl_dyn1_part`, `dyn0_stage` | a diode-partitioned block keeping only its Dyn-1 part, and the shared Dyn-0 stage of a port |
 | `column_<variant>` | 64 x 1 read column: 4 blocks, 2 merges, 128 drivers, the clock buffer |
+| `column_partitioned_merged` | diode-partitioned column as seed 000 draws it: the 4 blocks' partition diodes on one Dyn-0 per port (no merge) |
 
 Each cell has a hand-written CDL in `cdl/`, a generator module in `src/keeperbench/cells/`, a
-committed LEF and Verilog model; the row cells also Liberty at tt and ss.
+committed LEF and Verilog model; the row cells also Liberty at tt and ss. The columns' LEF is a
+BLOCK macro (OBS over the whole box on each drawn layer, Metal1 to Metal4, pins cut out) and
+their Verilog model times CLKIN -> Q from the tt read of the extracted column.
 
 ## The study
 
