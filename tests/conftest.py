@@ -42,14 +42,3 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("time per stage (summed over its tests; stages run in parallel)")
     for stage, t in sorted(_STAGE.items()):
         tr.write_line(f"{t / 60:6.1f} min  {stage}")
-
-
-# --- longest stages first, so that no worker is left with one long file at the end ------------
-# Order by the stage times measured on 2 cores (the summary above); the rest keep their order.
-LONG_FIRST = ("test_60_static_ref.py", "test_55_rowcells.py", "test_42_lbl_ccd_ckccd.py",
-              "test_72_column_partitioned.py", "test_71_column_footer.py")
-
-
-def pytest_collection_modifyitems(items):
-    rank = {name: i for i, name in enumerate(LONG_FIRST)}
-    items.sort(key=lambda it: rank.get(Path(str(it.fspath)).name, len(LONG_FIRST)))
