@@ -461,13 +461,17 @@ def compare_committed(name: str, build: Path | None = None) -> dict[str, bool]:
 # ---------------------------------------------------------------------------------------------
 # local bit-line blocks (every domino variant shares the behaviour; delays are its own)
 # ---------------------------------------------------------------------------------------------
+def bus(names: list[str]) -> str:
+    """Verilog concatenation of bit names given LSB first: {N_last, ..., N_0}."""
+    return "{" + ", ".join(reversed(names)) + "}"
+
+
 def block_storage(words: int) -> list[str]:
     """Model lines of a block's select buses rs0/rs1 and its storage q, written from DIN while
     WWL_i is high."""
-    cat = lambda names: "{" + ", ".join(reversed(names)) + "}"   # noqa: E731
-    return [f"wire [{words - 1}:0] rs0 = {cat([f'RS0_{i}' for i in range(words)])};",
-            f"wire [{words - 1}:0] rs1 = {cat([f'RS1_{i}' for i in range(words)])};",
-            f"wire [{words - 1}:0] wwl = {cat([f'WWL_{i}' for i in range(words)])};",
+    return [f"wire [{words - 1}:0] rs0 = {bus([f'RS0_{i}' for i in range(words)])};",
+            f"wire [{words - 1}:0] rs1 = {bus([f'RS1_{i}' for i in range(words)])};",
+            f"wire [{words - 1}:0] wwl = {bus([f'WWL_{i}' for i in range(words)])};",
             f"reg [{words - 1}:0] q;",
             "integer i;",
             "always @(wwl or DIN)",

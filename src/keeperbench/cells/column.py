@@ -360,7 +360,7 @@ def verilog_model(name: str, m: dict | None = None) -> str:
     of the phase. The write word lines are not pins of the read column: the storage q is set by
     the testbench (as the benches set it with .ic). Delay: CLKIN -> Qp, the tt clock-to-output
     of the extracted column's steady-state read (measured on port 1; port 0 is its mirror)."""
-    from keeperbench.views import _ns, write_verilog
+    from keeperbench.views import _ns, bus, write_verilog
     m = m or {}
     words = WORDS_PER_BLOCK * BLOCKS
     sp: dict[str, float] = {}
@@ -372,10 +372,9 @@ def verilog_model(name: str, m: dict | None = None) -> str:
     sel = {p: [f"SEL{p}_{i}" for i in range(words)] for p in (0, 1)}
     ports = ([("input", "CLKIN"), ("input", "DIN"), ("output", "Q0"), ("output", "Q1")]
              + [("input", n) for n in sel[0] + sel[1]] + [("inout", "VDD"), ("inout", "VSS")])
-    cat = lambda names: "{" + ", ".join(reversed(names)) + "}"   # noqa: E731
     body = [
-        f"wire [{words - 1}:0] sel0 = {cat(sel[0])};",
-        f"wire [{words - 1}:0] sel1 = {cat(sel[1])};",
+        f"wire [{words - 1}:0] sel0 = {bus(sel[0])};",
+        f"wire [{words - 1}:0] sel1 = {bus(sel[1])};",
         f"reg [{words - 1}:0] q;",
         "reg o0, o1;",
         "always @(CLKIN or sel0 or sel1 or q) begin",
