@@ -10,14 +10,14 @@
 * bulk stays on VSS (substrate). The storage inverters and the write devices keep VSS.
 .SUBCKT bitcell_rg LBL0 LBL1 DIN RS0 RS1 WWL RGND0 RGND1 VDD VSS
 MP1 Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MN1 Q QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MN1 Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MP2 QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MN2 QB Q VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNW1 Q WWL DIN VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNW2 QB WWL X VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNX X DIN VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNR0S LBL0 RS0 Y0 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNR0D Y0 QB RGND0 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNR1S LBL1 RS1 Y1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MNR1D Y1 Q RGND1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MN2 QB Q VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNW1 Q WWL DIN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNW2 QB WWL X VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNX X DIN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNR0S LBL0 RS0 Y0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNR0D Y0 QB RGND0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNR1S LBL1 RS1 Y1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MNR1D Y1 Q RGND1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 .ENDS bitcell_rg

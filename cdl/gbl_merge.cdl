@@ -4,21 +4,21 @@
 * Inputs IN0..IN7 are local-block outputs (low in precharge, rising on a read): they are
 * monotonic in evaluate, so the pull-down network needs no clocked foot.
 *   MP_PRE   precharge PMOS, gate CLK: X high while CLK is low
-*   MN_PDi   one pull-down per input, X to VSS, 0.60 um (drawn sharing source/drain contacts)
+*   MN_PDi   one pull-down per input, X to VSS, 1.60 um (drawn sharing source/drain contacts)
 *   MP_K     keeper PMOS, gate OUT, minimum size (the same strength as the local block's keeper)
 *   MP_INV / MN_INV  output inverter, high-skew (OUT rises on a read): OUT = IN0 | ... | IN7
 * A 64-word column (4 local blocks of 16) uses IN0..IN3 and ties IN4..IN7 to VSS.
 .SUBCKT gbl_merge IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 CLK OUT VDD VSS
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_K X OUT VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MN_PD0 X IN0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD1 X IN1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD2 X IN2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD3 X IN3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD4 X IN4 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD5 X IN5 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD6 X IN6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MN_PD7 X IN7 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MP_INV OUT X VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN_PD0 X IN0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD1 X IN1 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD2 X IN2 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD3 X IN3 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD4 X IN4 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD5 X IN5 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD6 X IN6 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MN_PD7 X IN7 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1
+MP_INV OUT X VDD VDD sg13_lv_pmos w=2.50u l=0.13u ng=1 m=1
 MN_INV OUT X VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ENDS gbl_merge

@@ -34,10 +34,10 @@ XR14 LBL0 LBL1 DIN RS0_14 RS1_14 WWL_14 VDD VSS bitcell
 XR15 LBL0 LBL1 DIN RS0_15 RS1_15 WWL_15 VDD VSS bitcell
 MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_K0 LBL0 OUT0 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
-MP_INV0 OUT0 LBL0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_INV0 OUT0 LBL0 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_INV0 OUT0 LBL0 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MN_INV0 OUT0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_K1 LBL1 OUT1 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
-MP_INV1 OUT1 LBL1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_INV1 OUT1 LBL1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_INV1 OUT1 LBL1 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MN_INV1 OUT1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ENDS lbl_footless

@@ -7,6 +7,7 @@ import sys
 
 from keeperbench.cells import names
 from keeperbench.corners import CORNERS
+from keeperbench import spice
 from keeperbench.errors import FlowError
 from keeperbench.flow import CellFlow
 
@@ -28,9 +29,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--no-size", action="store_true", help="skip keeper sizing (use the drawn keepers)")
     p.add_argument("--only", nargs="+", help="only these variants (and/or static_ref)")
     sub.add_parser("report", help="rewrite reports/study.md from the study's JSON results")
-    p = sub.add_parser("size", help="keeper sizing on extracted layout (UNA and hold), JSON out")
+    p = sub.add_parser("size", help="keeper sizing of a local block (UNA and hold), or the speed sweep "
+                                    "of a column, on drawn and extracted layout; JSON out")
     p.add_argument("cell")
     p.add_argument("--first", action="store_true", help="stop at the first size that passes")
+    p.add_argument("--no-una", action="store_true", help="column sweep: skip the UNA of each point")
     p = sub.add_parser("measure", help="run the cell's benches on the extracted netlist; JSON out")
     p.add_argument("cell")
     p.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -63,6 +66,10 @@ def _run(a) -> int:
         from keeperbench import sizing
         from keeperbench.cells import get
         mod = get(a.cell)
+        if hasattr(mod, "SWEEP"):
+            res = sizing.sweep(mod, a.rules, procs=spice.workers(), una=not a.no_una)
+            print(json.dumps(res, indent=2, sort_keys=True))
+            return 0 if res["best"] else 1
         if not hasattr(mod, "KEEPER_LADDER"):
             raise FlowError("has no keeper to size", cell=a.cell, step="size")
         res = sizing.size_keeper(mod, a.rules, full_table=not a.first)

@@ -23,14 +23,18 @@ READ_WORD = 63
 TCLK = 6e-9
 TSTEP = "20p"          # max step: the read delay equals a 10 ps run's to 0.1 % (column_ckccd, ss)
                        # in half the time (10 ps equalled a 5 ps run's to 0.1 ps, column_footless)
-OPTIONS = "klu"        # KLU: 1.5x faster on the column, results identical to the default solver
+OPTIONS = "klu"
+# Stage probes of the read path (word 63, port 1), where the column draws them: the head output
+# (global line) of the top block and the merge's dynamic node. Columns without them (a shared
+# Dyn-0 stage) report the stages they have.
+STAGE_PROBES = ["LOUT1_B3", "MX1"]        # KLU: 1.5x faster on the column, results identical to the default solver
 
 
 def load(netlist: Path, name: str, extra: dict | None = None) -> lb.Block:
     probes = ([f"Q_{i}" for i in range(WORDS)] + [f"RS1_{i}" for i in range(WORDS)]
               + [f"RS0_{i}" for i in range(WORDS)] + [f"WWL_{i}" for i in range(WORDS)]
               + [f"LBL{p}_B{k}" for p in (0, 1) for k in range(4)] + ["CLK"])
-    text, ports = nl.for_sim(netlist, name, probes)
+    text, ports = nl.for_sim(netlist, name, probes + nl.present(netlist, STAGE_PROBES))
     return lb.Block(name, text, ports, extra or {})
 
 
@@ -76,6 +80,7 @@ def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
         f".meas tran t_read1 trig v(rs1_{w}) val={v / 2:.6g} rise=1 targ v(q1) val={v / 2:.6g} rise=1",
         f".meas tran t_clk trig v(clkin) val={v / 2:.6g} rise=2 targ v(q1) val={v / 2:.6g} rise=2",
         f".meas tran t_clk_rs trig v(clkin) val={v / 2:.6g} rise=2 targ v(rs1_{w}) val={v / 2:.6g} rise=2",
+        *_stage_meas(b, v, w),
         f".meas tran q_low_pre find v(q1) at={t1 + T / 2 - 10e-12:.6g}",
         f".meas tran q_high_eval find v(q1) at={t2 - 10e-12:.6g}",
         f".meas tran q_max_idle max v(q1) from={t2 + T / 2:.6g} to={t3:.6g}",
@@ -89,7 +94,21 @@ def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
             "q_low_in_precharge_v": r["q_low_pre"], "q_high_in_evaluate_v": r["q_high_eval"],
             "idle_q_max_v": r["q_max_idle"],
             "energy_read_j": r["e_sup_read"] + v * r["q_in_read"], "energy_read_supply_j": r["e_sup_read"],
-            "energy_idle_j": r["e_sup_idle"] + v * r["q_in_idle"], "tclk_s": T, "read_word": w}
+            "energy_idle_j": r["e_sup_idle"] + v * r["q_in_idle"], "tclk_s": T, "read_word": w,
+            "stages_s": {k[2:]: r[k] for k in r if k.startswith("s_")}}
+
+
+def _stage_meas(b: lb.Block, v: float, w: int) -> list[str]:
+    """Stage by stage in the measured (second) read, 50 % to 50 %: RS -> local bit line falls
+    -> head output (global line) rises -> merge node falls -> Q rises."""
+    h = f"{v / 2:.6g}"
+    chain = [(f"rs1_{w}", "rise"), ("lbl1_b3", "fall")]
+    chain += [(n.lower(), e) for n, e in (("LOUT1_B3", "rise"), ("MX1", "fall")) if n in b.ports]
+    chain += [("q1", "rise")]
+    out = []
+    for (a, ea), (z, ez) in zip(chain, chain[1:]):
+        out.append(f".meas tran s_{a}_{z} trig v({a}) val={h} {ea}=2 targ v({z}) val={h} {ez}=2")
+    return out
 
 
 def _energy(t0: float, t1: float, tag: str) -> str:
@@ -154,24 +173,29 @@ def una_excess_at(b: lb.Block, c: Corner, run_dir: Path, amp: float) -> float:
 
 
 def una(b: lb.Block, c: Corner, run_dir: Path, points: int | None = None) -> dict:
-    """UNA, average definition, by the same parallel grid refinement as the blocks' (to 2 mV)."""
-    points = points or max(4, spice.workers())
-    lo, hi, rnd = 0.0, lb.UNA_TOP * c.vdd, 0
-    immune = False
+    """UNA, average definition, by bisection of the noise amplitude to lb.UNA_RES (2 mV): one
+    ngspice process at a time (about 10 runs), so that corners run side by side. The top of the
+    bracket (UNA_TOP x VDD) is tried first: no flip there means immune up to it. `points` is
+    accepted for the old grid's callers and ignored."""
+    lo, hi = 0.0, lb.UNA_TOP * c.vdd
+    tried = {}
+
+    def excess(a: float) -> float:
+        r = spice.run(_noise_job(b, c, run_dir, a, f"col_una_{a * 1000:.1f}mV"))
+        tried[round(a, 6)] = r["out_avg"] - r["in_avg"]
+        return tried[round(a, 6)]
+
+    if excess(hi) < 0:
+        return {"una_avg_v": hi, "una_avg_immune_to_top": True, "una_target_v": c.una_target,
+                "una_runs": len(tried)}
     while hi - lo > lb.UNA_RES:
-        n = points if rnd else points - 1
-        grid = [lo + (hi - lo) * (i + 1) / (n + 1) for i in range(n)] + ([hi] if rnd == 0 else [])
-        res = spice.run_many([_noise_job(b, c, run_dir, a, f"col_una_{rnd}_{a * 1000:.1f}mV") for a in grid])
-        pts = sorted((a, r["out_avg"] - r["in_avg"]) for a, r in zip(grid, res))
-        fail = [a for a, e in pts if e >= 0]
-        if rnd == 0 and not fail:
-            immune, lo = True, hi
-            break
-        first = min(fail) if fail else hi
-        below = [a for a, e in pts if a < first]
-        hi, lo = first, (max(below) if below else lo)
-        rnd += 1
-    return {"una_avg_v": (lo + hi) / 2, "una_avg_immune_to_top": immune, "una_target_v": c.una_target}
+        mid = (lo + hi) / 2
+        if excess(mid) >= 0:
+            hi = mid
+        else:
+            lo = mid
+    return {"una_avg_v": (lo + hi) / 2, "una_avg_immune_to_top": False, "una_target_v": c.una_target,
+            "una_runs": len(tried)}
 
 
 def verilog_check(model: Path, name: str, read: dict, v: float, run_dir: Path) -> list[str]:

@@ -77,6 +77,12 @@ def inline_includes(path: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+def present(path: Path, nodes: list[str]) -> list[str]:
+    """The nodes of the list that the netlist names (optional probes)."""
+    text = path.read_text()
+    return [n for n in nodes if re.search(rf"(?<![\w#$.]){re.escape(n)}(?![\w#$])", text)]
+
+
 def for_sim(path: Path, name: str, expose_nodes: list[str] = ()) -> tuple[str, list[str]]:
     """Netlist text ready to include in a bench (hand CDL's M devices become X calls), and its ports."""
     text = inline_includes(path)

@@ -33,6 +33,8 @@ SCHEMA: dict[str, tuple[str, ...]] = {
                  "out0_x"),
     # current-comparison head (lbl_ccd): validated in _validate_head_ccd
     "head_ccd": ("height", "nwell_y"),
+    # footless head with its sized output inverter (lbl_footless): validated like head_ccd
+    "head_footless": ("height", "nwell_y"),
     # diode-partitioned head and its replica mirror (lbl_partitioned): _validate_head_partitioned
     "head_partitioned": ("height", "nwell_y"),
     # shared-Dyn-0 partitioned column (column_partitioned_merged): _validate_dyn0_stage
@@ -75,6 +77,22 @@ def load(path: Path | str | None = None) -> Rules:
     r = Rules(data, path)
     _validate(r)
     return r
+
+
+def override(r: Rules, values: dict) -> Rules:
+    """A copy of the template with some numbers replaced ({"section.key": value}), validated like
+    the file: a sweep point of `keeperbench size` (the file itself holds the chosen point)."""
+    import copy
+    d = copy.deepcopy(r.data)
+    for k, v in values.items():
+        sec, key = k.split(".", 1)
+        if sec not in d or key not in d[sec]:
+            raise r.error(f"override of unknown number {k}")
+        v = [round(x / GRID) * GRID for x in v] if isinstance(v, list) else round(v / GRID) * GRID
+        d[sec][key] = [round(x, 4) for x in v] if isinstance(v, list) else round(v, 4)
+    o = Rules(d, r.path)
+    _validate(o)
+    return o
 
 
 def _validate(r: Rules) -> None:
@@ -155,6 +173,7 @@ def _validate(r: Rules) -> None:
     _validate_periphery(r)
     _validate_slice_rg(r)
     _validate_head_ccd(r)
+    _validate_head_ccd(r, "head_footless")
     _validate_head_partitioned(r)
     _validate_dyn0_stage(r)
 
@@ -227,21 +246,21 @@ def _validate_slice_rg(r: Rules) -> None:
 
 
 # --- current-comparison head (lbl_ccd): [head_ccd] ------------------------------------------------
-def _validate_head_ccd(r: Rules) -> None:
+def _validate_head_ccd(r: Rules, sec: str = "head_ccd") -> None:
     """The head's tracks (clk_y, bias_y) are shared: the taller head must hold them inside, off
     its VSS rail, and in its NWell part. Whether the devices fit is the cell's own check."""
     d = r.data
-    hc, hh = d["head_ccd"]["height"], d["head"]["height"]
+    hc, hh = d[sec]["height"], d["head"]["height"]
     if hc < hh:
-        raise r.error(f"head_ccd.height = {hc} is lower than head.height = {hh}; the current-"
-                      "comparison head only adds rows to the head")
+        raise r.error(f"{sec}.height = {hc} is lower than head.height = {hh}; a variant's head "
+                      "only adds rows to the head")
     half, m3w = d["rails"]["width"] / 2, d["metal3"]["width"]
     for k in ("clk_y", "bias_y"):
         if d["head"][k] + m3w / 2 > hc - half:
-            raise r.error(f"head.{k} lies on the VSS rail of the head_ccd slice")
-    nw = d["head_ccd"]["nwell_y"]
+            raise r.error(f"head.{k} lies on the VSS rail of the {sec} slice")
+    nw = d[sec]["nwell_y"]
     if not d["head"]["nwell_y"] <= nw < hc - half:
-        raise r.error(f"head_ccd.nwell_y = {nw} must lie between head.nwell_y and the VSS rail")
+        raise r.error(f"{sec}.nwell_y = {nw} must lie between head.nwell_y and the VSS rail")
 
 
 # --- diode-partitioned head (lbl_partitioned, replica_bias): [head_partitioned] -------------------

@@ -89,3 +89,86 @@ def size_keeper(mod, rule_file=None, full_table: bool = True) -> dict:
            if weakest["meets_una"] else "the UNA target binds: first keeper reaching 0.3 VDD"}
     write_json(BUILD / mod.NAME / "sizing.json", res)
     return res
+
+
+# --- speed sweep of a column on drawn and extracted layout (issue 12) ----------------------------
+def sweep_points(mod) -> list[dict]:
+    """The base point (the generators' defaults) and, one knob at a time, every other value of
+    each knob with the rest at the base: the exploration around the chosen point."""
+    base = dict(mod.SWEEP_BASE)
+    pts = [dict(base)]
+    for k, vals in mod.SWEEP.items():
+        for v in vals:
+            if v != base[k]:
+                pts.append({**base, k: v})
+    return pts
+
+
+def _tag(p: dict) -> str:
+    def f(v):
+        return "x".join(f"{x:g}" for x in v) if isinstance(v, (tuple, list)) else f"{v:g}"
+    return "_".join(f"{k}{f(v)}" for k, v in sorted(p.items()))
+
+
+def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
+    """Re-draw, re-extract and re-measure one point: read at tt and ss (delay, energy, stages),
+    the core area (without the drivers), UNA at tt (bisection)."""
+    from keeperbench import colbench as cb
+    from concurrent.futures import ThreadPoolExecutor
+    rp, kw = mod.sweep_point(r, p)
+    lay = mod.create_layout(rp, **kw)
+    gds = magic.draw(lay, out)
+    net = magic.extract(gds, lay.name, out / f"{lay.name}.pex.spice")
+    b = cb.load(net, lay.name)
+    with ThreadPoolExecutor(3) as ex:
+        fut = {cn: ex.submit(cb.run_read, b, corner(cn), out / f"sim_{cn}") for cn in ("tt", "ss")}
+        fu = ex.submit(cb.una, b, corner("tt"), out / "una_tt") if una else None
+        reads = {cn: f.result() for cn, f in fut.items()}
+        u = fu.result() if fu else {}
+    res = {"point": {k: list(v) if isinstance(v, tuple) else v for k, v in p.items()},
+           "area_core_um2": round(lay.height * (lay.width - 2 * mod.driver_width(rp)), 3),
+           "area_column_um2": lay.area}
+    for cn, rd in reads.items():
+        res[f"read_delay_{cn}_s"] = rd["read_delay_s"]
+        res[f"energy_read_{cn}_j"] = rd["energy_read_j"]
+        res[f"q_high_{cn}_v"] = rd["q_high_in_evaluate_v"]
+        res[f"stages_{cn}_s"] = rd["stages_s"]
+    if u:
+        res["una_tt_v"], res["una_tt_target_v"] = u["una_avg_v"], u["una_target_v"]
+    return res
+
+
+def sweep(mod, rule_file=None, procs: int = 2, una: bool = True) -> dict:
+    """`keeperbench size COLUMN`: every point tried is written to build/COLUMN/sweep.json (and kept
+    there as it goes); the chosen point is the fastest at ss that reads at both corners, meets
+    UNA >= 0.3 VDD at tt and keeps the core within 15 % of the reference area (column_footless
+    as first drawn, SWEEP_REF_AREA)."""
+    from concurrent.futures import ThreadPoolExecutor
+    r = rules.load(rule_file)
+    pts = sweep_points(mod)
+    done: list[dict] = []
+    path = BUILD / mod.NAME / "sweep.json"
+
+    def one(p):
+        progress(mod.NAME, f"sweep point {_tag(p)}")
+        res = sweep_one(mod, r, p, BUILD / mod.NAME / "sweep" / _tag(p), una=una)
+        done.append(res)
+        write_json(path, {"cell": mod.NAME, "points": done})
+        progress(mod.NAME, f"sweep {len(done)}/{len(pts)} done")
+        return res
+
+    with ThreadPoolExecutor(procs) as ex:
+        res = list(ex.map(one, pts))
+    ref = getattr(mod, "SWEEP_REF_AREA", None)
+    ok = [x for x in res
+          if x["q_high_ss_v"] > 0.9 * corner("ss").vdd and x["q_high_tt_v"] > 0.9 * corner("tt").vdd
+          and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
+          and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
+    best = min(ok, key=lambda x: x["read_delay_ss_s"]) if ok else None
+    out = {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(
+        (k, list(v) if isinstance(v, tuple) else v) for k, v in mod.SWEEP_BASE.items()),
+        "best": best and best["point"], "ref_area_core_um2": ref,
+        "rule": "fastest at ss among the points that read at tt and ss, UNA >= 0.3 VDD at tt, core "
+                "area <= 1.15 x the reference"}
+    write_json(path, out)
+    return out

@@ -72,7 +72,7 @@ def _stack_m1_m4(c: Cell, x: float, y: float, m2w: float, m3w: float) -> None:
 
 
 def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FAN_IN,
-                  template=None, replica=None, stage=None) -> Cell:
+                  template=None, replica=None, stage=None, block_sizes=None, merge_sizes=None) -> Cell:
     """template: the variant's view of the rule file (e.g. rules.slice_rg_view for a wider bit
     cell); its bit-column numbers (pitch, Metal2 straps and Din) are used for the bit column.
     replica: a bias slice (the leakage-replica mirror) placed under the clock buffer, VSS to VSS;
@@ -81,16 +81,20 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
     stage: a shared-node stage (e.g. dyn0_stage) in each merge's place, one per port (port 1's
     rotated by 180 degrees): the blocks then leave their port-p node as DYNp (no OUTp, and no
     CLK or BIAS of their own), every block's DYNp runs on ONE Metal4 track onto the stage's DYN
-    landing, and the stage's OUT is Qp."""
+    landing, and the stage's OUT is Qp.
+    block_sizes, merge_sizes: the variant's and the merge's Sizes (default: each generator's own
+    defaults, the chosen point of `keeperbench size`)."""
     col = r["column"]
     rv = template(r) if template else r
-    blk = variant.create_layout(r)                       # head + 16 rows
+    blk = (variant.create_layout(r, block_sizes) if block_sizes is not None     # head + 16 rows
+           else variant.create_layout(r))
     head_h = blk.height - WORDS_PER_BLOCK * r.height
     W = blk.width
     drv0 = rs_driver.create_layout(r, port=0, name="rs_driver_p0")
     drv1 = rs_driver.create_layout(r, port=1, name="rs_driver_p1")
     Wd = drv0.width
-    mrg = stage.create_layout(r) if stage else gbl_merge.create_layout(r, merge_fan_in)
+    mrg = (stage.create_layout(r) if stage else
+           gbl_merge.create_layout(r, merge_fan_in, merge_sizes or gbl_merge.Sizes()))
     exits = ("DYN0", "DYN1") if stage else ("OUT0", "OUT1")
     cbuf = get("okb_clkbuf_4").create_layout(r)
     hl = col["link_height"]
@@ -183,6 +187,10 @@ def create_column(r: Rules, variant, name: str, merge_fan_in: int = gbl_merge.FA
     # --- merges ------------------------------------------------------------------------------
     c.place(mrg, xb, plan["M0"])
     c.place(mrg, xb, plan["M1"], mirror_x=True, mirror_y=bool(stage))
+    for nm, layer, rr in ([] if stage else mrg.labels):      # the merges' dynamic nodes, probed
+        if nm == "X":
+            c.labels.append(("MX0", layer, rr.moved(xb, plan["M0"])))
+            c.labels.append(("MX1", layer, _flip(rr, mrg.height).moved(xb, plan["M1"])))
     if stage:
         # one landing per port: the stage's DYN (port 1's stage is rotated, its landing mirrored)
         din_ = _port(mrg, "DYN").rect

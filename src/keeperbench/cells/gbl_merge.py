@@ -41,10 +41,10 @@ COMPANIONS = {"gbl_merge4": {"layout": "create_four", "cdl": "gbl_merge4.cdl"},
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes (um)."""
-    wn_pd: float = 0.60       # each pull-down (gate = one local-block output)
+    wn_pd: float = 1.60       # each pull-down (gate = one local-block output); 0.60 in the first draft
     wp_pre: float = 0.30      # precharge and keeper band
     keeper_l: float = 0.13
-    wp_inv: float = 1.00      # output inverter PMOS (high-skew: the output rises on a read)
+    wp_inv: float = 2.50      # output inverter PMOS (high-skew: the output rises on a read); was 1.00
     wn_inv: float = 0.50      # output inverter NMOS
 
 

@@ -34,8 +34,10 @@ class Sizes:
     """Device sizes of the head (um). The keeper's strength is set by its length."""
     keeper_l: float = 1.00    # chosen by `keeperbench size lbl_footless` (build/.../sizing.json)
     wp_pre: float = 0.30      # band B width: precharge and keeper
-    wp_inv: float = 1.00      # output inverter PMOS (high-skew: the output rises on a read)
-    wn_inv: float = 0.50      # output inverter NMOS
+    wp_inv: float = 4.00      # output inverter PMOS (high-skew: the output rises on a read); it
+                              # drives the ~70 fF Metal4 global line (1.0 um: LBL -> OUT 361 ps, tt)
+    wn_inv: float = 0.30      # output inverter NMOS: narrow, so the inverter trips early as LBL falls
+                              # (0.50: 47 ps slower at ss; the noise margin pays for it)
 
 
 KEEPER_LADDER = (1.00, 0.80, 0.60, 0.45, 0.35, 0.25, 0.18, 0.13)   # Lk, weakest first (W = wp_pre)
@@ -53,7 +55,7 @@ def bench_block(netlist):
 
 def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     W2 = r.pitch_x / 2
-    hh = r["head"]
+    hh = {**r["head"], **r["head_footless"]}          # the head's tracks, this head's height
     c = Cell("half", W2, hh["height"])
     cw, enc, pad = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.a") / 2 + rule("Cnt.d")
     gl, m1w, m2w = rule("Gat.a"), r["metal1"]["width"], r["metal2"]["width"]
@@ -125,9 +127,10 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
 
 def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_footless_head") -> Cell:
     """The head slice alone (DRC between tap cells; it has its own taps)."""
+    hf = r["head_footless"]
     return hd.mirror_halves(name, r, head_half(r, s),
                             {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
-                            {"LBL": ("LBL0", "LBL1")})
+                            {"LBL": ("LBL0", "LBL1")}, height=hf["height"], nwell_y=hf["nwell_y"])
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
@@ -148,5 +151,5 @@ def measure(flow, netlist, corner, run_dir, only=None) -> dict:
     out.update(lb.run_all(blk, corner, run_dir, only))
     lay = flow.layout()
     out["area_block_um2"] = lay.area
-    out["area_head_um2"] = round(lay.width * flow.rules["head"]["height"], 4)
+    out["area_head_um2"] = round(lay.width * flow.rules["head_footless"]["height"], 4)
     return out

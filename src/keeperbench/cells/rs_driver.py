@@ -137,8 +137,10 @@ def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME, port: int = 0,
         c.paint(tap, 0, y - th, W, y + th)
         c.paint(cont, enc, y - th + enc, W - enc, y + th - enc)
         c.port(net, "m1", c.paint("m1", 0, y - hw, W, y + hw), "inout", use)
-    for x in nn.contacts["VSS"] + ni.contacts["VSS"]:
+    for x in nn.contacts["VSS"]:
         dv.wire(c, "m1", [(x, n0 + enc), (x, 0)], m1w)
+    for x in ni.contacts["VSS"]:                       # the inverter's band ends at n1, not n0
+        dv.wire(c, "m1", [(x, n1 - s.wn_inv + enc), (x, 0)], m1w)
     for x in pp.contacts["VDD"]:
         dv.wire(c, "m1", [(x, p1 - enc), (x, H)], m1w)
     for x in pi.contacts["VDD"]:
