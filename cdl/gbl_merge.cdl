@@ -7,6 +7,10 @@
 *   MN_PDi   one pull-down per input, X to VSS, 1.60 um (drawn sharing source/drain contacts)
 *   MP_K     keeper PMOS, gate OUT, minimum size (the same strength as the local block's keeper)
 *   MP_INV / MN_INV  output inverter, high-skew (OUT rises on a read): OUT = IN0 | ... | IN7
+* Issue 12 re-sized the pull-downs from 0.60 to 1.60 um and the output PMOS from 1.00 to 2.50 um:
+* in column_footless the merge stage (global line -> merge node -> Q) took 294 of 893 ps at tt.
+* Fan-in 4 (no tied-off inputs on X) was tried on the extracted column: 6 ps faster, not taken
+* (both ports' Metal4 tracks would then need a mirrored merge; see reports/study.md).
 * A 64-word column (4 local blocks of 16) uses IN0..IN3 and ties IN4..IN7 to VSS.
 .SUBCKT gbl_merge IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 CLK OUT VDD VSS
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

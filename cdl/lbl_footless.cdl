@@ -10,7 +10,13 @@
 *             gives UNA 0.75 V at tt, so the 0.36 V target does not bind; 0.30/1.00 holds the
 *             node through an evaluate phase at ss and ff, 125 C. A first draft at 0.30/0.13
 *             (K = 0.5) fought the read stack: 526 ps read delay against 356 ps at 1.00.
-*   MP_INVp / MN_INVp  output inverter, high-skew (the output rises on a read)
+*   MP_INVp / MN_INVp  output inverter, high-skew (the output rises on a read). It drives the
+*             column's global line (~70 fF of Metal4, half of it coupling to the next track).
+*             Issue 12 (speed at the users' margin) re-sized it from P 1.00 / N 0.50 um, which
+*             left LBL -> OUT at 361 ps of the column's 893 ps read (tt), to P 4.00 / N 0.30 um
+*             (head_footless: a taller head): the wide PMOS drives the line, the narrow NMOS
+*             moves the trip point up so the inverter fires early as LBL falls (N 0.50: 47 ps
+*             slower at ss). UNA, which was 0.75 V, pays for it; see reports/study.md.
 * Port 0 reads NOT Q (its stack hangs on QB), port 1 reads Q.
 .INCLUDE bitcell.cdl
 .SUBCKT lbl_footless CLK OUT0 OUT1 DIN RS0_0 RS0_1 RS0_2 RS0_3 RS0_4 RS0_5 RS0_6 RS0_7 RS0_8 RS0_9 RS0_10 RS0_11 RS0_12 RS0_13 RS0_14 RS0_15 

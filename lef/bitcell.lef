@@ -6,14 +6,14 @@ MACRO bitcell
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN bitcell 0 0 ;
-  SIZE 5.010 BY 3.100 ;
+  SIZE 5.010 BY 3.300 ;
   SYMMETRY X Y ;
   PIN DIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.995 0.000 2.195 3.100 ;
+        RECT 1.995 0.000 2.195 3.300 ;
     END
   END DIN
   PIN LBL0
@@ -21,7 +21,7 @@ MACRO bitcell
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.155 0.000 0.355 3.100 ;
+        RECT 0.155 0.000 0.355 3.300 ;
     END
   END LBL0
   PIN LBL1
@@ -29,7 +29,7 @@ MACRO bitcell
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.655 0.000 4.855 3.100 ;
+        RECT 4.655 0.000 4.855 3.300 ;
     END
   END LBL1
   PIN RS0
@@ -54,7 +54,7 @@ MACRO bitcell
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 2.950 5.010 3.250 ;
+        RECT 0.000 3.150 5.010 3.450 ;
     END
   END VDD
   PIN VSS
@@ -76,39 +76,41 @@ MACRO bitcell
   END WWL
   OBS
     LAYER Metal1 ;
-      RECT 0.995 0.150 1.155 0.990 ;
-      RECT 2.525 0.150 2.685 0.990 ;
-      RECT 3.855 0.150 4.015 0.990 ;
+      RECT 0.995 0.150 1.155 1.190 ;
+      RECT 2.525 0.150 2.685 1.190 ;
+      RECT 3.855 0.150 4.015 1.190 ;
       RECT 0.520 0.335 0.810 0.545 ;
       RECT 1.540 0.335 1.970 0.545 ;
       RECT 3.110 0.335 3.540 0.545 ;
       RECT 4.200 0.335 4.490 0.545 ;
       RECT 0.295 0.360 0.810 0.520 ;
       RECT 4.200 0.360 4.715 0.520 ;
-      RECT 0.105 0.710 0.405 1.010 ;
-      RECT 4.605 0.710 4.905 1.010 ;
-      RECT 0.945 0.730 1.205 0.990 ;
-      RECT 1.455 0.730 1.715 0.990 ;
-      RECT 1.505 0.730 1.665 2.760 ;
-      RECT 1.965 0.730 2.225 0.990 ;
-      RECT 2.015 0.730 2.175 1.380 ;
-      RECT 2.475 0.730 2.735 0.990 ;
-      RECT 3.295 0.730 3.555 0.990 ;
-      RECT 3.345 0.730 3.505 2.280 ;
-      RECT 3.805 0.730 4.065 0.990 ;
-      RECT 1.950 0.755 2.240 0.965 ;
-      RECT 2.015 1.220 2.905 1.380 ;
-      RECT 0.945 1.750 1.205 1.910 ;
-      RECT 0.995 1.750 1.155 2.950 ;
-      RECT 1.455 1.750 1.715 1.910 ;
-      RECT 3.295 1.750 3.555 1.910 ;
-      RECT 3.805 1.750 4.065 1.910 ;
-      RECT 3.855 1.750 4.015 2.950 ;
-      RECT 3.155 2.120 3.505 2.280 ;
-      RECT 1.455 2.600 1.715 2.760 ;
+      RECT 0.125 0.730 0.385 1.190 ;
+      RECT 0.945 0.730 1.205 1.190 ;
+      RECT 1.455 0.730 1.715 1.190 ;
+      RECT 1.505 0.730 1.665 2.960 ;
+      RECT 1.965 0.730 2.225 1.190 ;
+      RECT 2.015 0.730 2.175 1.580 ;
+      RECT 2.475 0.730 2.735 1.190 ;
+      RECT 3.295 0.730 3.555 1.190 ;
+      RECT 3.345 0.730 3.505 2.480 ;
+      RECT 3.805 0.730 4.065 1.190 ;
+      RECT 4.625 0.730 4.885 1.190 ;
+      RECT 0.105 0.810 0.405 1.110 ;
+      RECT 4.605 0.810 4.905 1.110 ;
+      RECT 1.950 0.855 2.240 1.065 ;
+      RECT 2.015 1.420 2.905 1.580 ;
+      RECT 0.945 1.950 1.205 2.110 ;
+      RECT 0.995 1.950 1.155 3.150 ;
+      RECT 1.455 1.950 1.715 2.110 ;
+      RECT 3.295 1.950 3.555 2.110 ;
+      RECT 3.805 1.950 4.065 2.110 ;
+      RECT 3.855 1.950 4.015 3.150 ;
+      RECT 3.155 2.320 3.505 2.480 ;
+      RECT 1.455 2.800 1.715 2.960 ;
     LAYER Metal2 ;
-      RECT 3.730 -0.145 3.930 3.100 ;
-      RECT 1.075 0.000 1.275 3.245 ;
+      RECT 3.730 -0.145 3.930 3.300 ;
+      RECT 1.075 0.000 1.275 3.445 ;
       RECT 1.585 0.290 1.785 1.010 ;
       RECT 3.155 0.290 3.355 1.010 ;
       RECT 0.565 0.295 0.765 1.425 ;

@@ -6,7 +6,7 @@ MACRO column_footless
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_footless 0 0 ;
-  SIZE 13.670 BY 240.460 ;
+  SIZE 13.670 BY 270.260 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 184.490 6.525 187.590 ;
+        RECT 6.325 208.090 6.525 211.390 ;
     END
   END DIN
   PIN Q0
@@ -37,7 +37,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 18.080 13.670 18.280 ;
+        RECT 6.835 23.080 13.670 23.280 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 24.390 2.095 24.590 ;
+        RECT 0.000 32.390 2.095 32.590 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 29.710 2.095 29.910 ;
+        RECT 0.000 38.110 2.095 38.310 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 55.390 2.095 55.590 ;
+        RECT 0.000 65.390 2.095 65.590 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 60.710 2.095 60.910 ;
+        RECT 0.000 71.110 2.095 71.310 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 61.590 2.095 61.790 ;
+        RECT 0.000 71.990 2.095 72.190 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 66.910 2.095 67.110 ;
+        RECT 0.000 77.710 2.095 77.910 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 67.790 2.095 67.990 ;
+        RECT 0.000 78.590 2.095 78.790 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 73.110 2.095 73.310 ;
+        RECT 0.000 84.310 2.095 84.510 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 123.160 2.095 123.360 ;
+        RECT 0.000 137.560 2.095 137.760 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 117.840 2.095 118.040 ;
+        RECT 0.000 131.840 2.095 132.040 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 116.960 2.095 117.160 ;
+        RECT 0.000 130.960 2.095 131.160 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 111.640 2.095 111.840 ;
+        RECT 0.000 125.240 2.095 125.440 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 30.590 2.095 30.790 ;
+        RECT 0.000 38.990 2.095 39.190 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 110.760 2.095 110.960 ;
+        RECT 0.000 124.360 2.095 124.560 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 105.440 2.095 105.640 ;
+        RECT 0.000 118.640 2.095 118.840 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 104.560 2.095 104.760 ;
+        RECT 0.000 117.760 2.095 117.960 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 99.240 2.095 99.440 ;
+        RECT 0.000 112.040 2.095 112.240 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 98.360 2.095 98.560 ;
+        RECT 0.000 111.160 2.095 111.360 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 93.040 2.095 93.240 ;
+        RECT 0.000 105.440 2.095 105.640 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 92.160 2.095 92.360 ;
+        RECT 0.000 104.560 2.095 104.760 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 86.840 2.095 87.040 ;
+        RECT 0.000 98.840 2.095 99.040 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 85.960 2.095 86.160 ;
+        RECT 0.000 97.960 2.095 98.160 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 80.640 2.095 80.840 ;
+        RECT 0.000 92.240 2.095 92.440 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 35.910 2.095 36.110 ;
+        RECT 0.000 44.710 2.095 44.910 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 79.760 2.095 79.960 ;
+        RECT 0.000 91.360 2.095 91.560 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 74.440 2.095 74.640 ;
+        RECT 0.000 85.640 2.095 85.840 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 134.780 2.095 134.980 ;
+        RECT 0.000 155.180 2.095 155.380 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 140.100 2.095 140.300 ;
+        RECT 0.000 160.900 2.095 161.100 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 140.980 2.095 141.180 ;
+        RECT 0.000 161.780 2.095 161.980 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 146.300 2.095 146.500 ;
+        RECT 0.000 167.500 2.095 167.700 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 147.180 2.095 147.380 ;
+        RECT 0.000 168.380 2.095 168.580 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 152.500 2.095 152.700 ;
+        RECT 0.000 174.100 2.095 174.300 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 153.380 2.095 153.580 ;
+        RECT 0.000 174.980 2.095 175.180 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 158.700 2.095 158.900 ;
+        RECT 0.000 180.700 2.095 180.900 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 36.790 2.095 36.990 ;
+        RECT 0.000 45.590 2.095 45.790 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 159.580 2.095 159.780 ;
+        RECT 0.000 181.580 2.095 181.780 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 164.900 2.095 165.100 ;
+        RECT 0.000 187.300 2.095 187.500 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 165.780 2.095 165.980 ;
+        RECT 0.000 188.180 2.095 188.380 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 171.100 2.095 171.300 ;
+        RECT 0.000 193.900 2.095 194.100 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 171.980 2.095 172.180 ;
+        RECT 0.000 194.780 2.095 194.980 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 177.300 2.095 177.500 ;
+        RECT 0.000 200.500 2.095 200.700 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 178.180 2.095 178.380 ;
+        RECT 0.000 201.380 2.095 201.580 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 183.500 2.095 183.700 ;
+        RECT 0.000 207.100 2.095 207.300 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 233.550 2.095 233.750 ;
+        RECT 0.000 260.350 2.095 260.550 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 228.230 2.095 228.430 ;
+        RECT 0.000 254.630 2.095 254.830 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 42.110 2.095 42.310 ;
+        RECT 0.000 51.310 2.095 51.510 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 227.350 2.095 227.550 ;
+        RECT 0.000 253.750 2.095 253.950 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 222.030 2.095 222.230 ;
+        RECT 0.000 248.030 2.095 248.230 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 221.150 2.095 221.350 ;
+        RECT 0.000 247.150 2.095 247.350 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.830 2.095 216.030 ;
+        RECT 0.000 241.430 2.095 241.630 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 214.950 2.095 215.150 ;
+        RECT 0.000 240.550 2.095 240.750 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 209.630 2.095 209.830 ;
+        RECT 0.000 234.830 2.095 235.030 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 208.750 2.095 208.950 ;
+        RECT 0.000 233.950 2.095 234.150 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 203.430 2.095 203.630 ;
+        RECT 0.000 228.230 2.095 228.430 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 202.550 2.095 202.750 ;
+        RECT 0.000 227.350 2.095 227.550 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 197.230 2.095 197.430 ;
+        RECT 0.000 221.630 2.095 221.830 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 42.990 2.095 43.190 ;
+        RECT 0.000 52.190 2.095 52.390 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 196.350 2.095 196.550 ;
+        RECT 0.000 220.750 2.095 220.950 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 191.030 2.095 191.230 ;
+        RECT 0.000 215.030 2.095 215.230 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 190.150 2.095 190.350 ;
+        RECT 0.000 214.150 2.095 214.350 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 184.830 2.095 185.030 ;
+        RECT 0.000 208.430 2.095 208.630 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 48.310 2.095 48.510 ;
+        RECT 0.000 57.910 2.095 58.110 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 49.190 2.095 49.390 ;
+        RECT 0.000 58.790 2.095 58.990 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 54.510 2.095 54.710 ;
+        RECT 0.000 64.510 2.095 64.710 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 24.390 13.670 24.590 ;
+        RECT 11.575 32.390 13.670 32.590 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 29.710 13.670 29.910 ;
+        RECT 11.575 38.110 13.670 38.310 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 55.390 13.670 55.590 ;
+        RECT 11.575 65.390 13.670 65.590 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 60.710 13.670 60.910 ;
+        RECT 11.575 71.110 13.670 71.310 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 61.590 13.670 61.790 ;
+        RECT 11.575 71.990 13.670 72.190 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 66.910 13.670 67.110 ;
+        RECT 11.575 77.710 13.670 77.910 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 67.790 13.670 67.990 ;
+        RECT 11.575 78.590 13.670 78.790 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 73.110 13.670 73.310 ;
+        RECT 11.575 84.310 13.670 84.510 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 123.160 13.670 123.360 ;
+        RECT 11.575 137.560 13.670 137.760 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 117.840 13.670 118.040 ;
+        RECT 11.575 131.840 13.670 132.040 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 116.960 13.670 117.160 ;
+        RECT 11.575 130.960 13.670 131.160 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 111.640 13.670 111.840 ;
+        RECT 11.575 125.240 13.670 125.440 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 30.590 13.670 30.790 ;
+        RECT 11.575 38.990 13.670 39.190 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 110.760 13.670 110.960 ;
+        RECT 11.575 124.360 13.670 124.560 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 105.440 13.670 105.640 ;
+        RECT 11.575 118.640 13.670 118.840 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 104.560 13.670 104.760 ;
+        RECT 11.575 117.760 13.670 117.960 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 99.240 13.670 99.440 ;
+        RECT 11.575 112.040 13.670 112.240 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 98.360 13.670 98.560 ;
+        RECT 11.575 111.160 13.670 111.360 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 93.040 13.670 93.240 ;
+        RECT 11.575 105.440 13.670 105.640 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 92.160 13.670 92.360 ;
+        RECT 11.575 104.560 13.670 104.760 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 86.840 13.670 87.040 ;
+        RECT 11.575 98.840 13.670 99.040 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 85.960 13.670 86.160 ;
+        RECT 11.575 97.960 13.670 98.160 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 80.640 13.670 80.840 ;
+        RECT 11.575 92.240 13.670 92.440 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 35.910 13.670 36.110 ;
+        RECT 11.575 44.710 13.670 44.910 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 79.760 13.670 79.960 ;
+        RECT 11.575 91.360 13.670 91.560 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 74.440 13.670 74.640 ;
+        RECT 11.575 85.640 13.670 85.840 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 134.780 13.670 134.980 ;
+        RECT 11.575 155.180 13.670 155.380 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 140.100 13.670 140.300 ;
+        RECT 11.575 160.900 13.670 161.100 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 140.980 13.670 141.180 ;
+        RECT 11.575 161.780 13.670 161.980 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 146.300 13.670 146.500 ;
+        RECT 11.575 167.500 13.670 167.700 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 147.180 13.670 147.380 ;
+        RECT 11.575 168.380 13.670 168.580 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 152.500 13.670 152.700 ;
+        RECT 11.575 174.100 13.670 174.300 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 153.380 13.670 153.580 ;
+        RECT 11.575 174.980 13.670 175.180 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 158.700 13.670 158.900 ;
+        RECT 11.575 180.700 13.670 180.900 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 36.790 13.670 36.990 ;
+        RECT 11.575 45.590 13.670 45.790 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 159.580 13.670 159.780 ;
+        RECT 11.575 181.580 13.670 181.780 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 164.900 13.670 165.100 ;
+        RECT 11.575 187.300 13.670 187.500 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 165.780 13.670 165.980 ;
+        RECT 11.575 188.180 13.670 188.380 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 171.100 13.670 171.300 ;
+        RECT 11.575 193.900 13.670 194.100 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 171.980 13.670 172.180 ;
+        RECT 11.575 194.780 13.670 194.980 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 177.300 13.670 177.500 ;
+        RECT 11.575 200.500 13.670 200.700 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 178.180 13.670 178.380 ;
+        RECT 11.575 201.380 13.670 201.580 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 183.500 13.670 183.700 ;
+        RECT 11.575 207.100 13.670 207.300 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 233.550 13.670 233.750 ;
+        RECT 11.575 260.350 13.670 260.550 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 228.230 13.670 228.430 ;
+        RECT 11.575 254.630 13.670 254.830 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 42.110 13.670 42.310 ;
+        RECT 11.575 51.310 13.670 51.510 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 227.350 13.670 227.550 ;
+        RECT 11.575 253.750 13.670 253.950 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 222.030 13.670 222.230 ;
+        RECT 11.575 248.030 13.670 248.230 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 221.150 13.670 221.350 ;
+        RECT 11.575 247.150 13.670 247.350 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.830 13.670 216.030 ;
+        RECT 11.575 241.430 13.670 241.630 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 214.950 13.670 215.150 ;
+        RECT 11.575 240.550 13.670 240.750 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 209.630 13.670 209.830 ;
+        RECT 11.575 234.830 13.670 235.030 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 208.750 13.670 208.950 ;
+        RECT 11.575 233.950 13.670 234.150 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 203.430 13.670 203.630 ;
+        RECT 11.575 228.230 13.670 228.430 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 202.550 13.670 202.750 ;
+        RECT 11.575 227.350 13.670 227.550 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 197.230 13.670 197.430 ;
+        RECT 11.575 221.630 13.670 221.830 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 42.990 13.670 43.190 ;
+        RECT 11.575 52.190 13.670 52.390 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 196.350 13.670 196.550 ;
+        RECT 11.575 220.750 13.670 220.950 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 191.030 13.670 191.230 ;
+        RECT 11.575 215.030 13.670 215.230 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 190.150 13.670 190.350 ;
+        RECT 11.575 214.150 13.670 214.350 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 184.830 13.670 185.030 ;
+        RECT 11.575 208.430 13.670 208.630 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 48.310 13.670 48.510 ;
+        RECT 11.575 57.910 13.670 58.110 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 49.190 13.670 49.390 ;
+        RECT 11.575 58.790 13.670 58.990 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 54.510 13.670 54.710 ;
+        RECT 11.575 64.510 13.670 64.710 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_footless
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 19.530 9.340 19.830 ;
+        RECT 4.330 24.530 9.340 24.830 ;
     END
   END VDD
   PIN VSS
@@ -1079,94 +1079,94 @@ MACRO column_footless
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 23.900 9.340 24.200 ;
+        RECT 4.330 31.900 9.340 32.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 13.670 19.530 ;
-      RECT 0.000 0.000 4.330 240.460 ;
-      RECT 9.340 0.000 13.670 240.460 ;
-      RECT 0.000 19.830 13.670 23.900 ;
-      RECT 0.000 24.200 13.670 240.460 ;
+      RECT 0.000 0.000 13.670 24.530 ;
+      RECT 0.000 0.000 4.330 270.260 ;
+      RECT 9.340 0.000 13.670 270.260 ;
+      RECT 0.000 24.830 13.670 31.900 ;
+      RECT 0.000 32.200 13.670 270.260 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 184.490 ;
-      RECT 0.000 0.000 6.325 240.460 ;
-      RECT 6.525 0.000 13.670 240.460 ;
-      RECT 0.000 187.590 13.670 240.460 ;
+      RECT 0.000 0.000 13.670 208.090 ;
+      RECT 0.000 0.000 6.325 270.260 ;
+      RECT 6.525 0.000 13.670 270.260 ;
+      RECT 0.000 211.390 13.670 270.260 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 13.670 4.680 ;
       RECT 5.305 0.000 13.670 5.180 ;
-      RECT 0.000 4.880 6.835 24.390 ;
-      RECT 0.000 5.380 13.670 18.080 ;
-      RECT 0.000 18.280 13.670 24.390 ;
-      RECT 2.095 18.280 11.575 240.460 ;
-      RECT 0.000 24.590 13.670 29.710 ;
-      RECT 0.000 29.910 13.670 30.590 ;
-      RECT 0.000 30.790 13.670 35.910 ;
-      RECT 0.000 36.110 13.670 36.790 ;
-      RECT 0.000 36.990 13.670 42.110 ;
-      RECT 0.000 42.310 13.670 42.990 ;
-      RECT 0.000 43.190 13.670 48.310 ;
-      RECT 0.000 48.510 13.670 49.190 ;
-      RECT 0.000 49.390 13.670 54.510 ;
-      RECT 0.000 54.710 13.670 55.390 ;
-      RECT 0.000 55.590 13.670 60.710 ;
-      RECT 0.000 60.910 13.670 61.590 ;
-      RECT 0.000 61.790 13.670 66.910 ;
-      RECT 0.000 67.110 13.670 67.790 ;
-      RECT 0.000 67.990 13.670 73.110 ;
-      RECT 0.000 73.310 13.670 74.440 ;
-      RECT 0.000 74.640 13.670 79.760 ;
-      RECT 0.000 79.960 13.670 80.640 ;
-      RECT 0.000 80.840 13.670 85.960 ;
-      RECT 0.000 86.160 13.670 86.840 ;
-      RECT 0.000 87.040 13.670 92.160 ;
-      RECT 0.000 92.360 13.670 93.040 ;
-      RECT 0.000 93.240 13.670 98.360 ;
-      RECT 0.000 98.560 13.670 99.240 ;
-      RECT 0.000 99.440 13.670 104.560 ;
+      RECT 0.000 4.880 6.835 32.390 ;
+      RECT 0.000 5.380 13.670 23.080 ;
+      RECT 0.000 23.280 13.670 32.390 ;
+      RECT 2.095 23.280 11.575 270.260 ;
+      RECT 0.000 32.590 13.670 38.110 ;
+      RECT 0.000 38.310 13.670 38.990 ;
+      RECT 0.000 39.190 13.670 44.710 ;
+      RECT 0.000 44.910 13.670 45.590 ;
+      RECT 0.000 45.790 13.670 51.310 ;
+      RECT 0.000 51.510 13.670 52.190 ;
+      RECT 0.000 52.390 13.670 57.910 ;
+      RECT 0.000 58.110 13.670 58.790 ;
+      RECT 0.000 58.990 13.670 64.510 ;
+      RECT 0.000 64.710 13.670 65.390 ;
+      RECT 0.000 65.590 13.670 71.110 ;
+      RECT 0.000 71.310 13.670 71.990 ;
+      RECT 0.000 72.190 13.670 77.710 ;
+      RECT 0.000 77.910 13.670 78.590 ;
+      RECT 0.000 78.790 13.670 84.310 ;
+      RECT 0.000 84.510 13.670 85.640 ;
+      RECT 0.000 85.840 13.670 91.360 ;
+      RECT 0.000 91.560 13.670 92.240 ;
+      RECT 0.000 92.440 13.670 97.960 ;
+      RECT 0.000 98.160 13.670 98.840 ;
+      RECT 0.000 99.040 13.670 104.560 ;
       RECT 0.000 104.760 13.670 105.440 ;
-      RECT 0.000 105.640 13.670 110.760 ;
-      RECT 0.000 110.960 13.670 111.640 ;
-      RECT 0.000 111.840 13.670 116.960 ;
-      RECT 0.000 117.160 13.670 117.840 ;
-      RECT 0.000 118.040 13.670 123.160 ;
-      RECT 0.000 123.360 13.670 134.780 ;
-      RECT 0.000 134.980 13.670 140.100 ;
-      RECT 0.000 140.300 13.670 140.980 ;
-      RECT 0.000 141.180 13.670 146.300 ;
-      RECT 0.000 146.500 13.670 147.180 ;
-      RECT 0.000 147.380 13.670 152.500 ;
-      RECT 0.000 152.700 13.670 153.380 ;
-      RECT 0.000 153.580 13.670 158.700 ;
-      RECT 0.000 158.900 13.670 159.580 ;
-      RECT 0.000 159.780 13.670 164.900 ;
-      RECT 0.000 165.100 13.670 165.780 ;
-      RECT 0.000 165.980 13.670 171.100 ;
-      RECT 0.000 171.300 13.670 171.980 ;
-      RECT 0.000 172.180 13.670 177.300 ;
-      RECT 0.000 177.500 13.670 178.180 ;
-      RECT 0.000 178.380 13.670 183.500 ;
-      RECT 0.000 183.700 13.670 184.830 ;
-      RECT 0.000 185.030 13.670 190.150 ;
-      RECT 0.000 190.350 13.670 191.030 ;
-      RECT 0.000 191.230 13.670 196.350 ;
-      RECT 0.000 196.550 13.670 197.230 ;
-      RECT 0.000 197.430 13.670 202.550 ;
-      RECT 0.000 202.750 13.670 203.430 ;
-      RECT 0.000 203.630 13.670 208.750 ;
-      RECT 0.000 208.950 13.670 209.630 ;
-      RECT 0.000 209.830 13.670 214.950 ;
-      RECT 0.000 215.150 13.670 215.830 ;
-      RECT 0.000 216.030 13.670 221.150 ;
-      RECT 0.000 221.350 13.670 222.030 ;
-      RECT 0.000 222.230 13.670 227.350 ;
+      RECT 0.000 105.640 13.670 111.160 ;
+      RECT 0.000 111.360 13.670 112.040 ;
+      RECT 0.000 112.240 13.670 117.760 ;
+      RECT 0.000 117.960 13.670 118.640 ;
+      RECT 0.000 118.840 13.670 124.360 ;
+      RECT 0.000 124.560 13.670 125.240 ;
+      RECT 0.000 125.440 13.670 130.960 ;
+      RECT 0.000 131.160 13.670 131.840 ;
+      RECT 0.000 132.040 13.670 137.560 ;
+      RECT 0.000 137.760 13.670 155.180 ;
+      RECT 0.000 155.380 13.670 160.900 ;
+      RECT 0.000 161.100 13.670 161.780 ;
+      RECT 0.000 161.980 13.670 167.500 ;
+      RECT 0.000 167.700 13.670 168.380 ;
+      RECT 0.000 168.580 13.670 174.100 ;
+      RECT 0.000 174.300 13.670 174.980 ;
+      RECT 0.000 175.180 13.670 180.700 ;
+      RECT 0.000 180.900 13.670 181.580 ;
+      RECT 0.000 181.780 13.670 187.300 ;
+      RECT 0.000 187.500 13.670 188.180 ;
+      RECT 0.000 188.380 13.670 193.900 ;
+      RECT 0.000 194.100 13.670 194.780 ;
+      RECT 0.000 194.980 13.670 200.500 ;
+      RECT 0.000 200.700 13.670 201.380 ;
+      RECT 0.000 201.580 13.670 207.100 ;
+      RECT 0.000 207.300 13.670 208.430 ;
+      RECT 0.000 208.630 13.670 214.150 ;
+      RECT 0.000 214.350 13.670 215.030 ;
+      RECT 0.000 215.230 13.670 220.750 ;
+      RECT 0.000 220.950 13.670 221.630 ;
+      RECT 0.000 221.830 13.670 227.350 ;
       RECT 0.000 227.550 13.670 228.230 ;
-      RECT 0.000 228.430 13.670 233.550 ;
-      RECT 0.000 233.750 13.670 240.460 ;
+      RECT 0.000 228.430 13.670 233.950 ;
+      RECT 0.000 234.150 13.670 234.830 ;
+      RECT 0.000 235.030 13.670 240.550 ;
+      RECT 0.000 240.750 13.670 241.430 ;
+      RECT 0.000 241.630 13.670 247.150 ;
+      RECT 0.000 247.350 13.670 248.030 ;
+      RECT 0.000 248.230 13.670 253.750 ;
+      RECT 0.000 253.950 13.670 254.630 ;
+      RECT 0.000 254.830 13.670 260.350 ;
+      RECT 0.000 260.550 13.670 270.260 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 240.460 ;
+      RECT 0.000 0.000 13.670 270.260 ;
   END
 END column_footless
 

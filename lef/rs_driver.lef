@@ -6,14 +6,14 @@ MACRO rs_driver
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rs_driver 0 0 ;
-  SIZE 4.330 BY 3.100 ;
+  SIZE 4.330 BY 3.300 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 1.240 0.000 1.440 3.100 ;
+        RECT 1.240 0.000 1.440 3.300 ;
     END
   END CLK
   PIN RS
@@ -38,7 +38,7 @@ MACRO rs_driver
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 2.950 4.330 3.250 ;
+        RECT 0.000 3.150 4.330 3.450 ;
     END
   END VDD
   PIN VSS
@@ -52,47 +52,47 @@ MACRO rs_driver
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.855 0.150 1.015 0.990 ;
-      RECT 2.465 0.150 2.625 0.990 ;
-      RECT 3.485 0.150 3.645 0.990 ;
+      RECT 0.855 0.150 1.015 1.190 ;
+      RECT 2.465 0.150 2.625 1.190 ;
+      RECT 3.485 0.150 3.645 1.190 ;
       RECT 1.195 0.335 1.625 0.545 ;
       RECT 1.805 0.335 2.235 0.545 ;
-      RECT 2.415 0.630 2.675 0.990 ;
-      RECT 2.925 0.630 3.185 0.990 ;
-      RECT 2.975 0.630 3.135 1.475 ;
-      RECT 3.435 0.630 3.695 0.990 ;
-      RECT 0.805 0.730 1.065 0.990 ;
-      RECT 1.315 0.730 1.610 1.040 ;
-      RECT 1.860 0.730 2.120 0.990 ;
-      RECT 1.910 0.730 2.070 1.450 ;
-      RECT 0.335 1.225 0.650 1.515 ;
-      RECT 2.050 1.240 2.210 1.500 ;
-      RECT 2.910 1.265 3.200 1.475 ;
-      RECT 0.335 1.290 0.675 1.450 ;
-      RECT 0.855 1.290 2.210 1.450 ;
-      RECT 0.855 1.290 1.015 1.910 ;
-      RECT 2.465 1.290 3.645 1.450 ;
-      RECT 2.465 1.290 2.625 2.510 ;
-      RECT 3.485 1.290 3.645 2.510 ;
-      RECT 0.125 1.750 0.385 1.910 ;
-      RECT 0.175 1.750 0.335 2.950 ;
-      RECT 0.805 1.750 1.065 1.910 ;
-      RECT 1.315 1.750 1.575 1.910 ;
-      RECT 1.365 1.750 1.525 2.950 ;
-      RECT 1.905 1.750 2.165 2.510 ;
-      RECT 1.955 1.750 2.115 2.950 ;
-      RECT 2.415 1.750 2.675 2.510 ;
-      RECT 2.925 1.750 3.185 2.510 ;
-      RECT 2.975 1.750 3.135 2.950 ;
-      RECT 3.435 1.750 3.695 2.510 ;
-      RECT 3.945 1.750 4.205 2.510 ;
-      RECT 3.995 1.750 4.155 2.950 ;
-      RECT 0.895 2.210 1.185 2.525 ;
+      RECT 0.805 0.730 1.065 1.190 ;
+      RECT 1.315 0.730 1.610 1.190 ;
+      RECT 1.860 0.730 2.120 1.190 ;
+      RECT 1.910 0.730 2.070 1.650 ;
+      RECT 2.415 0.830 2.675 1.190 ;
+      RECT 2.925 0.830 3.185 1.190 ;
+      RECT 2.975 0.830 3.135 1.675 ;
+      RECT 3.435 0.830 3.695 1.190 ;
+      RECT 0.335 1.425 0.650 1.715 ;
+      RECT 2.050 1.440 2.210 1.700 ;
+      RECT 2.910 1.465 3.200 1.675 ;
+      RECT 0.335 1.490 0.675 1.650 ;
+      RECT 0.855 1.490 2.210 1.650 ;
+      RECT 0.855 1.490 1.015 2.110 ;
+      RECT 2.465 1.490 3.645 1.650 ;
+      RECT 2.465 1.490 2.625 2.710 ;
+      RECT 3.485 1.490 3.645 2.710 ;
+      RECT 0.125 1.950 0.385 2.110 ;
+      RECT 0.175 1.950 0.335 3.150 ;
+      RECT 0.805 1.950 1.065 2.110 ;
+      RECT 1.315 1.950 1.575 2.110 ;
+      RECT 1.365 1.950 1.525 3.150 ;
+      RECT 1.905 1.950 2.165 2.710 ;
+      RECT 1.955 1.950 2.115 3.150 ;
+      RECT 2.415 1.950 2.675 2.710 ;
+      RECT 2.925 1.950 3.185 2.710 ;
+      RECT 2.975 1.950 3.135 3.150 ;
+      RECT 3.435 1.950 3.695 2.710 ;
+      RECT 3.945 1.950 4.205 2.710 ;
+      RECT 3.995 1.950 4.155 3.150 ;
+      RECT 0.895 2.410 1.185 2.725 ;
     LAYER Metal2 ;
       RECT 1.850 0.295 2.050 1.015 ;
-      RECT 0.445 0.965 0.645 1.685 ;
-      RECT 2.955 0.965 3.155 1.685 ;
-      RECT 0.895 2.320 1.240 2.520 ;
+      RECT 0.445 1.065 0.645 1.785 ;
+      RECT 2.955 1.065 3.155 1.785 ;
+      RECT 0.895 2.520 1.240 2.720 ;
     LAYER Metal3 ;
       RECT 0.400 1.180 4.130 1.380 ;
   END

@@ -8,7 +8,7 @@ import json
 
 import pytest
 
-from keeperbench import colbench as cb, drc, pincheck, spice, views
+from keeperbench import colbench as cb, drc, pincheck, views
 from keeperbench.cells import get
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
@@ -27,7 +27,7 @@ def col(build_root, cell):
 
 
 def test_drc(col, cell):
-    assert drc.run(col.gds, cell, col.dir / "drc", mp=spice.workers()) == {}
+    assert drc.run(col.gds, cell, col.dir / "drc") == {}      # no --mp: one KLayout is faster
 
 
 def test_lvs(col):
@@ -56,6 +56,14 @@ def test_read(reads, cn):
     assert r["idle_q_max_v"] < 0.1 * v                  # an idle cycle keeps Q1 low
     assert 0 < r["clk_to_q_s"] < cb.TCLK / 2
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
+def test_una_reaches_target(bench, col, cn):
+    """The column (blocks, merge, drivers) attenuates noise of 0.3 VDD on all 128 inputs of a port
+    at once: the users' margin, recomputed from the corner's supply."""
+    c = corner(cn)
+    assert cb.una_excess_at(bench, c, col.dir / f"una_{cn}", 0.3 * c.vdd) < 0
 
 
 def test_views(reads, col, cell, build_root):

@@ -53,6 +53,13 @@ def test_read_and_hold(bench, blk, cn):
     assert h["hold_out_max_v"] < 0.1 * v and h["hold_lbl_min_v"] > 0.8 * v
 
 
+def test_hold_ff_125(bench, blk):
+    """Evaluate hold with every input low at the leakiest corner: the keeper holds the node."""
+    c = corner("ff")
+    h = lb.run_hold(bench, c, blk.dir / "t_ff", temp=125.0)
+    assert h["hold_out_max_v"] < 0.1 * c.vdd and h["hold_lbl_min_v"] > 0.8 * c.vdd
+
+
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
 def test_una_reaches_target(bench, blk, cn):
     c = corner(cn)

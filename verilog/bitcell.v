@@ -12,8 +12,8 @@ module bitcell (LBL0, LBL1, DIN, RS0, RS1, WWL, VDD, VSS);
   input WWL;
   inout VDD;
   inout VSS;
-  specparam tWRITE0 = 0.039;
-  specparam tWRITE1 = 0.100;
+  specparam tWRITE0 = 0.033;
+  specparam tWRITE1 = 0.088;
   reg Q;
   wire QB = ~Q;
   // write: DIN reaches Q while WWL is high; an unknown word line makes Q unknown

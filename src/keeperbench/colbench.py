@@ -226,3 +226,56 @@ def verilog_check(model: Path, name: str, read: dict, v: float, run_dir: Path) -
         if s == "x" or g != str(s):
             bad.append(f"{tag}: spice {s}, verilog {g}")
     return bad
+
+
+# --- energy per read: the column's own part and the part shared across a word (issue 12) ---------
+WORD_SIZES = (8, 32)        # the next release's macro word, and the papers' register files
+
+
+def _extracted(cell: str, build: Path) -> Path:
+    from keeperbench.flow import CellFlow
+    f = CellFlow(cell, build=build)
+    if not f.pex.exists():
+        f.build()
+        f.extract()
+    return f.pex
+
+
+def shared_energy(c: Corner, run_dir: Path, build: Path, bits: int) -> dict:
+    """Energy per read cycle of what a word of `bits` columns shares: the 2 x WORDS read-select
+    drivers (the selected one charging an RS line of `bits` bit cells, the other 2 x WORDS - 1
+    clocked with their select low) and the clock buffer's own energy (no load). From the
+    extracted rs_driver (its rsdrv_tran bench, line load measured on the extracted bit cell)
+    and the extracted okb_clkbuf_4 (benches/clkbuf_cycle.spice)."""
+    from keeperbench import netlist as nl
+    from keeperbench.cells import rs_driver as rd
+    drv = _extracted("rs_driver", build)
+    load = rd.line_load(drv.parent, c, run_dir)
+    cl = load["c_per_bit_cell_f"] * bits
+    t = spice.run(rd.tran_job(drv, c, run_dir, cl, name=f"rsdrv_tran_{bits}b"))
+    e = rd.tran_results(t, c.vdd)
+    buf = _extracted("okb_clkbuf_4", build)
+    text, plist = nl.for_sim(buf, "okb_clkbuf_4")
+    inst = nl.instance("Xbuf", "okb_clkbuf_4", plist, {p: nl.SUPPLY.get(p, p.lower()) for p in plist})
+    body = spice.bench("clkbuf_cycle", netlist=text, inst=inst, vdd=c.vdd, tcyc=f"{TCLK:.6g}", tr=f"{lb.TR:.6g}")
+    b = spice.run(spice.Job("clkbuf_cycle", body, c, run_dir, cell="okb_clkbuf_4", expect=("e_vdd", "q_in")))
+    e_buf = b["e_vdd"] + c.vdd * b["q_in"]
+    n_idle = 2 * WORDS - 1
+    total = e["energy_read_cycle_j"] + n_idle * e["energy_idle_cycle_j"] + e_buf
+    return {"bits": bits, "rs_line_f": cl, "driver_selected_j": e["energy_read_cycle_j"],
+            "driver_idle_j": e["energy_idle_cycle_j"], "idle_drivers": n_idle, "clock_buffer_j": e_buf,
+            "shared_j": total}
+
+
+def energy_split(read: dict, c: Corner, run_dir: Path, build: Path) -> dict:
+    """The column's energy per read split: own = total - what the 64 x 1 column shares with the
+    other bits of a word (its drivers at a one-bit RS line, its clock buffer); per bit of an N-bit
+    word = own + shared(N) / N, with the selected driver charging an N-bit RS line."""
+    one = shared_energy(c, run_dir, build, 1)
+    own = read["energy_read_j"] - one["shared_j"]
+    out = {"energy_read_own_j": own, "energy_read_shared_1bit_j": one["shared_j"], "shared_1bit": one}
+    for n in WORD_SIZES:
+        s = shared_energy(c, run_dir, build, n)
+        out[f"energy_read_per_bit_{n}b_j"] = own + s["shared_j"] / n
+        out[f"shared_{n}bit"] = s
+    return out

@@ -296,46 +296,33 @@ def _excess(kind: str, amp: float, r: dict) -> float:
 
 
 def una(b: Block, c: Corner, run_dir: Path, kinds=("avg", "peak", "dc"), points: int | None = None) -> dict:
-    """UNA by parallel grid refinement: each round runs `points` amplitudes per definition inside
-    the current bracket, until the bracket is narrower than UNA_RES."""
-    points = points or max(4, spice.workers())
-    lo = {k: 0.0 for k in kinds}
-    hi = {k: UNA_TOP * c.vdd for k in kinds}
-    immune = {k: False for k in kinds}
-    rnd = 0
-    while any(hi[k] - lo[k] > UNA_RES for k in kinds if not immune[k]):
-        jobs, keys = [], []
-        for k in kinds:
-            if immune[k] or hi[k] - lo[k] <= UNA_RES:
-                continue
-            n = points if rnd else points + 1
-            grid = [lo[k] + (hi[k] - lo[k]) * (i + 1) / (n + 1) for i in range(n)]
-            if rnd == 0:
-                grid.append(hi[k])
-            for a in grid:
-                jobs.append(_noise_job(b, c, run_dir, "dc" if k == "dc" else "pulse", a,
-                                       f"una_{k}_{rnd}_{a * 1000:.1f}mV"))
-                keys.append((k, a))
-        res = spice.run_many(jobs)
-        by: dict[str, list[tuple[float, float]]] = {}
-        for (k, a), r in zip(keys, res):
-            by.setdefault(k, []).append((a, _excess(k, a, r)))
-        for k, pts in by.items():
-            pts.sort()
-            fail = [a for a, e in pts if e >= 0]
-            if rnd == 0 and not fail:
-                immune[k] = True          # no flip up to the upper bracket
-                lo[k] = hi[k]
-                continue
-            first = min(fail) if fail else hi[k]
-            below = [a for a, e in pts if a < first]
-            hi[k] = first
-            lo[k] = max(below) if below else lo[k]
-        rnd += 1
+    """UNA by bisection of the noise amplitude, per definition, to UNA_RES: about 10 runs each,
+    one at a time, the definitions side by side (a third of the CPU of the parallel grid it
+    replaced, same result within UNA_RES). The top of the bracket (UNA_TOP x VDD) is tried first:
+    no flip there means immune up to it. `points` is accepted for old callers and ignored."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(k: str) -> tuple[float, bool]:
+        def excess(a: float) -> float:
+            r = spice.run(_noise_job(b, c, run_dir, "dc" if k == "dc" else "pulse", a,
+                                     f"una_{k}_{a * 1000:.1f}mV"))
+            return _excess(k, a, r)
+        lo, hi = 0.0, UNA_TOP * c.vdd
+        if excess(hi) < 0:
+            return hi, True
+        while hi - lo > UNA_RES:
+            mid = (lo + hi) / 2
+            if excess(mid) >= 0:
+                hi = mid
+            else:
+                lo = mid
+        return (lo + hi) / 2, False
+
+    with ThreadPoolExecutor(len(kinds)) as ex:
+        res = dict(zip(kinds, ex.map(one, kinds)))
     out = {}
     for k in kinds:
-        out[f"una_{k}_v"] = (lo[k] + hi[k]) / 2
-        out[f"una_{k}_immune_to_top"] = immune[k]
+        out[f"una_{k}_v"], out[f"una_{k}_immune_to_top"] = res[k]
     out["una_v"] = out.get("una_avg_v")
     out["una_target_v"] = c.una_target
     return out

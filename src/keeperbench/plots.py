@@ -22,6 +22,40 @@ def _plt():
         return None
 
 
+def pareto(res: dict, out: Path, plt) -> list[Path]:
+    """Read delay against core area and against energy per read, every swept point of each
+    column (drawn and extracted), the chosen point ringed."""
+    made = []
+    for xkey, xlabel, scale, tag in (("area_core_um2", "core area (um2)", 1.0, "area"),
+                                     ("energy_read_tt_j", "energy per read at tt (fJ)", 1e15, "energy")):
+        fig, ax = plt.subplots(figsize=(6, 4))
+        n = 0
+        for name, r in sorted(res.items()):
+            sw = r.get("sweep") if isinstance(r, dict) else None
+            if not sw:
+                continue
+            xs = [p[xkey] * scale for p in sw["points"]]
+            ys = [p["read_delay_tt_s"] * 1e12 for p in sw["points"]]
+            ax.plot(xs, ys, "o", label=name)
+            best = [p for p in sw["points"] if p["point"] == sw.get("best")]
+            for p in best:
+                ax.plot([p[xkey] * scale], [p["read_delay_tt_s"] * 1e12], "o", ms=12, mfc="none", mec="k")
+            n += 1
+        if not n:
+            plt.close(fig)
+            continue
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel("RS -> Q at tt (ps)")
+        ax.set_title("speed sweep (ringed: chosen)")
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        path = out / f"pareto_delay_{tag}.png"
+        fig.savefig(path, dpi=110)
+        plt.close(fig)
+        made.append(path)
+    return made
+
+
 def una_vs_keeper(res: dict, out: Path, plt) -> Path | None:
     fig, ax = plt.subplots(figsize=(6, 4))
     n = 0
@@ -90,6 +124,8 @@ def write(res: dict, out_dir: Path = STUDY) -> Path:
                             ("Columns", bars(res, "column_", out_dir / "columns.png", plt))):
             if path:
                 lines += [f"## {title}", "", f"![{title}]({path.name})", ""]
+        for path in pareto(res, out_dir, plt):
+            lines += [f"## {path.stem.replace('_', ' ')}", "", f"![{path.stem}]({path.name})", ""]
     for name in sorted(n for n in res if n.startswith("column_")):
         p = layout_png(name, out_dir / f"{name}.png")
         if p:

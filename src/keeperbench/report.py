@@ -122,6 +122,80 @@ def sizing_table(res: dict) -> list[str]:
     return rows + [""]
 
 
+def fom_per_bit(m: dict, bits: int = 32) -> float | None:
+    """The figure of merit with the energy per read per bit of a `bits`-bit word (the column's
+    own energy plus its share of the word's drivers and clock buffer)."""
+    e = m.get(f"energy_read_per_bit_{bits}b_j")
+    return fom({**m, "energy_read_j": e}) if e else None
+
+
+def energy_table(res: dict) -> list[str]:
+    """Energy per read split into the column's own part and the word's shared part (issue 12)."""
+    cols = [(n, r) for n, r in sorted(res.items()) if n.startswith("column_") and isinstance(r, dict)]
+    rows = []
+    for cn in CORNERS:
+        have = [(n, r[f"measure_{cn}"]) for n, r in cols if "energy_read_own_j" in r.get(f"measure_{cn}", {})]
+        if not have:
+            continue
+        ref = res.get("column_footless", {}).get(f"measure_{cn}")
+        rows += [f"### Energy per read, own and shared, {cn}", "",
+                 "Shared across a word: the 128 read-select drivers (the selected one charging an RS line of "
+                 "the word's bit cells, the others clocked with their select low) and the clock buffer's own "
+                 "energy, from the extracted rs_driver and okb_clkbuf_4 benches; own = the column's total "
+                 "minus what it shares at one bit. Per bit of an N-bit word = own + shared(N) / N.", "",
+                 "| column | total fJ | own fJ | shared (1 bit) fJ | per bit, 8-bit word fJ | per bit, 32-bit word fJ "
+                 "| FOM (total) | FOM (per bit, 32-bit) | FOM/ref (total) | FOM/ref (32-bit) |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+        for n, m in have:
+            f32 = fom_per_bit(m)
+            rows.append("| " + " | ".join([n, _f(m["energy_read_j"], 1e15), _f(m["energy_read_own_j"], 1e15),
+                                           _f(m["energy_read_shared_1bit_j"], 1e15),
+                                           _f(m.get("energy_read_per_bit_8b_j"), 1e15),
+                                           _f(m.get("energy_read_per_bit_32b_j"), 1e15),
+                                           _f(fom(m)), _f(f32),
+                                           _norm(fom(m), ref and fom(ref)),
+                                           _norm(f32, ref and fom_per_bit(ref))]) + " |")
+        rows.append("")
+    return rows
+
+
+def stage_table(res: dict) -> list[str]:
+    """The read stage by stage (word 63, port 1), from the probes of the column read."""
+    rows = []
+    for cn in CORNERS:
+        have = [(n, r[f"measure_{cn}"]) for n, r in sorted(res.items())
+                if n.startswith("column_") and isinstance(r, dict) and r.get(f"measure_{cn}", {}).get("stages_s")]
+        if not have:
+            continue
+        rows += [f"### Read stage by stage, {cn} (ps, 50 % to 50 %, word 63 through port 1)", "",
+                 "| column | stages |", "|---|---|"]
+        for n, m in have:
+            st = ", ".join(f"{k.replace('_', ' ')} {v * 1e12:.0f}" for k, v in m["stages_s"].items())
+            rows.append(f"| {n} | {st}; RS -> Q {m['read_delay_s'] * 1e12:.0f} |")
+        rows.append("")
+    return rows
+
+
+def sweep_table(res: dict) -> list[str]:
+    """Every point `keeperbench size COLUMN` tried, drawn and extracted; the chosen one marked."""
+    rows = []
+    for n, r in sorted(res.items()):
+        sw = r.get("sweep") if isinstance(r, dict) else None
+        if not sw:
+            continue
+        rows += [f"### Speed sweep of {n} (drawn and extracted; {sw.get('rule', '')})", "",
+                 "| point | core um2 | RS->Q tt ps | RS->Q ss ps | energy tt fJ | UNA tt V | chosen |",
+                 "|---|---|---|---|---|---|---|"]
+        for x in sorted(sw["points"], key=lambda x: x["read_delay_ss_s"]):
+            pt = ", ".join(f"{k}={v}" for k, v in x["point"].items())
+            rows.append("| " + " | ".join([pt, _f(x["area_core_um2"]), _f(x["read_delay_tt_s"], 1e12),
+                                           _f(x["read_delay_ss_s"], 1e12), _f(x["energy_read_tt_j"], 1e15),
+                                           _f(x.get("una_tt_v")), "yes" if x["point"] == sw.get("best") else ""])
+                        + " |")
+        rows.append("")
+    return rows
+
+
 def static_table(res: dict) -> list[str]:
     s = res.get("static_ref")
     if not s:
@@ -232,6 +306,7 @@ def write(path: Path = REPORT) -> Path:
                              "64 x 1 read columns (area: the core without the 128 read-select drivers)")
     for cn in CORNERS:
         lines += block_table(res, cn)
+    lines += energy_table(res) + stage_table(res) + sweep_table(res)
     lines += static_table(res) + sizing_table(res) + schematic_table(res) + papers_section(res) + winner(res)
     from keeperbench import plots
     plots.write(res, STUDY)

@@ -78,8 +78,8 @@ def run_column(name: str, una: bool = True) -> dict:
     t0 = time.time()
     f = CellFlow(name)
     f.build()
-    progress(name, "DRC (kit run_drc.py --no_density --mp 4)")
-    d = drc_.run(f.gds, name, f.dir / "drc", mp=4)
+    progress(name, "DRC (kit run_drc.py --no_density)")
+    d = drc_.run(f.gds, name, f.dir / "drc")        # no --mp: 39 KLayout processes cost more than they save
     ok_lvs = f.lvs()
     if d or not ok_lvs:
         raise FlowError(f"fails DRC ({drc_.summary(d)}) or LVS: fix before it is measured", cell=name, step="study")
@@ -90,16 +90,35 @@ def run_column(name: str, una: bool = True) -> dict:
     out = {"checks": {"drc": dict(d), "lvs": ok_lvs},
            "area_column_um2": lay.area,
            "area_core_um2": round(lay.height * (lay.width - 2 * mod.driver_width(f.rules)), 4)}
-    for cn in CORNERS:
+    from concurrent.futures import ThreadPoolExecutor
+
+    def at(cn: str) -> dict:
         c = corner(cn)
         m = {"vdd": c.vdd}
         m.update(cb.run_read(blk, c, f.dir / f"sim_{cn}"))
         m.update(cb.run_leak(blk, c, f.dir / f"sim_{cn}"))
         if una:
             m.update(cb.una(blk, c, f.dir / f"sim_{cn}"))
+        m.update(cb.energy_split(m, c, f.dir / f"sim_{cn}" / "shared", BUILD))
         m["area_block_um2"] = out["area_core_um2"]      # the report's FOM area: the core
-        out[f"measure_{cn}"] = m
-        write_json(f.dir / f"measure_{cn}.json", {"cell": name, "corner": cn, "netlist": f.pex.name, **m})
+        return m
+
+    def una_ff() -> dict:                               # the users' margin holds at the fast corner too
+        return cb.una(blk, corner("ff"), f.dir / "sim_ff")
+
+    with ThreadPoolExecutor(3) as ex:                   # corners side by side (UNA is a bisection)
+        fut = {cn: ex.submit(at, cn) for cn in CORNERS}
+        fff = ex.submit(una_ff) if una else None
+        for cn in CORNERS:
+            m = out[f"measure_{cn}"] = fut[cn].result()
+            write_json(f.dir / f"measure_{cn}.json", {"cell": name, "corner": cn, "netlist": f.pex.name, **m})
+        if fff:
+            out["una_ff"] = fff.result()
+    sw = f.dir / "sweep.json"                           # `keeperbench size` of this column
+    if hasattr(mod, "SWEEP") and not sw.exists():
+        sizing.sweep(mod)
+    if sw.exists():
+        out["sweep"] = json.loads(sw.read_text())
     views.regenerate(name)
     out["seconds"] = round(time.time() - t0, 1)
     write_json(STUDY / f"{name}.json", out)

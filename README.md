@@ -33,7 +33,9 @@ keeperbench measure CELL --schematic  # the same benches on the hand CDL, for co
 (`python -m keeperbench ...` inside the venv, or `PYTHONPATH=src python3 -m keeperbench ...`.)
 
 ```sh
-keeperbench size CELL                 # keeper sizing of a local bit line on extracted layout
+keeperbench size CELL                 # keeper sizing of a local bit line on extracted layout, or
+                                      # the speed sweep of a column (re-draw, re-extract, re-measure
+                                      # every point; build/CELL/sweep.json)
 keeperbench views CELL... [--commit]  # LEF and Verilog (delays from the tt measurement)
 keeperbench pincheck CELL...          # LEF pins against the drawn GDS shapes
 keeperbench xor CELL...               # KLayout XOR of Activ/GatPoly/Metal1 against every kit cell
@@ -74,6 +76,17 @@ benches on the hand CDL, the static reference, and writes `reports/study.md` (ge
 first). Clock: 3 ns for the local blocks, 6 ns for the columns and the static reference (the
 whole column read, from the clock buffer through the driver and merge, must fit the evaluate
 half at ss). It takes a few hours on 8 cores; results are JSON under `build/study/`.
+
+### Sized for speed at the users' noise margin
+
+Every read path is sized for speed with UNA >= 0.3 VDD (tt, ss, ff) as the constraint, on drawn and
+extracted layout: the column module's `SWEEP` lists the knobs (bit-cell read stack, head driver of
+the global line and its skew, merge), `keeperbench size column_footless` draws, extracts and reads
+each point (delay at tt and ss, energy, core area, UNA at tt) and picks the fastest at ss within
+15 % of the first-drawn core area; the generators' defaults and the hand CDL are that point. The
+column read also reports its stages (RS -> local bit line -> global line -> merge node -> Q), and
+its energy per read split into the column's own part and the part a word shares (the read-select
+drivers and the clock buffer), with the per-bit energy of an 8-bit and a 32-bit word.
 
 ## Layout of the repository
 
