@@ -3,7 +3,10 @@
 *
 * Per read port p (0, 1): the 16 read ports of the bit cells form a 16-way AND-OR pull-down
 * network on LBLp (RSp_i AND storage gate of word i). The head slice holds, per port:
-*   MP_PREp   precharge PMOS, gate CLK (footless: no evaluate NMOS under the network)
+*   MP_PREp   precharge PMOS, gate CLK (footless: no evaluate NMOS under the network); 0.60 um,
+*             drawn as a notch of the 0.30 um keeper band: at 0.30 um LBL precharged so slowly at ss
+*             (half swing 1.5 ns after the clock fell) that the sized head (N 0.30 um) had not reset
+*             the global line by the end of the precharge half, and Q stayed high.
 *   MP_Kp     keeper PMOS, gate OUTp, drain on LBLp. Its strength is set by its length Lk.
 *             Sizing (keeperbench size lbl_footless, extracted layout): even the weakest keeper
 *             that fits the half-slice (0.30/1.00, K = 0.05 with mu_p/mu_n = 0.26 measured)
@@ -38,11 +41,11 @@ XR12 LBL0 LBL1 DIN RS0_12 RS1_12 WWL_12 VDD VSS bitcell
 XR13 LBL0 LBL1 DIN RS0_13 RS1_13 WWL_13 VDD VSS bitcell
 XR14 LBL0 LBL1 DIN RS0_14 RS1_14 WWL_14 VDD VSS bitcell
 XR15 LBL0 LBL1 DIN RS0_15 RS1_15 WWL_15 VDD VSS bitcell
-MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 MP_K0 LBL0 OUT0 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
 MP_INV0 OUT0 LBL0 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
 MN_INV0 OUT0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 MP_K1 LBL1 OUT1 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
 MP_INV1 OUT1 LBL1 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
 MN_INV1 OUT1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1

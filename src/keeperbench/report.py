@@ -193,6 +193,26 @@ def sweep_table(res: dict) -> list[str]:
                                            _f(x.get("una_tt_v")), "yes" if x["point"] == sw.get("best") else ""])
                         + " |")
         rows.append("")
+        best = [x for x in sw["points"] if x["point"] == sw.get("best")]
+        if best and best[0].get("una_tt_v") is not None:
+            b, ref = best[0], sw.get("ref_area_core_um2")
+            faster = [x for x in sw["points"] if x["read_delay_ss_s"] < b["read_delay_ss_s"]]
+            why = []
+            for x in faster:
+                pt = ", ".join(f"{k}={v}" for k, v in x["point"].items() if v != b["point"].get(k))
+                if ref and x["area_core_um2"] > 1.15 * ref:
+                    why.append(f"{pt}: core {x['area_core_um2']:.0f} um2, over the 15 % budget "
+                               f"({1.15 * ref:.0f} um2)")
+                elif x.get("una_tt_v", 1e9) < x.get("una_tt_target_v", 0):
+                    why.append(f"{pt}: UNA {x['una_tt_v']:.3f} V below the target")
+                else:
+                    why.append(f"{pt}: does not read at both corners")
+            binds = b["una_tt_v"] < 1.2 * b["una_tt_target_v"]
+            rows += [f"- Chosen point: UNA {b['una_tt_v']:.3f} V at tt against the target "
+                     f"{b['una_tt_target_v']:.3f} V: the noise target "
+                     + ("binds." if binds else "does not bind; speed is limited by the other constraints.")
+                     + (" Faster points were ruled out: " + "; ".join(why) + "." if why else
+                        " No point tried was faster at ss."), ""]
     return rows
 
 
@@ -293,6 +313,15 @@ def winner(res: dict) -> list[str]:
             why = (f": no rival beats it on extracted layout" + (f"; the nearest is {others[0][1]} at "
                    f"{others[0][0] / cand[ref_name]:.2f} of its figure of merit" if others else ""))
         out.append(f"- At {cn}, the highest UNA/(P t^2 A) is {best} ({cand[best]:.3g}){why}.")
+        pb = {n: fom_per_bit(r[f"measure_{cn}"]) for n, r in res.items()
+              if n.startswith("column_") and isinstance(r, dict) and r.get(f"measure_{cn}")}
+        pb = {n: v for n, v in pb.items() if v}
+        if pb:
+            b2 = max(pb, key=pb.get)
+            rest = sorted(((v, n) for n, v in pb.items() if n != b2), reverse=True)
+            out.append(f"  With the energy per bit of a 32-bit word (the drivers and clock buffer shared), the "
+                       f"highest is {b2} ({pb[b2]:.3g})" + (f", then {rest[0][1]} at {rest[0][0] / pb[b2]:.2f} of it"
+                                                             if rest else "") + ".")
     return out + [""]
 
 

@@ -33,7 +33,10 @@ COMPANIONS = {"lbl_footless_head": {"layout": "create_head", "cdl": None}}
 class Sizes:
     """Device sizes of the head (um). The keeper's strength is set by its length."""
     keeper_l: float = 1.00    # chosen by `keeperbench size lbl_footless` (build/.../sizing.json)
-    wp_pre: float = 0.30      # band B width: precharge and keeper
+    wp_pre: float = 0.30      # band B width: the keeper (and the precharge's lower part)
+    wp_pre_up: float = 0.60   # the precharge's own width: band B's diffusion is notched up over it
+                              # (0.30: LBL precharges too slowly at ss for the head to reset the global
+                              # line inside the precharge half; a 0.60 um keeper would fight the read)
     wp_inv: float = 4.00      # output inverter PMOS (high-skew: the output rises on a read); it
                               # drives the ~70 fF Metal4 global line (1.0 um: LBL -> OUT 361 ps, tt)
     wn_inv: float = 0.30      # output inverter NMOS: narrow, so the inverter trips early as LBL falls
@@ -69,7 +72,11 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
         raise r.error(f"keeper length {s.keeper_l} um does not fit the head half-slice "
                       f"(band B needs {dv.chain_length(band_b):.3f} of {room:.3f} um)")
     bb = dv.chain(c, x0, b0, s.wp_pre, "p", band_b)
-    y_clk = b0 + s.wp_pre + rule("Cnt.e") + cw / 2 + rule("M1.c1")   # CLK gate contact
+    top_b = b0 + max(s.wp_pre, s.wp_pre_up)
+    if s.wp_pre_up > s.wp_pre:     # the notch: from the chain's VDD end past the precharge gate by the
+        x_n = bb.gate("PRE") + gl / 2 + rule("Act.c")               # drain extension
+        c.paint("pdiff", bb.diff.x1, b0, max(x_n, bb.contact("LBL")), top_b)
+    y_clk = top_b + rule("Cnt.e") + cw / 2 + rule("M1.c1")          # CLK gate contact
     y_k = y_clk + 2 * pad + rule("Gat.b")               # keeper gate contact (above)
     a0 = y_k + cw / 2 + rule("Cnt.e")
     aa = dv.chain(c, x0, a0, s.wp_inv, "p", [(C, "VDD"), (G, "INV"), (C, "OUT")])

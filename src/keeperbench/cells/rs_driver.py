@@ -47,6 +47,8 @@ class Sizes:
     """Device sizes (um). Evaluate stack and precharge/keeper sit on the template's bands
     (rows.nmos, rows.pmos); the output inverter uses the full free height of the row."""
     keeper_l: float = 0.30    # long keeper: at 0.13 um it fights the 0.4 um stack (398 -> 287 ps, tt)
+    wp_pre: float = 0.50      # precharge and keeper band (was the template's 0.30 um PMOS row): X must
+                              # rise fast enough to reset an RS line of 32 bit cells of 0.60 um gates
     wp_inv: float = 0.90      # per finger, 4 fingers: 3.6 um pull-up for the RS line
     wn_inv: float = 0.50      # per finger, 2 fingers: 1.0 um reset of RS in precharge
     p_fingers: int = 4
@@ -60,7 +62,8 @@ def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME, port: int = 0,
     H = r.height
     rows, m2, m3 = r["rows"], r["metal2"], r["metal3"]
     n0, n1 = rows["nmos"]
-    p0, p1 = rows["pmos"]
+    p0 = rows["pmos"][0]
+    p1 = p0 + s.wp_pre                                 # precharge/keeper band: from the template's PMOS row up
     cw, enc = rule("Cnt.a"), rule("Cnt.c")
     pad = cw / 2 + rule("Cnt.d")                       # poly pad half-size
     eol = cw / 2 + rule("M1.c1")                       # Metal1 half-length over a contact (h)
