@@ -6,7 +6,7 @@ MACRO column_footless
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_footless 0 0 ;
-  SIZE 13.670 BY 270.260 ;
+  SIZE 13.670 BY 271.460 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 208.090 6.525 211.390 ;
+        RECT 6.325 208.990 6.525 212.290 ;
     END
   END DIN
   PIN Q0
@@ -45,7 +45,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 32.390 2.095 32.590 ;
+        RECT 0.000 32.690 2.095 32.890 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 38.110 2.095 38.310 ;
+        RECT 0.000 38.410 2.095 38.610 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 65.390 2.095 65.590 ;
+        RECT 0.000 65.690 2.095 65.890 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 71.110 2.095 71.310 ;
+        RECT 0.000 71.410 2.095 71.610 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 71.990 2.095 72.190 ;
+        RECT 0.000 72.290 2.095 72.490 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 77.710 2.095 77.910 ;
+        RECT 0.000 78.010 2.095 78.210 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 78.590 2.095 78.790 ;
+        RECT 0.000 78.890 2.095 79.090 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 84.310 2.095 84.510 ;
+        RECT 0.000 84.610 2.095 84.810 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.560 2.095 137.760 ;
+        RECT 0.000 137.860 2.095 138.060 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 131.840 2.095 132.040 ;
+        RECT 0.000 132.140 2.095 132.340 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 130.960 2.095 131.160 ;
+        RECT 0.000 131.260 2.095 131.460 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.240 2.095 125.440 ;
+        RECT 0.000 125.540 2.095 125.740 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 38.990 2.095 39.190 ;
+        RECT 0.000 39.290 2.095 39.490 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 124.360 2.095 124.560 ;
+        RECT 0.000 124.660 2.095 124.860 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.640 2.095 118.840 ;
+        RECT 0.000 118.940 2.095 119.140 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 117.760 2.095 117.960 ;
+        RECT 0.000 118.060 2.095 118.260 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 112.040 2.095 112.240 ;
+        RECT 0.000 112.340 2.095 112.540 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 111.160 2.095 111.360 ;
+        RECT 0.000 111.460 2.095 111.660 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 105.440 2.095 105.640 ;
+        RECT 0.000 105.740 2.095 105.940 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 104.560 2.095 104.760 ;
+        RECT 0.000 104.860 2.095 105.060 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 98.840 2.095 99.040 ;
+        RECT 0.000 99.140 2.095 99.340 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 97.960 2.095 98.160 ;
+        RECT 0.000 98.260 2.095 98.460 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 92.240 2.095 92.440 ;
+        RECT 0.000 92.540 2.095 92.740 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 44.710 2.095 44.910 ;
+        RECT 0.000 45.010 2.095 45.210 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 91.360 2.095 91.560 ;
+        RECT 0.000 91.660 2.095 91.860 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 85.640 2.095 85.840 ;
+        RECT 0.000 85.940 2.095 86.140 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 155.180 2.095 155.380 ;
+        RECT 0.000 156.080 2.095 156.280 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 160.900 2.095 161.100 ;
+        RECT 0.000 161.800 2.095 162.000 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 161.780 2.095 161.980 ;
+        RECT 0.000 162.680 2.095 162.880 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 167.500 2.095 167.700 ;
+        RECT 0.000 168.400 2.095 168.600 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 168.380 2.095 168.580 ;
+        RECT 0.000 169.280 2.095 169.480 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 174.100 2.095 174.300 ;
+        RECT 0.000 175.000 2.095 175.200 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 174.980 2.095 175.180 ;
+        RECT 0.000 175.880 2.095 176.080 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 180.700 2.095 180.900 ;
+        RECT 0.000 181.600 2.095 181.800 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 45.590 2.095 45.790 ;
+        RECT 0.000 45.890 2.095 46.090 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 181.580 2.095 181.780 ;
+        RECT 0.000 182.480 2.095 182.680 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 187.300 2.095 187.500 ;
+        RECT 0.000 188.200 2.095 188.400 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 188.180 2.095 188.380 ;
+        RECT 0.000 189.080 2.095 189.280 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 193.900 2.095 194.100 ;
+        RECT 0.000 194.800 2.095 195.000 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 194.780 2.095 194.980 ;
+        RECT 0.000 195.680 2.095 195.880 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 200.500 2.095 200.700 ;
+        RECT 0.000 201.400 2.095 201.600 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 201.380 2.095 201.580 ;
+        RECT 0.000 202.280 2.095 202.480 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 207.100 2.095 207.300 ;
+        RECT 0.000 208.000 2.095 208.200 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 260.350 2.095 260.550 ;
+        RECT 0.000 261.250 2.095 261.450 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 254.630 2.095 254.830 ;
+        RECT 0.000 255.530 2.095 255.730 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 51.310 2.095 51.510 ;
+        RECT 0.000 51.610 2.095 51.810 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 253.750 2.095 253.950 ;
+        RECT 0.000 254.650 2.095 254.850 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 248.030 2.095 248.230 ;
+        RECT 0.000 248.930 2.095 249.130 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 247.150 2.095 247.350 ;
+        RECT 0.000 248.050 2.095 248.250 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 241.430 2.095 241.630 ;
+        RECT 0.000 242.330 2.095 242.530 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 240.550 2.095 240.750 ;
+        RECT 0.000 241.450 2.095 241.650 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 234.830 2.095 235.030 ;
+        RECT 0.000 235.730 2.095 235.930 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 233.950 2.095 234.150 ;
+        RECT 0.000 234.850 2.095 235.050 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 228.230 2.095 228.430 ;
+        RECT 0.000 229.130 2.095 229.330 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 227.350 2.095 227.550 ;
+        RECT 0.000 228.250 2.095 228.450 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 221.630 2.095 221.830 ;
+        RECT 0.000 222.530 2.095 222.730 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 52.190 2.095 52.390 ;
+        RECT 0.000 52.490 2.095 52.690 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 220.750 2.095 220.950 ;
+        RECT 0.000 221.650 2.095 221.850 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.030 2.095 215.230 ;
+        RECT 0.000 215.930 2.095 216.130 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 214.150 2.095 214.350 ;
+        RECT 0.000 215.050 2.095 215.250 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 208.430 2.095 208.630 ;
+        RECT 0.000 209.330 2.095 209.530 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 57.910 2.095 58.110 ;
+        RECT 0.000 58.210 2.095 58.410 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 58.790 2.095 58.990 ;
+        RECT 0.000 59.090 2.095 59.290 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 64.510 2.095 64.710 ;
+        RECT 0.000 64.810 2.095 65.010 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 32.390 13.670 32.590 ;
+        RECT 11.575 32.690 13.670 32.890 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 38.110 13.670 38.310 ;
+        RECT 11.575 38.410 13.670 38.610 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 65.390 13.670 65.590 ;
+        RECT 11.575 65.690 13.670 65.890 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 71.110 13.670 71.310 ;
+        RECT 11.575 71.410 13.670 71.610 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 71.990 13.670 72.190 ;
+        RECT 11.575 72.290 13.670 72.490 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 77.710 13.670 77.910 ;
+        RECT 11.575 78.010 13.670 78.210 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 78.590 13.670 78.790 ;
+        RECT 11.575 78.890 13.670 79.090 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 84.310 13.670 84.510 ;
+        RECT 11.575 84.610 13.670 84.810 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.560 13.670 137.760 ;
+        RECT 11.575 137.860 13.670 138.060 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 131.840 13.670 132.040 ;
+        RECT 11.575 132.140 13.670 132.340 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 130.960 13.670 131.160 ;
+        RECT 11.575 131.260 13.670 131.460 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.240 13.670 125.440 ;
+        RECT 11.575 125.540 13.670 125.740 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 38.990 13.670 39.190 ;
+        RECT 11.575 39.290 13.670 39.490 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 124.360 13.670 124.560 ;
+        RECT 11.575 124.660 13.670 124.860 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.640 13.670 118.840 ;
+        RECT 11.575 118.940 13.670 119.140 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 117.760 13.670 117.960 ;
+        RECT 11.575 118.060 13.670 118.260 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 112.040 13.670 112.240 ;
+        RECT 11.575 112.340 13.670 112.540 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 111.160 13.670 111.360 ;
+        RECT 11.575 111.460 13.670 111.660 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 105.440 13.670 105.640 ;
+        RECT 11.575 105.740 13.670 105.940 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 104.560 13.670 104.760 ;
+        RECT 11.575 104.860 13.670 105.060 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 98.840 13.670 99.040 ;
+        RECT 11.575 99.140 13.670 99.340 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 97.960 13.670 98.160 ;
+        RECT 11.575 98.260 13.670 98.460 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 92.240 13.670 92.440 ;
+        RECT 11.575 92.540 13.670 92.740 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 44.710 13.670 44.910 ;
+        RECT 11.575 45.010 13.670 45.210 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 91.360 13.670 91.560 ;
+        RECT 11.575 91.660 13.670 91.860 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 85.640 13.670 85.840 ;
+        RECT 11.575 85.940 13.670 86.140 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 155.180 13.670 155.380 ;
+        RECT 11.575 156.080 13.670 156.280 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 160.900 13.670 161.100 ;
+        RECT 11.575 161.800 13.670 162.000 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 161.780 13.670 161.980 ;
+        RECT 11.575 162.680 13.670 162.880 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 167.500 13.670 167.700 ;
+        RECT 11.575 168.400 13.670 168.600 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 168.380 13.670 168.580 ;
+        RECT 11.575 169.280 13.670 169.480 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 174.100 13.670 174.300 ;
+        RECT 11.575 175.000 13.670 175.200 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 174.980 13.670 175.180 ;
+        RECT 11.575 175.880 13.670 176.080 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 180.700 13.670 180.900 ;
+        RECT 11.575 181.600 13.670 181.800 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 45.590 13.670 45.790 ;
+        RECT 11.575 45.890 13.670 46.090 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 181.580 13.670 181.780 ;
+        RECT 11.575 182.480 13.670 182.680 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 187.300 13.670 187.500 ;
+        RECT 11.575 188.200 13.670 188.400 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 188.180 13.670 188.380 ;
+        RECT 11.575 189.080 13.670 189.280 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 193.900 13.670 194.100 ;
+        RECT 11.575 194.800 13.670 195.000 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 194.780 13.670 194.980 ;
+        RECT 11.575 195.680 13.670 195.880 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 200.500 13.670 200.700 ;
+        RECT 11.575 201.400 13.670 201.600 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 201.380 13.670 201.580 ;
+        RECT 11.575 202.280 13.670 202.480 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 207.100 13.670 207.300 ;
+        RECT 11.575 208.000 13.670 208.200 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 260.350 13.670 260.550 ;
+        RECT 11.575 261.250 13.670 261.450 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 254.630 13.670 254.830 ;
+        RECT 11.575 255.530 13.670 255.730 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 51.310 13.670 51.510 ;
+        RECT 11.575 51.610 13.670 51.810 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 253.750 13.670 253.950 ;
+        RECT 11.575 254.650 13.670 254.850 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 248.030 13.670 248.230 ;
+        RECT 11.575 248.930 13.670 249.130 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 247.150 13.670 247.350 ;
+        RECT 11.575 248.050 13.670 248.250 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 241.430 13.670 241.630 ;
+        RECT 11.575 242.330 13.670 242.530 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 240.550 13.670 240.750 ;
+        RECT 11.575 241.450 13.670 241.650 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 234.830 13.670 235.030 ;
+        RECT 11.575 235.730 13.670 235.930 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 233.950 13.670 234.150 ;
+        RECT 11.575 234.850 13.670 235.050 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 228.230 13.670 228.430 ;
+        RECT 11.575 229.130 13.670 229.330 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 227.350 13.670 227.550 ;
+        RECT 11.575 228.250 13.670 228.450 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 221.630 13.670 221.830 ;
+        RECT 11.575 222.530 13.670 222.730 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 52.190 13.670 52.390 ;
+        RECT 11.575 52.490 13.670 52.690 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 220.750 13.670 220.950 ;
+        RECT 11.575 221.650 13.670 221.850 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.030 13.670 215.230 ;
+        RECT 11.575 215.930 13.670 216.130 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 214.150 13.670 214.350 ;
+        RECT 11.575 215.050 13.670 215.250 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 208.430 13.670 208.630 ;
+        RECT 11.575 209.330 13.670 209.530 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 57.910 13.670 58.110 ;
+        RECT 11.575 58.210 13.670 58.410 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 58.790 13.670 58.990 ;
+        RECT 11.575 59.090 13.670 59.290 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 64.510 13.670 64.710 ;
+        RECT 11.575 64.810 13.670 65.010 ;
     END
   END SEL1_9
   PIN VDD
@@ -1079,94 +1079,94 @@ MACRO column_footless
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 31.900 9.340 32.200 ;
+        RECT 4.330 32.200 9.340 32.500 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 13.670 24.530 ;
-      RECT 0.000 0.000 4.330 270.260 ;
-      RECT 9.340 0.000 13.670 270.260 ;
-      RECT 0.000 24.830 13.670 31.900 ;
-      RECT 0.000 32.200 13.670 270.260 ;
+      RECT 0.000 0.000 4.330 271.460 ;
+      RECT 9.340 0.000 13.670 271.460 ;
+      RECT 0.000 24.830 13.670 32.200 ;
+      RECT 0.000 32.500 13.670 271.460 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 208.090 ;
-      RECT 0.000 0.000 6.325 270.260 ;
-      RECT 6.525 0.000 13.670 270.260 ;
-      RECT 0.000 211.390 13.670 270.260 ;
+      RECT 0.000 0.000 13.670 208.990 ;
+      RECT 0.000 0.000 6.325 271.460 ;
+      RECT 6.525 0.000 13.670 271.460 ;
+      RECT 0.000 212.290 13.670 271.460 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 13.670 4.680 ;
       RECT 5.305 0.000 13.670 5.180 ;
-      RECT 0.000 4.880 6.835 32.390 ;
+      RECT 0.000 4.880 6.835 32.690 ;
       RECT 0.000 5.380 13.670 23.080 ;
-      RECT 0.000 23.280 13.670 32.390 ;
-      RECT 2.095 23.280 11.575 270.260 ;
-      RECT 0.000 32.590 13.670 38.110 ;
-      RECT 0.000 38.310 13.670 38.990 ;
-      RECT 0.000 39.190 13.670 44.710 ;
-      RECT 0.000 44.910 13.670 45.590 ;
-      RECT 0.000 45.790 13.670 51.310 ;
-      RECT 0.000 51.510 13.670 52.190 ;
-      RECT 0.000 52.390 13.670 57.910 ;
-      RECT 0.000 58.110 13.670 58.790 ;
-      RECT 0.000 58.990 13.670 64.510 ;
-      RECT 0.000 64.710 13.670 65.390 ;
-      RECT 0.000 65.590 13.670 71.110 ;
-      RECT 0.000 71.310 13.670 71.990 ;
-      RECT 0.000 72.190 13.670 77.710 ;
-      RECT 0.000 77.910 13.670 78.590 ;
-      RECT 0.000 78.790 13.670 84.310 ;
-      RECT 0.000 84.510 13.670 85.640 ;
-      RECT 0.000 85.840 13.670 91.360 ;
-      RECT 0.000 91.560 13.670 92.240 ;
-      RECT 0.000 92.440 13.670 97.960 ;
-      RECT 0.000 98.160 13.670 98.840 ;
-      RECT 0.000 99.040 13.670 104.560 ;
-      RECT 0.000 104.760 13.670 105.440 ;
-      RECT 0.000 105.640 13.670 111.160 ;
-      RECT 0.000 111.360 13.670 112.040 ;
-      RECT 0.000 112.240 13.670 117.760 ;
-      RECT 0.000 117.960 13.670 118.640 ;
-      RECT 0.000 118.840 13.670 124.360 ;
-      RECT 0.000 124.560 13.670 125.240 ;
-      RECT 0.000 125.440 13.670 130.960 ;
-      RECT 0.000 131.160 13.670 131.840 ;
-      RECT 0.000 132.040 13.670 137.560 ;
-      RECT 0.000 137.760 13.670 155.180 ;
-      RECT 0.000 155.380 13.670 160.900 ;
-      RECT 0.000 161.100 13.670 161.780 ;
-      RECT 0.000 161.980 13.670 167.500 ;
-      RECT 0.000 167.700 13.670 168.380 ;
-      RECT 0.000 168.580 13.670 174.100 ;
-      RECT 0.000 174.300 13.670 174.980 ;
-      RECT 0.000 175.180 13.670 180.700 ;
-      RECT 0.000 180.900 13.670 181.580 ;
-      RECT 0.000 181.780 13.670 187.300 ;
-      RECT 0.000 187.500 13.670 188.180 ;
-      RECT 0.000 188.380 13.670 193.900 ;
-      RECT 0.000 194.100 13.670 194.780 ;
-      RECT 0.000 194.980 13.670 200.500 ;
-      RECT 0.000 200.700 13.670 201.380 ;
-      RECT 0.000 201.580 13.670 207.100 ;
-      RECT 0.000 207.300 13.670 208.430 ;
-      RECT 0.000 208.630 13.670 214.150 ;
-      RECT 0.000 214.350 13.670 215.030 ;
-      RECT 0.000 215.230 13.670 220.750 ;
-      RECT 0.000 220.950 13.670 221.630 ;
-      RECT 0.000 221.830 13.670 227.350 ;
-      RECT 0.000 227.550 13.670 228.230 ;
-      RECT 0.000 228.430 13.670 233.950 ;
-      RECT 0.000 234.150 13.670 234.830 ;
-      RECT 0.000 235.030 13.670 240.550 ;
-      RECT 0.000 240.750 13.670 241.430 ;
-      RECT 0.000 241.630 13.670 247.150 ;
-      RECT 0.000 247.350 13.670 248.030 ;
-      RECT 0.000 248.230 13.670 253.750 ;
-      RECT 0.000 253.950 13.670 254.630 ;
-      RECT 0.000 254.830 13.670 260.350 ;
-      RECT 0.000 260.550 13.670 270.260 ;
+      RECT 0.000 23.280 13.670 32.690 ;
+      RECT 2.095 23.280 11.575 271.460 ;
+      RECT 0.000 32.890 13.670 38.410 ;
+      RECT 0.000 38.610 13.670 39.290 ;
+      RECT 0.000 39.490 13.670 45.010 ;
+      RECT 0.000 45.210 13.670 45.890 ;
+      RECT 0.000 46.090 13.670 51.610 ;
+      RECT 0.000 51.810 13.670 52.490 ;
+      RECT 0.000 52.690 13.670 58.210 ;
+      RECT 0.000 58.410 13.670 59.090 ;
+      RECT 0.000 59.290 13.670 64.810 ;
+      RECT 0.000 65.010 13.670 65.690 ;
+      RECT 0.000 65.890 13.670 71.410 ;
+      RECT 0.000 71.610 13.670 72.290 ;
+      RECT 0.000 72.490 13.670 78.010 ;
+      RECT 0.000 78.210 13.670 78.890 ;
+      RECT 0.000 79.090 13.670 84.610 ;
+      RECT 0.000 84.810 13.670 85.940 ;
+      RECT 0.000 86.140 13.670 91.660 ;
+      RECT 0.000 91.860 13.670 92.540 ;
+      RECT 0.000 92.740 13.670 98.260 ;
+      RECT 0.000 98.460 13.670 99.140 ;
+      RECT 0.000 99.340 13.670 104.860 ;
+      RECT 0.000 105.060 13.670 105.740 ;
+      RECT 0.000 105.940 13.670 111.460 ;
+      RECT 0.000 111.660 13.670 112.340 ;
+      RECT 0.000 112.540 13.670 118.060 ;
+      RECT 0.000 118.260 13.670 118.940 ;
+      RECT 0.000 119.140 13.670 124.660 ;
+      RECT 0.000 124.860 13.670 125.540 ;
+      RECT 0.000 125.740 13.670 131.260 ;
+      RECT 0.000 131.460 13.670 132.140 ;
+      RECT 0.000 132.340 13.670 137.860 ;
+      RECT 0.000 138.060 13.670 156.080 ;
+      RECT 0.000 156.280 13.670 161.800 ;
+      RECT 0.000 162.000 13.670 162.680 ;
+      RECT 0.000 162.880 13.670 168.400 ;
+      RECT 0.000 168.600 13.670 169.280 ;
+      RECT 0.000 169.480 13.670 175.000 ;
+      RECT 0.000 175.200 13.670 175.880 ;
+      RECT 0.000 176.080 13.670 181.600 ;
+      RECT 0.000 181.800 13.670 182.480 ;
+      RECT 0.000 182.680 13.670 188.200 ;
+      RECT 0.000 188.400 13.670 189.080 ;
+      RECT 0.000 189.280 13.670 194.800 ;
+      RECT 0.000 195.000 13.670 195.680 ;
+      RECT 0.000 195.880 13.670 201.400 ;
+      RECT 0.000 201.600 13.670 202.280 ;
+      RECT 0.000 202.480 13.670 208.000 ;
+      RECT 0.000 208.200 13.670 209.330 ;
+      RECT 0.000 209.530 13.670 215.050 ;
+      RECT 0.000 215.250 13.670 215.930 ;
+      RECT 0.000 216.130 13.670 221.650 ;
+      RECT 0.000 221.850 13.670 222.530 ;
+      RECT 0.000 222.730 13.670 228.250 ;
+      RECT 0.000 228.450 13.670 229.130 ;
+      RECT 0.000 229.330 13.670 234.850 ;
+      RECT 0.000 235.050 13.670 235.730 ;
+      RECT 0.000 235.930 13.670 241.450 ;
+      RECT 0.000 241.650 13.670 242.330 ;
+      RECT 0.000 242.530 13.670 248.050 ;
+      RECT 0.000 248.250 13.670 248.930 ;
+      RECT 0.000 249.130 13.670 254.650 ;
+      RECT 0.000 254.850 13.670 255.530 ;
+      RECT 0.000 255.730 13.670 261.250 ;
+      RECT 0.000 261.450 13.670 271.460 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 270.260 ;
+      RECT 0.000 0.000 13.670 271.460 ;
   END
 END column_footless
 

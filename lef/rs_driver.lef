@@ -70,14 +70,14 @@ MACRO rs_driver
       RECT 2.910 1.465 3.200 1.675 ;
       RECT 0.335 1.490 0.675 1.650 ;
       RECT 0.855 1.490 2.210 1.650 ;
-      RECT 0.855 1.490 1.015 2.110 ;
+      RECT 0.855 1.490 1.015 2.310 ;
       RECT 2.465 1.490 3.645 1.650 ;
       RECT 2.465 1.490 2.625 2.710 ;
       RECT 3.485 1.490 3.645 2.710 ;
-      RECT 0.125 1.950 0.385 2.110 ;
+      RECT 0.125 1.950 0.385 2.310 ;
       RECT 0.175 1.950 0.335 3.150 ;
-      RECT 0.805 1.950 1.065 2.110 ;
-      RECT 1.315 1.950 1.575 2.110 ;
+      RECT 0.805 1.950 1.065 2.310 ;
+      RECT 1.315 1.950 1.575 2.310 ;
       RECT 1.365 1.950 1.525 3.150 ;
       RECT 1.905 1.950 2.165 2.710 ;
       RECT 1.955 1.950 2.115 3.150 ;
@@ -87,12 +87,12 @@ MACRO rs_driver
       RECT 3.435 1.950 3.695 2.710 ;
       RECT 3.945 1.950 4.205 2.710 ;
       RECT 3.995 1.950 4.155 3.150 ;
-      RECT 0.895 2.410 1.185 2.725 ;
+      RECT 0.895 2.610 1.185 2.925 ;
     LAYER Metal2 ;
       RECT 1.850 0.295 2.050 1.015 ;
       RECT 0.445 1.065 0.645 1.785 ;
       RECT 2.955 1.065 3.155 1.785 ;
-      RECT 0.895 2.520 1.240 2.720 ;
+      RECT 0.895 2.720 1.240 2.920 ;
     LAYER Metal3 ;
       RECT 0.400 1.180 4.130 1.380 ;
   END

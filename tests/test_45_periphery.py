@@ -280,6 +280,6 @@ def test_rule_merge_keys_validated(tmp_path):
         _rules_variant(tmp_path, r"^clk_y = 1\.05", "clk_y = 0.10")
     with pytest.raises(FlowError, match="gbl_merge.out_x is too near the slice edge"):
         _rules_variant(tmp_path, r"^out_x = [0-9.]+", "out_x = 0.05")
-    r = _rules_variant(tmp_path, r"^height = 4\.95", "height = 4.80")
-    with pytest.raises(FlowError, match="gbl_merge.height 4.8 too small"):
+    r = _rules_variant(tmp_path, r"^height = 7\.45", "height = 6.80")
+    with pytest.raises(FlowError, match="gbl_merge.height 6.8 too small"):
         gbl_merge.create_layout(r)
