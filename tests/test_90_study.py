@@ -42,7 +42,7 @@ def test_paper_quotes_match_seeds():
     assert f"{p['asyaei_rf']['power_gain_pct']}" in gains and f"{p['asyaei_rf']['delay_gain_pct']}" in gains
     fd = (SEEDS / p["daimary_table"]["file"]).read_text().splitlines()
     block = "\n".join(fd[p["daimary_table"]["line"] - 1:p["daimary_table"]["line"] + 4])
-    for k in ("SFLD", "CKCCD", "CCD"):
+    for k in ("SFLD", "LCR", "CKCCD", "CCD"):
         pw, dl = p["daimary_table"][k]
         assert f"{k}\t{pw:g}\t{dl:g}" in block
     claims = fd[p["daimary_claims"]["line"] - 1]

@@ -362,7 +362,30 @@ def run_hold(b: Block, c: Corner, run_dir: Path, temp: float = 125.0) -> dict:
     out = {"hold_lbl_min_v": r["lbl_min"], "hold_out_max_v": r["out_max"], "hold_temp_c": temp}
     if b.extra.get("dyn"):
         out["hold_dyn_min_v"] = r["dyn_min"]
+    if b.extra.get("hold_dc"):
+        out.update(run_hold_dc(b, c, run_dir, temp))
+        out["hold_lbl_min_v"] = min(out["hold_lbl_min_v"], out["hold_dc_lbl_v"])
+        out["hold_out_max_v"] = max(out["hold_out_max_v"], out["hold_dc_out_v"])
     return out
+
+
+def run_hold_dc(b: Block, c: Corner, run_dir: Path, temp: float = 125.0) -> dict:
+    """The held evaluate state of run_hold (every word storing 1, selects low, CLK high) as a DC
+    operating point: for a keeper whose current is leakage-sized (a replica-mirror keeper), one
+    evaluate phase cannot show whether it holds for ever. Block.extra["hold_dc"] makes run_hold
+    report the worse of the transient and this."""
+    v = c.vdd
+    sets = " ".join([f"v(q_{i})={v}" for i in range(WORDS)] + [f"v(lbl1)={v}", f"v(lbl0)={v}",
+                                                                "v(out1)=0", "v(out0)=0"])
+    ctl = "\n".join([".control", "op", "let lbl_end = v(lbl1)", "let out_end = v(out1)",
+                     "print lbl_end out_end", ".endc"])
+    body = spice.bench("lbl_cycle", netlist=b.text, inst=b.inst(_conn(b)),
+                       sources=_sources(b, v, [(0, v)], {}, bias_src=b.extra.get("bias_src", "")),
+                       ic=f".nodeset {sets} {b.extra.get('nodeset', '')}", meas=ctl, tstop="1n",
+                       tstep="1n", cload=CLOAD).replace(".tran 1n 1n\n", "")
+    r = spice.run(spice.Job(f"hold_dc_{c.name}_{temp:.0f}", body, c, run_dir, temp=temp, cell=b.name,
+                            expect=("lbl_end", "out_end")))
+    return {"hold_dc_lbl_v": r["lbl_end"], "hold_dc_out_v": r["out_end"]}
 
 
 def una_excess_at(b: Block, c: Corner, run_dir: Path, amp: float, kind: str = "avg") -> float:

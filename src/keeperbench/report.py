@@ -178,7 +178,7 @@ def papers_section(res: dict) -> list[str]:
                             f"file: delay -{p['asyaei_rf']['delay_gain_pct']} %, power "
                             f"-{p['asyaei_rf']['power_gain_pct']} %).")
     d = p["daimary_table"]
-    for name, key in (("lbl_ckccd", "CKCCD"), ("lbl_ccd", "CCD")):
+    for name, key in (("lbl_lcr", "LCR"), ("lbl_ckccd", "CKCCD"), ("lbl_ccd", "CCD")):
         r = res.get(name, {}).get("measure_tt")
         a = ref.get("measure_tt")
         if r and a:

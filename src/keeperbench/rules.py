@@ -38,6 +38,8 @@ SCHEMA: dict[str, tuple[str, ...]] = {
     # shared-Dyn-0 partitioned column (column_partitioned_merged): _validate_dyn0_stage
     "head_partitioned_dyn1": ("height", "nwell_y"),
     "dyn0_stage": ("height", "nwell_y", "bias_y", "clk_y", "dyn_x", "in_y"),
+    # leakage-current-replica keeper head (lbl_lcr): the cell checks that its devices fit
+    "head_lcr": ("height", "nwell_y"),
 }
 M3_TRACKS = ("wwl_y", "rs0_y", "rs1_y", "bias_y")
 M2_TRACKS = ("lbl0_x", "lbl1_x", "din_x", "vdd_x", "vss_x")

@@ -1,0 +1,4 @@
+"""column_lcr: the column checks of tests/column_checks.py."""
+from column_checks import *  # noqa: F401,F403
+
+CELL = "column_lcr"

@@ -53,6 +53,7 @@ python -m keeperbench.characterise compare --corner tt        # characteriser ag
 | `lbl_footer` | domino with a diode footer plus an evaluate switch (the plain diode never reads) |
 | `lbl_partitioned`, `replica_bias` | diode-partitioned domino (Asyaei) and its shared leakage-replica mirror |
 | `lbl_ccd`, `lbl_ckccd` | current-comparison domino and its controlled-keeper version |
+| `lbl_lcr` | footless domino with a leakage-current-replica keeper (Lih et al.; seed 001's LCR row), biased by the shared `replica_bias` mirror |
 | `gbl_merge` | N-input dynamic OR merging the local blocks (fan-in a parameter, 8 drawn) |
 | `rs_driver` | footed domino read-select driver, pitch-matched to a bit-cell row |
 | `okb_inv_2`, `okb_clkbuf_2`, `okb_clkbuf_4` | static row cells on the kit's CoreSite, with Liberty |
