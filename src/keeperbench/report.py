@@ -206,7 +206,7 @@ def sweep_table(res: dict) -> list[str]:
                 elif x.get("una_tt_v", 1e9) < x.get("una_tt_target_v", 0):
                     why.append(f"{pt}: UNA {x['una_tt_v']:.3f} V below the target")
                 else:
-                    why.append(f"{pt}: does not read at both corners")
+                    why.append(f"{pt}: does not read, or reset Q in precharge, at both corners")
             binds = b["una_tt_v"] < 1.2 * b["una_tt_target_v"]
             rows += [f"- Chosen point: UNA {b['una_tt_v']:.3f} V at tt against the target "
                      f"{b['una_tt_target_v']:.3f} V: the noise target "
