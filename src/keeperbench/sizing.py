@@ -141,9 +141,8 @@ def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
 
 def sweep(mod, rule_file=None, procs: int = 2, una: bool = True) -> dict:
     """`keeperbench size COLUMN`: every point tried is written to build/COLUMN/sweep.json (and kept
-    there as it goes); the chosen point is the fastest at ss that reads at both corners, meets
-    UNA >= 0.3 VDD at tt and keeps the core within 15 % of the reference area (column_footless
-    as first drawn, SWEEP_REF_AREA)."""
+    there as it goes); the chosen point is choose()'s (SWEEP_REF_AREA: the reference core area,
+    column_footless as first drawn)."""
     from concurrent.futures import ThreadPoolExecutor
     r = rules.load(rule_file)
     pts = sweep_points(mod)
@@ -160,17 +159,32 @@ def sweep(mod, rule_file=None, procs: int = 2, una: bool = True) -> dict:
 
     with ThreadPoolExecutor(procs) as ex:
         res = list(ex.map(one, pts))
+    out = choose(mod, res, una)
+    write_json(path, out)
+    return out
+
+
+KNEE = 0.02     # a point faster than a smaller one by less than this (at ss) is not worth its area
+
+
+def choose(mod, res: list[dict], una: bool = True) -> dict:
+    """The chosen point: among the points that read and reset at tt and ss, meet UNA >= 0.3 VDD at
+    tt and keep the core within 15 % of the reference area, the smallest whose ss delay is within
+    KNEE of the fastest (the knee of delay against area: more area for under 2 % is not taken)."""
     ref = getattr(mod, "SWEEP_REF_AREA", None)
     ok = [x for x in res
           if all(x[f"q_high_{cn}_v"] > 0.9 * corner(cn).vdd and x.get(f"q_low_{cn}_v", 0) < 0.1 * corner(cn).vdd
                  for cn in ("tt", "ss"))
           and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
           and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
-    best = min(ok, key=lambda x: x["read_delay_ss_s"]) if ok else None
-    out = {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(
+    best = None
+    if ok:
+        fastest = min(x["read_delay_ss_s"] for x in ok)
+        near = [x for x in ok if x["read_delay_ss_s"] <= (1 + KNEE) * fastest]
+        best = min(near, key=lambda x: (x["area_core_um2"], x["read_delay_ss_s"]))
+    return {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(
         (k, list(v) if isinstance(v, tuple) else v) for k, v in mod.SWEEP_BASE.items()),
         "best": best and best["point"], "ref_area_core_um2": ref,
-        "rule": "fastest at ss among the points that read and reset at tt and ss, UNA >= 0.3 VDD at tt, "
-                "core area <= 1.15 x the reference"}
-    write_json(path, out)
-    return out
+        "rule": f"among the points that read and reset at tt and ss, reach UNA >= 0.3 VDD at tt and keep "
+                f"the core within 15 % of the reference area, the smallest within {KNEE:.0%} of the "
+                f"fastest at ss"}
