@@ -1,5 +1,6 @@
-# OpenROAD-flow-scripts configuration of the static reference read column (keeperbench issue 6).
-# Synthesis is done by synth.tcl (Yosys + ABC onto nand4/nor4/or4 only, proven equal to the RTL);
+# OpenROAD-flow-scripts configuration of the static reference read column (keeperbench issues 6, 12).
+# Synthesis is done by synth.tcl (Yosys + ABC onto nand4/nor4/or4 for the read logic, dlhq_1
+# latches for the storage, the instantiated buf_4 select drivers; proven equal to the RTL);
 # ORFS takes that netlist as is (SYNTH_NETLIST_FILES) and only places and routes it.
 # Run from keeperbench.static_ref.build(), which sets WORK_HOME=build/static_ref/orfs and
 # SR_NETLIST; by hand:
@@ -21,10 +22,12 @@ export SDC_FILE             = $(SR_DIR)/constraint.sdc
 # 100 x 100 um and about 17.5 um around it.
 export DIE_AREA  = 0 0 141.60 143.64
 export CORE_AREA = 20.16 18.90 121.44 124.74
-export PLACE_DENSITY = 0.30
+# 213 cells, about 3.8e3 um2 (36 % of the core): the placer packs them at 0.55 density.
+export PLACE_DENSITY = 0.55
 
 # Keep the mapped cells: nothing but sg13g2_nand4_1 / nor4_1 / or4_1 may be used for logic,
-# so the resizer can neither buffer nor swap (dont_use.tcl lists the rest of the library).
+# so the resizer can neither buffer nor swap (dont_use.tcl lists the rest of the library);
+# the latches and drivers are dont_touch (dont_use.tcl).
 export PRE_FLOORPLAN_TCL = $(SR_DIR)/dont_use.tcl
 export DONT_USE_CELLS += $(shell sed -n 's/^ *\(sg13g2_[a-z0-9_]*\) *\\\?$$/\1/p' $(SR_DIR)/dont_use.tcl)
 export DONT_BUFFER_PORTS = 1

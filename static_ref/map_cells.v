@@ -11,3 +11,5 @@ module SR_OR2   (input a, b, output Y);                sg13g2_or4_1   _TECHMAP_R
 module SR_OR3   (input a, b, c, output Y);             sg13g2_or4_1   _TECHMAP_REPLACE_ (.A(a), .B(b), .C(c), .D(c), .X(Y)); endmodule
 module SR_OR4   (input a, b, c, e, output Y);          sg13g2_or4_1   _TECHMAP_REPLACE_ (.A(a), .B(b), .C(c), .D(e), .X(Y)); endmodule
 module SR_BUF   (input a, output Y);                   sg13g2_or4_1   _TECHMAP_REPLACE_ (.A(a), .B(a), .C(a), .D(a), .X(Y)); endmodule
+// Storage: yosys' positive-enable D latch -> the kit's sg13g2_dlhq_1 (Q follows D while GATE is high).
+module \$_DLATCH_P_ (input E, D, output Q);            sg13g2_dlhq_1  _TECHMAP_REPLACE_ (.D(D), .GATE(E), .Q(Q)); endmodule

@@ -1,9 +1,11 @@
-"""Static reference read column (issue 6): build from source, sign off, measure at tt and ss.
+"""Static reference read column (issues 6 and 12): build from source, sign off, measure at tt and ss.
 
+The column has what the domino column has: 64 kit latches (storage, written through din/wwl),
+one sg13g2_buf_4 select driver per word, and the users' read logic on nand4/nor4/or4.
 One test on purpose: the build (synthesis, equivalence, ORFS, DRC, LVS, extraction) runs once
 and both corners are measured from it, so pytest-xdist can hand this file to a single worker
 alongside the other tests (xdist_group keeps it whole under --dist loadgroup as well).
-Everything it writes goes to build/static_ref/. About 4-6 min on 2 cores.
+Everything it writes goes to build/static_ref/. About 10-12 min on 2 cores.
 """
 from __future__ import annotations
 
@@ -13,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from keeperbench import static_ref
+from keeperbench import spice, static_ref
 
 
 def _positive(x) -> bool:
@@ -24,9 +26,13 @@ def _positive(x) -> bool:
 def test_static_ref_build_signoff_and_measure():
     b = static_ref.build()
 
-    # Only the three allowed cells, before and after place and route, and proven equal to the RTL.
-    assert set(b["synth_cells"]) <= set(static_ref.ALLOWED)
-    assert set(b["routed_cells"]) <= set(static_ref.ALLOWED)
+    # Only the allowed cells, before and after place and route: the read logic on the users'
+    # three cells, one latch and one select driver per word; proven equal to the RTL.
+    for counts in (b["synth_cells"], b["routed_cells"]):
+        assert set(counts) <= set(static_ref.ALLOWED)
+        assert counts[static_ref.LATCH] == static_ref.WORDS
+        assert counts[static_ref.DRIVER] == static_ref.WORDS
+        assert sum(n for m, n in counts.items() if m in static_ref.LOGIC) > 0
     assert b["equivalence_proven"] is True
     assert b["equivalence_synth"] == {"equiv_passes": True, "sat_miter": True}
     assert b["equivalence_routed"] == {"equiv_passes": True, "sat_miter": True}
@@ -35,25 +41,40 @@ def test_static_ref_build_signoff_and_measure():
     assert b["drc_errors"] == 0
     assert b["lvs_match"] is True
 
-    # Core big enough for the kit PDN; the logic sits inside it.
-    cw, ch = b["area"]["core_um"]
+    # Core big enough for the kit PDN; the cells sit inside it; the split adds up.
+    a = b["area"]
+    cw, ch = a["core_um"]
     assert cw >= 100 and ch >= 100
-    assert 0 < b["area"]["cell_area_um2"] < b["area"]["core_area_um2"] < b["area"]["block_area_um2"]
+    assert 0 < a["cell_area_um2"] < a["core_area_um2"] < a["block_area_um2"]
+    assert sum(a["cell_area_split_um2"].values()) == pytest.approx(a["cell_area_um2"], rel=1e-6)
+    assert a["cell_area_without_storage_um2"] == pytest.approx(
+        a["cell_area_um2"] - a["cell_area_split_um2"]["storage"], rel=1e-6)
 
+    # both corners side by side, sharing the workers (two heavy processes on 2 cores)
+    procs = max(1, spice.workers() // 2)
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(("tt", "ss"), pool.map(static_ref.measure, ("tt", "ss"))))
+        results = dict(zip(("tt", "ss"), pool.map(lambda cn: static_ref.measure(cn, procs), ("tt", "ss"))))
 
     for name, r in results.items():
+        vdd = r["vdd_V"]
         assert (static_ref.OUT / f"measure_{name}.json").exists()
         json.dumps(r)                                       # JSON-able
-        assert _positive(r["delay_rs_to_q_rise_s"]), name
-        assert _positive(r["delay_rs_to_q_fall_s"]), name
-        assert r["delay_rs_to_q_rise_s"] < 2e-9, name       # settles inside the 2 ns cycle
-        assert _positive(r["energy_per_read_J"]), name
-        assert _positive(r["leakage_25C_W"]) and _positive(r["leakage_125C_W"]), name
-        assert r["leakage_125C_W"] > r["leakage_25C_W"], name
+        for k in ("delay_sel_to_q_rise_s", "delay_sel_to_q_fall_s", "delay_driver_rise_s",
+                  "delay_drvout_to_q_rise_s", "energy_per_read_J", "leakage_25C_W", "leakage_125C_W",
+                  "leakage_hold1_25C_W", "leakage_hold1_125C_W"):
+            assert _positive(r[k]), (name, k)
+        # from the driver's input = through the driver + from its output (same 50 % crossings)
+        assert r["delay_sel_to_q_rise_s"] == pytest.approx(
+            r["delay_driver_rise_s"] + r["delay_drvout_to_q_rise_s"], rel=1e-3), name
+        assert r["delay_sel_to_q_rise_s"] < static_ref.PERIOD / 2, name   # inside the select's half cycle
+        for hold in ("", "hold1_"):
+            assert r[f"leakage_{hold}125C_W"] > r[f"leakage_{hold}25C_W"], (name, hold)
+        # the write path on the extracted block: 1 written and read back, then 0
+        w = r["write_check"]
+        assert w["d_after_w1"] > 0.9 * vdd and w["q_after_w1"] > 0.9 * vdd, (name, w)
+        assert w["d_after_w0"] < 0.1 * vdd and w["q_after_w0"] < 0.1 * vdd, (name, w)
         # OpenSTA with the same parasitics agrees with ngspice to within 25 %.
         assert abs(r["sta_vs_spice_rise"]) < 0.25, (name, r["sta_vs_spice_rise"])
 
     # The slow corner is slower.
-    assert results["ss"]["delay_rs_to_q_rise_s"] > results["tt"]["delay_rs_to_q_rise_s"]
+    assert results["ss"]["delay_sel_to_q_rise_s"] > results["tt"]["delay_sel_to_q_rise_s"]

@@ -127,24 +127,63 @@ def static_table(res: dict) -> list[str]:
     if not s:
         return []
     rows = ["### Static reference, 64 x 1 column (Yosys + OpenROAD, kit nand4/nor4), beside footless domino", "",
-            "The static column takes the read selects directly and has no clock; the domino column's energy "
-            "includes its clock buffer and the precharge of its 128 read-select drivers every cycle.", "",
-            "| corner | design | RS->q rise ps | energy/read fJ | leak 25C nW | leak 125C nW | area um2 |",
-            "|---|---|---|---|---|---|---|"]
+            "The static column has what the domino column has: 64 kit latches (sg13g2_dlhq_1, written "
+            "through din / wwl) and one sg13g2_buf_4 select driver per word, placed and routed with its "
+            "read logic; it has no clock. Its read delay runs from the select at the row (the driver's "
+            "input sel) and, like the domino column's RS -> Q, from the driver's output; the domino "
+            "column's from its driver's output RS (its driver is clocked: CLKIN -> Q includes the clock "
+            "buffer and the driver). The domino column's energy includes its clock buffer and the "
+            "precharge of its 128 read-select drivers every cycle. Leakage: static with every word "
+            "holding 0 / 1; domino in evaluate / precharge hold, data 0.", "",
+            "| corner | design | read delay ps (from) | energy/read fJ | leak 25C nW | leak 125C nW "
+            "| leak other hold 25C nW | leak other hold 125C nW |",
+            "|---|---|---|---|---|---|---|---|"]
     for cn in CORNERS:
         m = s.get(cn)
         if not m:
             continue
-        rows.append("| " + " | ".join([cn, "static (cells; block bbox in notes)", _f(m["delay_rs_to_q_rise_s"], 1e12),
+        sel_q = m.get("delay_sel_to_q_rise_s", m.get("delay_rs_to_q_rise_s"))
+        rows.append("| " + " | ".join([cn, "static", _f(sel_q, 1e12) + " (sel, driver input); "
+                                       + _f(m.get("delay_drvout_to_q_rise_s"), 1e12) + " (rs, driver output)",
                                        _f(m.get("energy_per_read_driver_J"), 1e15),
                                        _f(m.get("leakage_25C_W"), 1e9), _f(m.get("leakage_125C_W"), 1e9),
-                                       _f((m.get("area") or {}).get("cell_area_um2"))]) + " |")
+                                       _f(m.get("leakage_hold1_25C_W"), 1e9),
+                                       _f(m.get("leakage_hold1_125C_W"), 1e9)]) + " |")
         col = res.get("column_footless", {}).get(f"measure_{cn}")
         if col:
-            rows.append("| " + " | ".join([cn, "column_footless (core)", _f(col["read_delay_s"], 1e12),
+            rows.append("| " + " | ".join([cn, "column_footless", _f(col["read_delay_s"], 1e12)
+                                           + " (RS, driver output); " + _f(col.get("clk_to_q_s"), 1e12)
+                                           + " (CLKIN)",
                                            _f(col["energy_read_j"], 1e15), _f(col["leak_eval_25_w"], 1e9),
-                                           _f(col["leak_eval_125_w"], 1e9), _f(col["area_block_um2"])]) + " |")
-    return rows + [""]
+                                           _f(col["leak_eval_125_w"], 1e9), _f(col.get("leak_pre_25_w"), 1e9),
+                                           _f(col.get("leak_pre_125_w"), 1e9)]) + " |")
+    return rows + [""] + static_area_table(res)
+
+
+def static_area_table(res: dict) -> list[str]:
+    """Areas of the static reference (routed core, cells) beside column_footless (with and
+    without its 64 bit cells; the bit cell's box is the slice pitch x height of rules/slice.toml)."""
+    from keeperbench.rules import load
+    s = next((m for m in (res.get("static_ref") or {}).values() if isinstance(m, dict) and m.get("area")), None)
+    if not s:
+        return []
+    a = s["area"]
+    r = load()
+    bit = 64 * r.pitch_x * r.height
+    rows = ["| area um2 | total | without storage (latches / bit cells) |", "|---|---|---|",
+            f"| static, routed block core ({a['core_um'][0]:g} x {a['core_um'][1]:g} um, set by the kit PDN) "
+            f"| {_f(a['core_area_um2'])} | n/a |",
+            f"| static, cells (64 latches {_f(a['cell_area_split_um2']['storage'])}, 64 drivers "
+            f"{_f(a['cell_area_split_um2']['drivers'])}, read logic {_f(a['cell_area_split_um2']['read_logic'])}) "
+            f"| {_f(a['cell_area_um2'])} | {_f(a['cell_area_without_storage_um2'])} |"]
+    col = res.get("column_footless", {})
+    if col.get("area_column_um2"):
+        rows.append(f"| column_footless, drawn box (2 read ports, 128 drivers) | {_f(col['area_column_um2'])} "
+                    f"| {_f(col['area_column_um2'] - bit)} |")
+    if col.get("area_core_um2"):
+        rows.append(f"| column_footless, core without the drivers | {_f(col['area_core_um2'])} "
+                    f"| {_f(col['area_core_um2'] - bit)} |")
+    return rows + ["", f"Bit cells: 64 x {r.pitch_x:g} x {r.height:g} um = {_f(bit)} um2.", ""]
 
 
 def papers_section(res: dict) -> list[str]:
