@@ -6,14 +6,14 @@ MACRO bitcell_rg
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN bitcell_rg 0 0 ;
-  SIZE 6.030 BY 3.100 ;
+  SIZE 6.030 BY 3.300 ;
   SYMMETRY X Y ;
   PIN DIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.505 0.000 2.705 3.100 ;
+        RECT 2.505 0.000 2.705 3.300 ;
     END
   END DIN
   PIN LBL0
@@ -21,7 +21,7 @@ MACRO bitcell_rg
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.155 0.000 0.355 3.100 ;
+        RECT 0.155 0.000 0.355 3.300 ;
     END
   END LBL0
   PIN LBL1
@@ -29,7 +29,7 @@ MACRO bitcell_rg
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.675 0.000 5.875 3.100 ;
+        RECT 5.675 0.000 5.875 3.300 ;
     END
   END LBL1
   PIN RGND0
@@ -37,7 +37,7 @@ MACRO bitcell_rg
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.975 0.000 1.175 3.100 ;
+        RECT 0.975 0.000 1.175 3.300 ;
     END
   END RGND0
   PIN RGND1
@@ -45,7 +45,7 @@ MACRO bitcell_rg
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.855 0.000 5.055 3.100 ;
+        RECT 4.855 0.000 5.055 3.300 ;
     END
   END RGND1
   PIN RS0
@@ -70,7 +70,7 @@ MACRO bitcell_rg
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 2.950 6.030 3.250 ;
+        RECT 0.000 3.150 6.030 3.450 ;
     END
   END VDD
   PIN VSS
@@ -92,41 +92,45 @@ MACRO bitcell_rg
   END WWL
   OBS
     LAYER Metal1 ;
-      RECT 1.505 0.150 1.665 0.990 ;
-      RECT 3.035 0.150 3.195 0.990 ;
-      RECT 4.365 0.150 4.525 0.990 ;
+      RECT 1.505 0.150 1.665 1.190 ;
+      RECT 3.035 0.150 3.195 1.190 ;
+      RECT 4.365 0.150 4.525 1.190 ;
       RECT 0.520 0.335 0.810 0.545 ;
       RECT 2.050 0.335 2.480 0.545 ;
       RECT 3.620 0.335 4.050 0.545 ;
       RECT 5.220 0.335 5.510 0.545 ;
       RECT 0.295 0.360 0.810 0.520 ;
       RECT 5.220 0.360 5.735 0.520 ;
-      RECT 0.105 0.710 0.405 1.010 ;
-      RECT 0.925 0.710 1.225 1.010 ;
-      RECT 4.805 0.710 5.105 1.010 ;
-      RECT 5.625 0.710 5.925 1.010 ;
-      RECT 1.455 0.730 1.715 0.990 ;
-      RECT 1.965 0.730 2.225 0.990 ;
-      RECT 2.015 0.730 2.175 2.760 ;
-      RECT 2.475 0.730 2.735 0.990 ;
-      RECT 2.525 0.730 2.685 1.380 ;
-      RECT 2.985 0.730 3.245 0.990 ;
-      RECT 3.805 0.730 4.065 0.990 ;
-      RECT 3.855 0.730 4.015 2.280 ;
-      RECT 4.315 0.730 4.575 0.990 ;
-      RECT 2.460 0.755 2.750 0.965 ;
-      RECT 2.525 1.220 3.415 1.380 ;
-      RECT 1.455 1.750 1.715 1.910 ;
-      RECT 1.505 1.750 1.665 2.950 ;
-      RECT 1.965 1.750 2.225 1.910 ;
-      RECT 3.805 1.750 4.065 1.910 ;
-      RECT 4.315 1.750 4.575 1.910 ;
-      RECT 4.365 1.750 4.525 2.950 ;
-      RECT 3.665 2.120 4.015 2.280 ;
-      RECT 1.965 2.600 2.225 2.760 ;
+      RECT 0.125 0.730 0.385 1.190 ;
+      RECT 0.945 0.730 1.205 1.190 ;
+      RECT 1.455 0.730 1.715 1.190 ;
+      RECT 1.965 0.730 2.225 1.190 ;
+      RECT 2.015 0.730 2.175 2.960 ;
+      RECT 2.475 0.730 2.735 1.190 ;
+      RECT 2.525 0.730 2.685 1.580 ;
+      RECT 2.985 0.730 3.245 1.190 ;
+      RECT 3.805 0.730 4.065 1.190 ;
+      RECT 3.855 0.730 4.015 2.480 ;
+      RECT 4.315 0.730 4.575 1.190 ;
+      RECT 4.825 0.730 5.085 1.190 ;
+      RECT 5.645 0.730 5.905 1.190 ;
+      RECT 0.105 0.810 0.405 1.110 ;
+      RECT 0.925 0.810 1.225 1.110 ;
+      RECT 4.805 0.810 5.105 1.110 ;
+      RECT 5.625 0.810 5.925 1.110 ;
+      RECT 2.460 0.855 2.750 1.065 ;
+      RECT 2.525 1.420 3.415 1.580 ;
+      RECT 1.455 1.950 1.715 2.110 ;
+      RECT 1.505 1.950 1.665 3.150 ;
+      RECT 1.965 1.950 2.225 2.110 ;
+      RECT 3.805 1.950 4.065 2.110 ;
+      RECT 4.315 1.950 4.575 2.110 ;
+      RECT 4.365 1.950 4.525 3.150 ;
+      RECT 3.665 2.320 4.015 2.480 ;
+      RECT 1.965 2.800 2.225 2.960 ;
     LAYER Metal2 ;
-      RECT 4.245 -0.145 4.445 3.100 ;
-      RECT 1.585 0.000 1.785 3.245 ;
+      RECT 4.245 -0.145 4.445 3.300 ;
+      RECT 1.585 0.000 1.785 3.445 ;
       RECT 2.095 0.290 2.295 1.010 ;
       RECT 3.665 0.290 3.865 1.010 ;
       RECT 0.565 0.295 0.765 1.425 ;

@@ -6,7 +6,7 @@ MACRO column_footer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_footer 0 0 ;
-  SIZE 14.690 BY 240.460 ;
+  SIZE 14.690 BY 273.460 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.835 184.490 7.035 187.590 ;
+        RECT 6.835 210.490 7.035 213.790 ;
     END
   END DIN
   PIN Q0
@@ -37,7 +37,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 18.080 14.690 18.280 ;
+        RECT 6.835 23.080 14.690 23.280 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 24.390 2.095 24.590 ;
+        RECT 0.000 33.190 2.095 33.390 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 29.710 2.095 29.910 ;
+        RECT 0.000 38.910 2.095 39.110 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 55.390 2.095 55.590 ;
+        RECT 0.000 66.190 2.095 66.390 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 60.710 2.095 60.910 ;
+        RECT 0.000 71.910 2.095 72.110 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 61.590 2.095 61.790 ;
+        RECT 0.000 72.790 2.095 72.990 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 66.910 2.095 67.110 ;
+        RECT 0.000 78.510 2.095 78.710 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 67.790 2.095 67.990 ;
+        RECT 0.000 79.390 2.095 79.590 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 73.110 2.095 73.310 ;
+        RECT 0.000 85.110 2.095 85.310 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 123.160 2.095 123.360 ;
+        RECT 0.000 138.360 2.095 138.560 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 117.840 2.095 118.040 ;
+        RECT 0.000 132.640 2.095 132.840 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 116.960 2.095 117.160 ;
+        RECT 0.000 131.760 2.095 131.960 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 111.640 2.095 111.840 ;
+        RECT 0.000 126.040 2.095 126.240 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 30.590 2.095 30.790 ;
+        RECT 0.000 39.790 2.095 39.990 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 110.760 2.095 110.960 ;
+        RECT 0.000 125.160 2.095 125.360 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 105.440 2.095 105.640 ;
+        RECT 0.000 119.440 2.095 119.640 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 104.560 2.095 104.760 ;
+        RECT 0.000 118.560 2.095 118.760 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 99.240 2.095 99.440 ;
+        RECT 0.000 112.840 2.095 113.040 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 98.360 2.095 98.560 ;
+        RECT 0.000 111.960 2.095 112.160 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 93.040 2.095 93.240 ;
+        RECT 0.000 106.240 2.095 106.440 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 92.160 2.095 92.360 ;
+        RECT 0.000 105.360 2.095 105.560 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 86.840 2.095 87.040 ;
+        RECT 0.000 99.640 2.095 99.840 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 85.960 2.095 86.160 ;
+        RECT 0.000 98.760 2.095 98.960 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 80.640 2.095 80.840 ;
+        RECT 0.000 93.040 2.095 93.240 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 35.910 2.095 36.110 ;
+        RECT 0.000 45.510 2.095 45.710 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 79.760 2.095 79.960 ;
+        RECT 0.000 92.160 2.095 92.360 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 74.440 2.095 74.640 ;
+        RECT 0.000 86.440 2.095 86.640 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 134.780 2.095 134.980 ;
+        RECT 0.000 157.580 2.095 157.780 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 140.100 2.095 140.300 ;
+        RECT 0.000 163.300 2.095 163.500 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 140.980 2.095 141.180 ;
+        RECT 0.000 164.180 2.095 164.380 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 146.300 2.095 146.500 ;
+        RECT 0.000 169.900 2.095 170.100 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 147.180 2.095 147.380 ;
+        RECT 0.000 170.780 2.095 170.980 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 152.500 2.095 152.700 ;
+        RECT 0.000 176.500 2.095 176.700 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 153.380 2.095 153.580 ;
+        RECT 0.000 177.380 2.095 177.580 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 158.700 2.095 158.900 ;
+        RECT 0.000 183.100 2.095 183.300 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 36.790 2.095 36.990 ;
+        RECT 0.000 46.390 2.095 46.590 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 159.580 2.095 159.780 ;
+        RECT 0.000 183.980 2.095 184.180 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 164.900 2.095 165.100 ;
+        RECT 0.000 189.700 2.095 189.900 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 165.780 2.095 165.980 ;
+        RECT 0.000 190.580 2.095 190.780 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 171.100 2.095 171.300 ;
+        RECT 0.000 196.300 2.095 196.500 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 171.980 2.095 172.180 ;
+        RECT 0.000 197.180 2.095 197.380 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 177.300 2.095 177.500 ;
+        RECT 0.000 202.900 2.095 203.100 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 178.180 2.095 178.380 ;
+        RECT 0.000 203.780 2.095 203.980 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 183.500 2.095 183.700 ;
+        RECT 0.000 209.500 2.095 209.700 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 233.550 2.095 233.750 ;
+        RECT 0.000 262.750 2.095 262.950 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 228.230 2.095 228.430 ;
+        RECT 0.000 257.030 2.095 257.230 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 42.110 2.095 42.310 ;
+        RECT 0.000 52.110 2.095 52.310 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 227.350 2.095 227.550 ;
+        RECT 0.000 256.150 2.095 256.350 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 222.030 2.095 222.230 ;
+        RECT 0.000 250.430 2.095 250.630 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 221.150 2.095 221.350 ;
+        RECT 0.000 249.550 2.095 249.750 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.830 2.095 216.030 ;
+        RECT 0.000 243.830 2.095 244.030 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 214.950 2.095 215.150 ;
+        RECT 0.000 242.950 2.095 243.150 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 209.630 2.095 209.830 ;
+        RECT 0.000 237.230 2.095 237.430 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 208.750 2.095 208.950 ;
+        RECT 0.000 236.350 2.095 236.550 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 203.430 2.095 203.630 ;
+        RECT 0.000 230.630 2.095 230.830 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 202.550 2.095 202.750 ;
+        RECT 0.000 229.750 2.095 229.950 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 197.230 2.095 197.430 ;
+        RECT 0.000 224.030 2.095 224.230 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 42.990 2.095 43.190 ;
+        RECT 0.000 52.990 2.095 53.190 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 196.350 2.095 196.550 ;
+        RECT 0.000 223.150 2.095 223.350 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 191.030 2.095 191.230 ;
+        RECT 0.000 217.430 2.095 217.630 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 190.150 2.095 190.350 ;
+        RECT 0.000 216.550 2.095 216.750 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 184.830 2.095 185.030 ;
+        RECT 0.000 210.830 2.095 211.030 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 48.310 2.095 48.510 ;
+        RECT 0.000 58.710 2.095 58.910 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 49.190 2.095 49.390 ;
+        RECT 0.000 59.590 2.095 59.790 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 54.510 2.095 54.710 ;
+        RECT 0.000 65.310 2.095 65.510 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 24.390 14.690 24.590 ;
+        RECT 12.595 33.190 14.690 33.390 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 29.710 14.690 29.910 ;
+        RECT 12.595 38.910 14.690 39.110 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 55.390 14.690 55.590 ;
+        RECT 12.595 66.190 14.690 66.390 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 60.710 14.690 60.910 ;
+        RECT 12.595 71.910 14.690 72.110 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 61.590 14.690 61.790 ;
+        RECT 12.595 72.790 14.690 72.990 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 66.910 14.690 67.110 ;
+        RECT 12.595 78.510 14.690 78.710 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 67.790 14.690 67.990 ;
+        RECT 12.595 79.390 14.690 79.590 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 73.110 14.690 73.310 ;
+        RECT 12.595 85.110 14.690 85.310 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 123.160 14.690 123.360 ;
+        RECT 12.595 138.360 14.690 138.560 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 117.840 14.690 118.040 ;
+        RECT 12.595 132.640 14.690 132.840 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 116.960 14.690 117.160 ;
+        RECT 12.595 131.760 14.690 131.960 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 111.640 14.690 111.840 ;
+        RECT 12.595 126.040 14.690 126.240 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 30.590 14.690 30.790 ;
+        RECT 12.595 39.790 14.690 39.990 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 110.760 14.690 110.960 ;
+        RECT 12.595 125.160 14.690 125.360 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 105.440 14.690 105.640 ;
+        RECT 12.595 119.440 14.690 119.640 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 104.560 14.690 104.760 ;
+        RECT 12.595 118.560 14.690 118.760 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 99.240 14.690 99.440 ;
+        RECT 12.595 112.840 14.690 113.040 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 98.360 14.690 98.560 ;
+        RECT 12.595 111.960 14.690 112.160 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 93.040 14.690 93.240 ;
+        RECT 12.595 106.240 14.690 106.440 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 92.160 14.690 92.360 ;
+        RECT 12.595 105.360 14.690 105.560 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 86.840 14.690 87.040 ;
+        RECT 12.595 99.640 14.690 99.840 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 85.960 14.690 86.160 ;
+        RECT 12.595 98.760 14.690 98.960 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 80.640 14.690 80.840 ;
+        RECT 12.595 93.040 14.690 93.240 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 35.910 14.690 36.110 ;
+        RECT 12.595 45.510 14.690 45.710 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 79.760 14.690 79.960 ;
+        RECT 12.595 92.160 14.690 92.360 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 74.440 14.690 74.640 ;
+        RECT 12.595 86.440 14.690 86.640 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 134.780 14.690 134.980 ;
+        RECT 12.595 157.580 14.690 157.780 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 140.100 14.690 140.300 ;
+        RECT 12.595 163.300 14.690 163.500 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 140.980 14.690 141.180 ;
+        RECT 12.595 164.180 14.690 164.380 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 146.300 14.690 146.500 ;
+        RECT 12.595 169.900 14.690 170.100 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 147.180 14.690 147.380 ;
+        RECT 12.595 170.780 14.690 170.980 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 152.500 14.690 152.700 ;
+        RECT 12.595 176.500 14.690 176.700 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 153.380 14.690 153.580 ;
+        RECT 12.595 177.380 14.690 177.580 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 158.700 14.690 158.900 ;
+        RECT 12.595 183.100 14.690 183.300 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 36.790 14.690 36.990 ;
+        RECT 12.595 46.390 14.690 46.590 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 159.580 14.690 159.780 ;
+        RECT 12.595 183.980 14.690 184.180 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 164.900 14.690 165.100 ;
+        RECT 12.595 189.700 14.690 189.900 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 165.780 14.690 165.980 ;
+        RECT 12.595 190.580 14.690 190.780 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 171.100 14.690 171.300 ;
+        RECT 12.595 196.300 14.690 196.500 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 171.980 14.690 172.180 ;
+        RECT 12.595 197.180 14.690 197.380 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 177.300 14.690 177.500 ;
+        RECT 12.595 202.900 14.690 203.100 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 178.180 14.690 178.380 ;
+        RECT 12.595 203.780 14.690 203.980 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 183.500 14.690 183.700 ;
+        RECT 12.595 209.500 14.690 209.700 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 233.550 14.690 233.750 ;
+        RECT 12.595 262.750 14.690 262.950 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 228.230 14.690 228.430 ;
+        RECT 12.595 257.030 14.690 257.230 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 42.110 14.690 42.310 ;
+        RECT 12.595 52.110 14.690 52.310 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 227.350 14.690 227.550 ;
+        RECT 12.595 256.150 14.690 256.350 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 222.030 14.690 222.230 ;
+        RECT 12.595 250.430 14.690 250.630 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 221.150 14.690 221.350 ;
+        RECT 12.595 249.550 14.690 249.750 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 215.830 14.690 216.030 ;
+        RECT 12.595 243.830 14.690 244.030 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 214.950 14.690 215.150 ;
+        RECT 12.595 242.950 14.690 243.150 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 209.630 14.690 209.830 ;
+        RECT 12.595 237.230 14.690 237.430 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 208.750 14.690 208.950 ;
+        RECT 12.595 236.350 14.690 236.550 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 203.430 14.690 203.630 ;
+        RECT 12.595 230.630 14.690 230.830 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 202.550 14.690 202.750 ;
+        RECT 12.595 229.750 14.690 229.950 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 197.230 14.690 197.430 ;
+        RECT 12.595 224.030 14.690 224.230 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 42.990 14.690 43.190 ;
+        RECT 12.595 52.990 14.690 53.190 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 196.350 14.690 196.550 ;
+        RECT 12.595 223.150 14.690 223.350 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 191.030 14.690 191.230 ;
+        RECT 12.595 217.430 14.690 217.630 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 190.150 14.690 190.350 ;
+        RECT 12.595 216.550 14.690 216.750 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 184.830 14.690 185.030 ;
+        RECT 12.595 210.830 14.690 211.030 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 48.310 14.690 48.510 ;
+        RECT 12.595 58.710 14.690 58.910 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 49.190 14.690 49.390 ;
+        RECT 12.595 59.590 14.690 59.790 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_footer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.595 54.510 14.690 54.710 ;
+        RECT 12.595 65.310 14.690 65.510 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_footer
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 19.530 10.360 19.830 ;
+        RECT 4.330 24.530 10.360 24.830 ;
     END
   END VDD
   PIN VSS
@@ -1079,94 +1079,94 @@ MACRO column_footer
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 23.900 10.360 24.200 ;
+        RECT 4.330 32.700 10.360 33.000 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 14.690 19.530 ;
-      RECT 0.000 0.000 4.330 240.460 ;
-      RECT 10.360 0.000 14.690 240.460 ;
-      RECT 0.000 19.830 14.690 23.900 ;
-      RECT 0.000 24.200 14.690 240.460 ;
+      RECT 0.000 0.000 14.690 24.530 ;
+      RECT 0.000 0.000 4.330 273.460 ;
+      RECT 10.360 0.000 14.690 273.460 ;
+      RECT 0.000 24.830 14.690 32.700 ;
+      RECT 0.000 33.000 14.690 273.460 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 14.690 184.490 ;
-      RECT 0.000 0.000 6.835 240.460 ;
-      RECT 7.035 0.000 14.690 240.460 ;
-      RECT 0.000 187.590 14.690 240.460 ;
+      RECT 0.000 0.000 14.690 210.490 ;
+      RECT 0.000 0.000 6.835 273.460 ;
+      RECT 7.035 0.000 14.690 273.460 ;
+      RECT 0.000 213.790 14.690 273.460 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 14.690 4.680 ;
       RECT 5.815 0.000 14.690 5.180 ;
-      RECT 0.000 4.880 6.835 24.390 ;
-      RECT 0.000 5.380 14.690 18.080 ;
-      RECT 0.000 18.280 14.690 24.390 ;
-      RECT 2.095 18.280 12.595 240.460 ;
-      RECT 0.000 24.590 14.690 29.710 ;
-      RECT 0.000 29.910 14.690 30.590 ;
-      RECT 0.000 30.790 14.690 35.910 ;
-      RECT 0.000 36.110 14.690 36.790 ;
-      RECT 0.000 36.990 14.690 42.110 ;
-      RECT 0.000 42.310 14.690 42.990 ;
-      RECT 0.000 43.190 14.690 48.310 ;
-      RECT 0.000 48.510 14.690 49.190 ;
-      RECT 0.000 49.390 14.690 54.510 ;
-      RECT 0.000 54.710 14.690 55.390 ;
-      RECT 0.000 55.590 14.690 60.710 ;
-      RECT 0.000 60.910 14.690 61.590 ;
-      RECT 0.000 61.790 14.690 66.910 ;
-      RECT 0.000 67.110 14.690 67.790 ;
-      RECT 0.000 67.990 14.690 73.110 ;
-      RECT 0.000 73.310 14.690 74.440 ;
-      RECT 0.000 74.640 14.690 79.760 ;
-      RECT 0.000 79.960 14.690 80.640 ;
-      RECT 0.000 80.840 14.690 85.960 ;
-      RECT 0.000 86.160 14.690 86.840 ;
-      RECT 0.000 87.040 14.690 92.160 ;
+      RECT 0.000 4.880 6.835 33.190 ;
+      RECT 0.000 5.380 14.690 23.080 ;
+      RECT 0.000 23.280 14.690 33.190 ;
+      RECT 2.095 23.280 12.595 273.460 ;
+      RECT 0.000 33.390 14.690 38.910 ;
+      RECT 0.000 39.110 14.690 39.790 ;
+      RECT 0.000 39.990 14.690 45.510 ;
+      RECT 0.000 45.710 14.690 46.390 ;
+      RECT 0.000 46.590 14.690 52.110 ;
+      RECT 0.000 52.310 14.690 52.990 ;
+      RECT 0.000 53.190 14.690 58.710 ;
+      RECT 0.000 58.910 14.690 59.590 ;
+      RECT 0.000 59.790 14.690 65.310 ;
+      RECT 0.000 65.510 14.690 66.190 ;
+      RECT 0.000 66.390 14.690 71.910 ;
+      RECT 0.000 72.110 14.690 72.790 ;
+      RECT 0.000 72.990 14.690 78.510 ;
+      RECT 0.000 78.710 14.690 79.390 ;
+      RECT 0.000 79.590 14.690 85.110 ;
+      RECT 0.000 85.310 14.690 86.440 ;
+      RECT 0.000 86.640 14.690 92.160 ;
       RECT 0.000 92.360 14.690 93.040 ;
-      RECT 0.000 93.240 14.690 98.360 ;
-      RECT 0.000 98.560 14.690 99.240 ;
-      RECT 0.000 99.440 14.690 104.560 ;
-      RECT 0.000 104.760 14.690 105.440 ;
-      RECT 0.000 105.640 14.690 110.760 ;
-      RECT 0.000 110.960 14.690 111.640 ;
-      RECT 0.000 111.840 14.690 116.960 ;
-      RECT 0.000 117.160 14.690 117.840 ;
-      RECT 0.000 118.040 14.690 123.160 ;
-      RECT 0.000 123.360 14.690 134.780 ;
-      RECT 0.000 134.980 14.690 140.100 ;
-      RECT 0.000 140.300 14.690 140.980 ;
-      RECT 0.000 141.180 14.690 146.300 ;
-      RECT 0.000 146.500 14.690 147.180 ;
-      RECT 0.000 147.380 14.690 152.500 ;
-      RECT 0.000 152.700 14.690 153.380 ;
-      RECT 0.000 153.580 14.690 158.700 ;
-      RECT 0.000 158.900 14.690 159.580 ;
-      RECT 0.000 159.780 14.690 164.900 ;
-      RECT 0.000 165.100 14.690 165.780 ;
-      RECT 0.000 165.980 14.690 171.100 ;
-      RECT 0.000 171.300 14.690 171.980 ;
-      RECT 0.000 172.180 14.690 177.300 ;
-      RECT 0.000 177.500 14.690 178.180 ;
-      RECT 0.000 178.380 14.690 183.500 ;
-      RECT 0.000 183.700 14.690 184.830 ;
-      RECT 0.000 185.030 14.690 190.150 ;
-      RECT 0.000 190.350 14.690 191.030 ;
-      RECT 0.000 191.230 14.690 196.350 ;
-      RECT 0.000 196.550 14.690 197.230 ;
-      RECT 0.000 197.430 14.690 202.550 ;
-      RECT 0.000 202.750 14.690 203.430 ;
-      RECT 0.000 203.630 14.690 208.750 ;
-      RECT 0.000 208.950 14.690 209.630 ;
-      RECT 0.000 209.830 14.690 214.950 ;
-      RECT 0.000 215.150 14.690 215.830 ;
-      RECT 0.000 216.030 14.690 221.150 ;
-      RECT 0.000 221.350 14.690 222.030 ;
-      RECT 0.000 222.230 14.690 227.350 ;
-      RECT 0.000 227.550 14.690 228.230 ;
-      RECT 0.000 228.430 14.690 233.550 ;
-      RECT 0.000 233.750 14.690 240.460 ;
+      RECT 0.000 93.240 14.690 98.760 ;
+      RECT 0.000 98.960 14.690 99.640 ;
+      RECT 0.000 99.840 14.690 105.360 ;
+      RECT 0.000 105.560 14.690 106.240 ;
+      RECT 0.000 106.440 14.690 111.960 ;
+      RECT 0.000 112.160 14.690 112.840 ;
+      RECT 0.000 113.040 14.690 118.560 ;
+      RECT 0.000 118.760 14.690 119.440 ;
+      RECT 0.000 119.640 14.690 125.160 ;
+      RECT 0.000 125.360 14.690 126.040 ;
+      RECT 0.000 126.240 14.690 131.760 ;
+      RECT 0.000 131.960 14.690 132.640 ;
+      RECT 0.000 132.840 14.690 138.360 ;
+      RECT 0.000 138.560 14.690 157.580 ;
+      RECT 0.000 157.780 14.690 163.300 ;
+      RECT 0.000 163.500 14.690 164.180 ;
+      RECT 0.000 164.380 14.690 169.900 ;
+      RECT 0.000 170.100 14.690 170.780 ;
+      RECT 0.000 170.980 14.690 176.500 ;
+      RECT 0.000 176.700 14.690 177.380 ;
+      RECT 0.000 177.580 14.690 183.100 ;
+      RECT 0.000 183.300 14.690 183.980 ;
+      RECT 0.000 184.180 14.690 189.700 ;
+      RECT 0.000 189.900 14.690 190.580 ;
+      RECT 0.000 190.780 14.690 196.300 ;
+      RECT 0.000 196.500 14.690 197.180 ;
+      RECT 0.000 197.380 14.690 202.900 ;
+      RECT 0.000 203.100 14.690 203.780 ;
+      RECT 0.000 203.980 14.690 209.500 ;
+      RECT 0.000 209.700 14.690 210.830 ;
+      RECT 0.000 211.030 14.690 216.550 ;
+      RECT 0.000 216.750 14.690 217.430 ;
+      RECT 0.000 217.630 14.690 223.150 ;
+      RECT 0.000 223.350 14.690 224.030 ;
+      RECT 0.000 224.230 14.690 229.750 ;
+      RECT 0.000 229.950 14.690 230.630 ;
+      RECT 0.000 230.830 14.690 236.350 ;
+      RECT 0.000 236.550 14.690 237.230 ;
+      RECT 0.000 237.430 14.690 242.950 ;
+      RECT 0.000 243.150 14.690 243.830 ;
+      RECT 0.000 244.030 14.690 249.550 ;
+      RECT 0.000 249.750 14.690 250.430 ;
+      RECT 0.000 250.630 14.690 256.150 ;
+      RECT 0.000 256.350 14.690 257.030 ;
+      RECT 0.000 257.230 14.690 262.750 ;
+      RECT 0.000 262.950 14.690 273.460 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 14.690 240.460 ;
+      RECT 0.000 0.000 14.690 273.460 ;
   END
 END column_footer
 

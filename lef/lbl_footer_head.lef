@@ -6,7 +6,7 @@ MACRO lbl_footer_head
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lbl_footer_head 0 0 ;
-  SIZE 6.030 BY 4.370 ;
+  SIZE 6.030 BY 8.170 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -47,88 +47,90 @@ MACRO lbl_footer_head
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.220 6.030 4.520 ;
+        RECT 0.000 8.020 6.030 8.320 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.150 0.335 2.680 ;
-      RECT 2.065 0.150 2.225 0.710 ;
-      RECT 3.805 0.150 3.965 0.710 ;
-      RECT 5.695 0.150 5.855 2.680 ;
-      RECT 0.620 0.420 0.910 0.735 ;
-      RECT 5.120 0.420 5.410 0.735 ;
-      RECT 0.125 0.550 0.385 0.710 ;
-      RECT 2.015 0.550 2.275 0.710 ;
-      RECT 3.755 0.550 4.015 0.710 ;
-      RECT 5.645 0.550 5.905 0.710 ;
-      RECT 0.515 0.920 0.675 1.180 ;
-      RECT 5.355 0.920 5.515 1.180 ;
-      RECT 2.570 0.945 2.860 1.155 ;
-      RECT 3.170 0.945 3.460 1.155 ;
-      RECT 0.515 0.970 2.860 1.130 ;
-      RECT 3.170 0.970 5.515 1.130 ;
-      RECT 2.160 1.425 2.450 1.635 ;
-      RECT 3.580 1.425 3.870 1.635 ;
-      RECT 0.685 1.450 2.450 1.610 ;
-      RECT 0.685 1.450 0.845 3.820 ;
-      RECT 3.580 1.450 5.345 1.610 ;
-      RECT 5.185 1.450 5.345 3.820 ;
-      RECT 0.125 1.820 0.385 2.680 ;
-      RECT 0.635 1.820 0.895 2.680 ;
-      RECT 5.135 1.820 5.395 2.680 ;
-      RECT 5.645 1.820 5.905 2.680 ;
-      RECT 2.570 2.645 2.860 2.855 ;
-      RECT 3.170 2.645 3.460 2.855 ;
-      RECT 2.120 2.670 2.860 2.830 ;
-      RECT 3.170 2.670 3.910 2.830 ;
-      RECT 0.110 2.865 0.400 3.180 ;
-      RECT 5.630 2.865 5.920 3.180 ;
-      RECT 0.110 2.890 0.505 3.050 ;
-      RECT 5.525 2.890 5.920 3.050 ;
-      RECT 1.025 3.065 1.565 3.275 ;
-      RECT 1.405 3.065 1.565 3.820 ;
-      RECT 4.465 3.065 5.005 3.275 ;
-      RECT 4.465 3.065 4.625 3.820 ;
-      RECT 1.025 3.090 2.585 3.250 ;
-      RECT 2.425 3.090 2.585 3.820 ;
-      RECT 3.445 3.090 5.005 3.250 ;
-      RECT 3.445 3.090 3.605 3.820 ;
-      RECT 0.125 3.460 0.385 3.820 ;
-      RECT 0.175 3.460 0.335 4.220 ;
-      RECT 0.635 3.460 0.895 3.820 ;
-      RECT 1.355 3.460 1.615 3.820 ;
-      RECT 1.865 3.460 2.125 3.820 ;
-      RECT 1.915 3.460 2.075 4.220 ;
-      RECT 2.375 3.460 2.635 3.820 ;
-      RECT 2.885 3.460 3.145 3.820 ;
-      RECT 2.935 3.460 3.095 4.220 ;
-      RECT 3.395 3.460 3.655 3.820 ;
-      RECT 3.905 3.460 4.165 3.820 ;
-      RECT 3.955 3.460 4.115 4.220 ;
-      RECT 4.415 3.460 4.675 3.820 ;
-      RECT 5.135 3.460 5.395 3.820 ;
-      RECT 5.645 3.460 5.905 3.820 ;
-      RECT 5.695 3.460 5.855 4.220 ;
+      RECT 0.175 0.150 0.335 5.980 ;
+      RECT 2.665 0.150 2.825 1.010 ;
+      RECT 3.205 0.150 3.365 1.010 ;
+      RECT 5.695 0.150 5.855 5.980 ;
+      RECT 0.125 0.550 0.385 1.010 ;
+      RECT 0.635 0.550 0.895 1.010 ;
+      RECT 2.615 0.550 2.875 1.010 ;
+      RECT 3.155 0.550 3.415 1.010 ;
+      RECT 5.135 0.550 5.395 1.010 ;
+      RECT 5.645 0.550 5.905 1.010 ;
+      RECT 0.620 0.570 0.910 0.885 ;
+      RECT 5.120 0.570 5.410 0.885 ;
+      RECT 0.515 1.220 0.675 1.480 ;
+      RECT 5.355 1.220 5.515 1.480 ;
+      RECT 2.570 1.245 2.860 1.455 ;
+      RECT 3.170 1.245 3.460 1.455 ;
+      RECT 0.515 1.270 2.860 1.430 ;
+      RECT 3.170 1.270 5.515 1.430 ;
+      RECT 2.160 1.725 2.450 1.935 ;
+      RECT 3.580 1.725 3.870 1.935 ;
+      RECT 0.685 1.750 2.450 1.910 ;
+      RECT 0.685 1.750 0.845 6.920 ;
+      RECT 3.580 1.750 5.345 1.910 ;
+      RECT 5.185 1.750 5.345 6.920 ;
+      RECT 0.125 2.120 0.385 5.980 ;
+      RECT 0.635 2.120 0.895 5.980 ;
+      RECT 5.135 2.120 5.395 5.980 ;
+      RECT 5.645 2.120 5.905 5.980 ;
+      RECT 2.570 5.945 2.860 6.155 ;
+      RECT 3.170 5.945 3.460 6.155 ;
+      RECT 2.120 5.970 2.860 6.130 ;
+      RECT 3.170 5.970 3.910 6.130 ;
+      RECT 0.110 6.165 0.400 6.480 ;
+      RECT 5.630 6.165 5.920 6.480 ;
+      RECT 0.110 6.190 0.505 6.350 ;
+      RECT 5.525 6.190 5.920 6.350 ;
+      RECT 1.025 6.365 1.565 6.575 ;
+      RECT 1.405 6.365 1.565 7.620 ;
+      RECT 4.465 6.365 5.005 6.575 ;
+      RECT 4.465 6.365 4.625 7.620 ;
+      RECT 1.025 6.390 2.585 6.550 ;
+      RECT 2.425 6.390 2.585 7.620 ;
+      RECT 3.445 6.390 5.005 6.550 ;
+      RECT 3.445 6.390 3.605 7.620 ;
+      RECT 0.125 6.760 0.385 6.920 ;
+      RECT 0.175 6.760 0.335 8.020 ;
+      RECT 0.635 6.760 0.895 6.920 ;
+      RECT 1.355 6.760 1.615 7.620 ;
+      RECT 1.865 6.760 2.125 7.620 ;
+      RECT 1.915 6.760 2.075 8.020 ;
+      RECT 2.375 6.760 2.635 7.620 ;
+      RECT 2.885 6.760 3.145 7.620 ;
+      RECT 2.935 6.760 3.095 8.020 ;
+      RECT 3.395 6.760 3.655 7.620 ;
+      RECT 3.905 6.760 4.165 7.620 ;
+      RECT 3.955 6.760 4.115 8.020 ;
+      RECT 4.415 6.760 4.675 7.620 ;
+      RECT 5.135 6.760 5.395 6.920 ;
+      RECT 5.645 6.760 5.905 6.920 ;
+      RECT 5.695 6.760 5.855 8.020 ;
     LAYER Metal2 ;
-      RECT 1.585 -0.145 1.785 4.370 ;
+      RECT 1.585 -0.145 1.785 8.170 ;
       RECT 2.205 -0.100 2.405 0.000 ;
       RECT 3.625 -0.100 3.825 0.000 ;
-      RECT 4.245 0.000 4.445 4.515 ;
-      RECT 2.205 0.200 2.405 1.675 ;
-      RECT 3.625 0.200 3.825 1.675 ;
-      RECT 0.665 0.485 0.865 1.390 ;
-      RECT 5.165 0.485 5.365 1.390 ;
-      RECT 2.615 0.905 2.815 2.895 ;
-      RECT 3.215 0.905 3.415 2.895 ;
-      RECT 0.155 1.190 0.865 1.390 ;
-      RECT 0.155 1.190 0.355 4.470 ;
-      RECT 5.165 1.190 5.875 1.390 ;
-      RECT 5.675 1.190 5.875 4.470 ;
-      RECT 1.070 3.025 1.270 3.315 ;
-      RECT 4.760 3.025 4.960 3.315 ;
-      RECT 0.975 3.070 1.175 4.470 ;
-      RECT 4.855 3.070 5.055 4.470 ;
+      RECT 4.245 0.000 4.445 8.315 ;
+      RECT 2.205 0.200 2.405 1.975 ;
+      RECT 3.625 0.200 3.825 1.975 ;
+      RECT 0.665 0.635 0.865 1.690 ;
+      RECT 5.165 0.635 5.365 1.690 ;
+      RECT 2.615 1.205 2.815 6.195 ;
+      RECT 3.215 1.205 3.415 6.195 ;
+      RECT 0.155 1.490 0.865 1.690 ;
+      RECT 0.155 1.490 0.355 8.270 ;
+      RECT 5.165 1.490 5.875 1.690 ;
+      RECT 5.675 1.490 5.875 8.270 ;
+      RECT 1.070 6.325 1.270 6.615 ;
+      RECT 4.760 6.325 4.960 6.615 ;
+      RECT 0.975 6.370 1.175 8.270 ;
+      RECT 4.855 6.370 5.055 8.270 ;
     LAYER Metal3 ;
       RECT 3.015 1.900 6.030 2.100 ;
   END

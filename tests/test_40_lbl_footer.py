@@ -1,7 +1,7 @@
 """Diode-footer domino local block (lbl_footer) and its read-ground bit cell (bitcell_rg):
 rebuilt, DRC 0 (bit cell, mirrored 4x4 array, head slice, block), LVS, extraction, and the
 benches on the extracted netlist at tt and ss: the read completes in steady state with the foot
-node back near ground at every evaluate; UNA >= 0.3 VDD at tt/ss/ff; the footer cuts the
+node back near ground at every evaluate; UNA >= 0.3 VDD at tt/ss/ff; the node holds at ff 125 C; the footer cuts the
 precharge-hold leakage against footless domino at 25 C and 125 C. The plain diode footer (no
 evaluate switch) is drawn and shown not to read; the diode's gate-drain tie cut is caught."""
 import re
@@ -88,6 +88,15 @@ def test_una_reaches_target(bench, blk, cn):
     assert lb.una_excess_at(bench, c, blk.dir / f"u_{cn}", target) < 0
 
 
+def test_hold_ff_125(bench, blk):
+    """The sized head (weakest keeper, narrow inverter NMOS) holds the node at ff and 125 C,
+    where the network leaks most (sizing.holds: the criterion of keeper sizing)."""
+    from keeperbench import sizing
+    c = corner("ff")
+    h = lb.run_hold(bench, c, blk.dir / "h_ff", temp=125.0)
+    assert sizing.holds(h, c.vdd), h
+
+
 def test_leakage_saving_against_footless(bench, blk, build_root):
     """Precharge hold (CLK low, the switch off): the network's leakage lifts the foot and the
     stacks leak less than footless domino's, at 25 C and 125 C. Evaluate hold (the switch on)
@@ -134,7 +143,7 @@ def test_planted_fault_diode_tie_cut(blk, build_root):
     good = blk.layout()
     head_h = CellFlow(f"{CELL}_head").layout().height
     # the diode's gate contact sits a contact-to-active space under the footer band (y_r)
-    n0 = blk.rules["head"]["nwell_y"] + rule("NW.d")
+    n0 = blk.rules["head_footer"]["nwell_y"] + rule("NW.d")
     y_r = n0 - rule("Cnt.e") - rule("Cnt.a") / 2
     pc = [r for l, r in good.shapes if l == "pc" and r.y2 < head_h and r.x1 > good.width / 2
           and abs(r.cy - y_r) < 1e-6]

@@ -35,6 +35,8 @@ SCHEMA: dict[str, tuple[str, ...]] = {
     "head_ccd": ("height", "nwell_y"),
     # footless head with its sized output inverter (lbl_footless): validated like head_ccd
     "head_footless": ("height", "nwell_y"),
+    # diode-footer head with its sized output inverter and footer (lbl_footer): likewise
+    "head_footer": ("height", "nwell_y"),
     # diode-partitioned head and its replica mirror (lbl_partitioned): _validate_head_partitioned
     "head_partitioned": ("height", "nwell_y"),
     # shared-Dyn-0 partitioned column (column_partitioned_merged): _validate_dyn0_stage
@@ -174,6 +176,7 @@ def _validate(r: Rules) -> None:
     _validate_slice_rg(r)
     _validate_head_ccd(r)
     _validate_head_ccd(r, "head_footless")
+    _validate_head_ccd(r, "head_footer")
     _validate_head_partitioned(r)
     _validate_dyn0_stage(r)
 

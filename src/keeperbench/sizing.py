@@ -132,6 +132,8 @@ def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
         res[f"read_delay_{cn}_s"] = rd["read_delay_s"]
         res[f"energy_read_{cn}_j"] = rd["energy_read_j"]
         res[f"q_high_{cn}_v"] = rd["q_high_in_evaluate_v"]
+        res[f"q_low_{cn}_v"] = rd["q_low_in_precharge_v"]      # Q reset by the end of precharge
+        res[f"idle_q_max_{cn}_v"] = rd["idle_q_max_v"]
         res[f"stages_{cn}_s"] = rd["stages_s"]
     if u:
         res["una_tt_v"], res["una_tt_target_v"] = u["una_avg_v"], u["una_target_v"]
@@ -162,13 +164,16 @@ def sweep(mod, rule_file=None, procs: int = 2, una: bool = True) -> dict:
     ref = getattr(mod, "SWEEP_REF_AREA", None)
     ok = [x for x in res
           if x["q_high_ss_v"] > 0.9 * corner("ss").vdd and x["q_high_tt_v"] > 0.9 * corner("tt").vdd
+          and all(x[f"q_low_{cn}_v"] < 0.1 * corner(cn).vdd and x[f"idle_q_max_{cn}_v"] < 0.1 * corner(cn).vdd
+                  for cn in ("tt", "ss"))
           and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
           and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
     best = min(ok, key=lambda x: x["read_delay_ss_s"]) if ok else None
     out = {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(
         (k, list(v) if isinstance(v, tuple) else v) for k, v in mod.SWEEP_BASE.items()),
         "best": best and best["point"], "ref_area_core_um2": ref,
-        "rule": "fastest at ss among the points that read at tt and ss, UNA >= 0.3 VDD at tt, core "
-                "area <= 1.15 x the reference"}
+        "rule": "fastest at ss among the points that read at tt and ss (Q high in evaluate, low at "
+                "the end of precharge and in the idle cycle), UNA >= 0.3 VDD at tt, core area <= 1.15 x "
+                "the reference"}
     write_json(path, out)
     return out

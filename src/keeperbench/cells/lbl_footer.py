@@ -45,15 +45,21 @@ COMPANIONS = {"lbl_footer_head": {"layout": "create_head", "cdl": None}}
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes of the head (um). The keeper's strength is set by its length."""
-    keeper_l: float = 1.00    # chosen by `keeperbench size lbl_footer` (build/lbl_footer/sizing.json)
-    wp_pre: float = 0.30      # band B width: precharge and keeper
-    wp_inv: float = 1.00      # output inverter PMOS (high-skew: the output rises on a read)
-    wn_inv: float = 0.50      # output inverter NMOS
-    w_foot: float = 0.50      # footer finger width (diode and each evaluate-switch finger)
+    keeper_l: float = 1.60    # chosen by `keeperbench size lbl_footer` (build/lbl_footer/sizing.json);
+                              # the longest that fits band B: 0.60/1.60 is 1.25x the first 0.30/1.00
+    wp_pre: float = 0.60      # band B width: precharge and keeper. 0.30 did not precharge in time
+                              # at ss: the column's clock falls slowly (the footer switches load it),
+                              # RS falls late, and LBL, then the global line, were still mid-way at
+                              # the end of precharge (Q stuck high; extracted column_footer, ss)
+    wp_inv: float = 4.00      # output inverter PMOS (high-skew: the output rises on a read); it
+                              # drives the ~70 fF Metal4 global line (1.0 um: LBL -> OUT 367 ps, tt)
+    wn_inv: float = 0.30      # output inverter NMOS: narrow, so the inverter trips early as LBL falls
+    w_foot: float = 1.00      # footer finger width (diode and each evaluate-switch finger); the read
+                              # current flows through the switch's two fingers (0.50: +40 ps at tt)
     switch: bool = True       # False: the plain diode footer (three diode fingers), which fails
 
 
-KEEPER_LADDER = (1.00, 0.80, 0.60, 0.45, 0.35, 0.25, 0.18, 0.13)   # Lk, weakest first (W = wp_pre)
+KEEPER_LADDER = (1.60, 1.20, 1.00, 0.80, 0.60, 0.45, 0.35, 0.25, 0.18, 0.13)   # Lk, weakest first (W = wp_pre)
 PDN_WL = (0.40, 2 * 0.13)     # one read port: two-high 0.40/0.13 stack as one device (W, 2L)
 
 
@@ -77,7 +83,7 @@ def bench_block(netlist):
 def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     """r: the [slice_rg] view of the template."""
     W2 = r.pitch_x / 2
-    hh = r["head"]
+    hh = {**r["head"], **r["head_footer"]}            # the head's tracks, this head's height
     H = hh["height"]
     c = Cell("half", W2, H)
     cw, enc, pad = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.a") / 2 + rule("Cnt.d")
@@ -100,11 +106,11 @@ def head_half(r: Rules, s: Sizes = Sizes()) -> Cell:
     # --- band A: output inverter PMOS -------------------------------------------------------
     aa = dv.chain(c, x0, a0, s.wp_inv, "p", [(C, "VDD"), (G, "INV"), (C, "OUT")])
     if hh["nwell_y"] < a0 + s.wp_inv + rule("NW.c") - 1e-9:
-        raise r.error(f"head.nwell_y must be >= {a0 + s.wp_inv + rule('NW.c'):.3f} for the lbl_footer head")
+        raise r.error(f"head_footer.nwell_y must be >= {a0 + s.wp_inv + rule('NW.c'):.3f} for the lbl_footer head")
     # --- NMOS band: inverter NMOS at the left, the footer chain ending on the centre line ------
     n0 = hh["nwell_y"] + rule("NW.d")
     if H - th < n0 + max(s.wn_inv, s.w_foot) + rule("pSD.j") + rule("pSD.c1") - 1e-9:
-        raise r.error("head.height too small for the lbl_footer head's NMOS band; narrow the "
+        raise r.error("head_footer.height too small for the lbl_footer head's NMOS band; narrow the "
                       "footer (Sizes.w_foot) or raise the head")
     nn = dv.chain(c, x0, n0, s.wn_inv, "n", [(C, "VSS"), (G, "INV"), (C, "OUT")])
     fc = footer_chain(s)
@@ -214,9 +220,11 @@ def _snap_down(v: float) -> float:
 def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_footer_head") -> Cell:
     """The head slice alone (DRC between tap cells; it has its own taps), at the [slice_rg] pitch."""
     rv = slice_rg_view(r)
+    hf = r["head_footer"]
     return hd.mirror_halves(name, rv, head_half(rv, s),
                             {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
-                            {"LBL": ("LBL0", "LBL1"), "RGND": ("RGND0", "RGND1")})
+                            {"LBL": ("LBL0", "LBL1"), "RGND": ("RGND0", "RGND1")},
+                            height=hf["height"], nwell_y=hf["nwell_y"])
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
@@ -243,7 +251,7 @@ def measure(flow, netlist, corner, run_dir, only=None) -> dict:
     out.update(lb.run_all(blk, corner, run_dir, only))
     lay = flow.layout()
     out["area_block_um2"] = lay.area
-    out["area_head_um2"] = round(lay.width * flow.rules["head"]["height"], 4)
+    out["area_head_um2"] = round(lay.width * flow.rules["head_footer"]["height"], 4)
     return out
 
 
