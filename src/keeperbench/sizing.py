@@ -132,7 +132,8 @@ def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
         res[f"read_delay_{cn}_s"] = rd["read_delay_s"]
         res[f"energy_read_{cn}_j"] = rd["energy_read_j"]
         res[f"q_high_{cn}_v"] = rd["q_high_in_evaluate_v"]
-        res[f"q_low_{cn}_v"] = max(rd["q_low_in_precharge_v"], rd["idle_q_max_v"])   # reset in precharge
+        res[f"q_low_{cn}_v"] = rd["q_low_in_precharge_v"]      # Q reset by the end of precharge
+        res[f"idle_q_max_{cn}_v"] = rd["idle_q_max_v"]
         res[f"stages_{cn}_s"] = rd["stages_s"]
     if u:
         res["una_tt_v"], res["una_tt_target_v"] = u["una_avg_v"], u["una_target_v"]
@@ -174,7 +175,7 @@ def choose(mod, res: list[dict], una: bool = True) -> dict:
     ref = getattr(mod, "SWEEP_REF_AREA", None)
     ok = [x for x in res
           if all(x[f"q_high_{cn}_v"] > 0.9 * corner(cn).vdd and x.get(f"q_low_{cn}_v", 0) < 0.1 * corner(cn).vdd
-                 for cn in ("tt", "ss"))
+                 and x.get(f"idle_q_max_{cn}_v", 0) < 0.1 * corner(cn).vdd for cn in ("tt", "ss"))
           and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
           and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
     best = None
