@@ -58,6 +58,16 @@ def test_read(reads, cn):
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
 
 
+def test_core_area_budget(col, cell, unmet):
+    """The speed sizing's area budget: the core (without the read-select drivers) within 15 % of
+    column_footless's core as first drawn."""
+    from keeperbench.cells import column
+    lay = col.layout()
+    core = lay.height * (lay.width - 2 * get(cell).driver_width(col.rules))
+    with unmet(f"{cell}.core_area"):
+        assert core <= 1.15 * column.REF_CORE_AREA, f"core {core:.1f} um2"
+
+
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
 def test_una_reaches_target(bench, col, cn):
     """The column (blocks, merge, drivers) attenuates noise of 0.3 VDD on all 128 inputs of a port

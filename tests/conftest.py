@@ -26,19 +26,66 @@ def corners():
     return CORNERS
 
 
-# --- time per stage (test file), printed before pytest's summary line -------------------------
-_STAGE: dict[str, float] = {}
+# --- the one list of unmet figures (reports/unmet.toml) ---------------------------------------
+import contextlib  # noqa: E402
+import tomllib  # noqa: E402
+
+UNMET_FILE = ROOT / "reports" / "unmet.toml"
+UNMET = {r["id"]: r for r in tomllib.loads(UNMET_FILE.read_text()).get("unmet", [])}
+_XFAIL_PREFIX = "unmet figure "
+
+
+@pytest.fixture
+def unmet():
+    """with unmet("id"): assertions of a figure. Listed in reports/unmet.toml: the figure must still
+    fail (the test is reported xfail), and the run fails if it is met. Not listed: a plain test."""
+    @contextlib.contextmanager
+    def check(fid: str):
+        if fid not in UNMET:
+            yield
+            return
+        try:
+            yield
+        except AssertionError as e:
+            pytest.xfail(f"{_XFAIL_PREFIX}{fid}: {UNMET[fid]['measured']} ({str(e).splitlines()[0][:120]})")
+        pytest.fail(f"{fid} is listed in reports/unmet.toml but is now met: remove its row")
+    return check
+
+
+_BAD_SKIPS: list[str] = []
 
 
 def pytest_runtest_logreport(report):
     stage = report.nodeid.split("::")[0]
     _STAGE[stage] = _STAGE.get(stage, 0.0) + report.duration
+    if report.skipped and report.when in ("setup", "call"):
+        reason = str(getattr(report, "wasxfail", "") or report.longrepr)
+        if not (hasattr(report, "wasxfail") and _XFAIL_PREFIX in reason):
+            _BAD_SKIPS.append(f"{report.nodeid}: {reason[:160]}")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _BAD_SKIPS and session.exitstatus == 0:
+        session.exitstatus = 1          # nothing outside the unmet list may be skipped or xfailed
+
+
+# --- time per stage (test file), printed before pytest's summary line -------------------------
+_STAGE: dict[str, float] = {}
 
 
 def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("unmet figures (reports/unmet.toml)")
+    for fid, r in UNMET.items():
+        tr.write_line(f"- {fid}: {r['what']}; target {r['target']}; measured {r['measured']} ({r['test']})")
+    if not UNMET:
+        tr.write_line("none")
+    if _BAD_SKIPS:
+        tr.section("skipped or xfailed outside the unmet list (the run fails)")
+        for b in _BAD_SKIPS:
+            tr.write_line(b)
     if not _STAGE:
         return
-    tr = terminalreporter
     tr.section("time per stage (summed over its tests; stages run in parallel)")
     for stage, t in sorted(_STAGE.items()):
         tr.write_line(f"{t / 60:6.1f} min  {stage}")

@@ -28,6 +28,8 @@ from keeperbench.rules import Rules
 from keeperbench.tech import rule
 
 WORDS_PER_BLOCK = 16
+REF_CORE_AREA = 1204.7      # um2: column_footless's core (no drivers) as first drawn, 893 ps at tt; the
+                            # speed sizing (issue 12) may spend up to 15 % over it
 BLOCKS = 4
 LEF_CLASS = "BLOCK"         # a macro: OBS over the whole box on each drawn layer, pins cut out
 LEF_BLOCK_OBS = True

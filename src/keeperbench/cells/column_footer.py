@@ -35,7 +35,7 @@ SWEEP = {
     "w_foot": [0.50, 1.00, 1.50],
     "wp_pre": [0.45, 0.60],
 }
-SWEEP_REF_AREA = 1204.7          # um2: column_footless's core as first drawn, the 15 % budget's base
+SWEEP_REF_AREA = column.REF_CORE_AREA   # the 15 % budget's base
 SWEEP_BASE = {"head_wp_inv": 4.0, "head_wn_inv": 0.30, "w_foot": 1.00, "wp_pre": 0.60}
 
 

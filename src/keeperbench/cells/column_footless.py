@@ -25,7 +25,7 @@ SWEEP = {
     "head_wn_inv": [0.30, 0.50],
     "merge": [(1.20, 2.00), (1.60, 2.50)],
 }
-SWEEP_REF_AREA = 1204.7          # um2: this column's core as first drawn (893 ps at tt), the 15 % budget's base
+SWEEP_REF_AREA = column.REF_CORE_AREA   # the 15 % budget's base
 SWEEP_BASE = {"bitcell_wn": 0.60, "head_wp_inv": 4.0, "head_wn_inv": 0.30, "merge": (1.60, 2.50)}
 
 
