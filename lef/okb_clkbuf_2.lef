@@ -12,6 +12,8 @@ MACRO okb_clkbuf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.290 1.490 0.550 1.850 ;
@@ -38,6 +40,7 @@ MACRO okb_clkbuf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7296 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.820 0.630 2.080 3.190 ;

@@ -12,6 +12,8 @@ MACRO okb_clkbuf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.260 1.490 0.520 1.850 ;
@@ -38,6 +40,7 @@ MACRO okb_clkbuf_4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4592 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.790 0.630 2.050 3.190 ;

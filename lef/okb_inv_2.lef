@@ -12,6 +12,8 @@ MACRO okb_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4992 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.320 1.490 0.580 1.850 ;
@@ -38,6 +40,7 @@ MACRO okb_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7296 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.830 0.630 1.090 3.190 ;

@@ -6,7 +6,8 @@
 #        WORK_HOME=/work/main/build/row_block/orfs RB_GDS_DIR=/work/main/build/row_block/cells
 RB_DIR   := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RB_ROOT  := $(patsubst %/,%,$(dir $(RB_DIR)))
-RB_CELLS := okb_inv_2 okb_clkbuf_2 okb_clkbuf_4
+RB_CELLS := okb_clkbuf_1 okb_clkbuf_2 okb_clkbuf_4 okb_clkbuf_8 okb_inv_1 okb_inv_2 okb_inv_4 \
+            okb_inv_8 okb_nand2_1 okb_nand3_1 okb_nor2_1
 
 export DESIGN_NAME     = okb_row_block
 export DESIGN_NICKNAME = row_block
@@ -17,11 +18,12 @@ export SYNTH_NETLIST_FILES  = $(RB_DIR)/row_block.v
 export SDC_FILE             = $(RB_DIR)/constraint.sdc
 
 # Our cells: committed LEF, GDS drawn from source by the build, Liberty from our ngspice runs
-# on the extracted netlists (tt, ss). No fast-corner Liberty of ours exists.
+# on the extracted netlists (tt, ss, ff).
 export ADDITIONAL_LEFS      = $(foreach c,$(RB_CELLS),$(RB_ROOT)/lef/$(c).lef)
 export ADDITIONAL_GDS       = $(foreach c,$(RB_CELLS),$(RB_GDS_DIR)/$(c).gds)
 export ADDITIONAL_TYP_LIBS  = $(RB_ROOT)/liberty/okb_cells_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(RB_ROOT)/liberty/okb_cells_ss.lib
+export ADDITIONAL_FAST_LIBS = $(RB_ROOT)/liberty/okb_cells_ff.lib
 
 # Fixed floorplan: the kit's PDN needs a core of at least 100 x 100 um (KIT-NOTES), with about
 # 17.5 um around it. Core 101.28 x 105.84 um = 211 sites x 28 rows of CoreSite.
@@ -40,8 +42,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export TNS_END_PERCENT = 0
-# The block has no clock sinks (a virtual clock); CTS still picks its buffers, and would pick
-# ours (their Liberty has no max_transition): name a kit buffer instead.
+# The block has no clock sinks (a virtual clock); CTS still picks its buffers: name a kit buffer
+# (ours are precharge drivers placed by hand, not CTS stock).
 export CTS_BUF_LIST = sg13g2_buf_4
 
 # No metal fill: DRC is run with --no_density.

@@ -1,39 +1,44 @@
-"""Our NLDM characteriser against the kit's own Liberty (tt), determinism of the writer, and the
-re-simulation check catching a damaged Liberty.
+"""Our NLDM characteriser against the kit's own Liberty at tt, ss and ff, on the kit's own netlists;
+determinism of the writer; the re-simulation check catching a damaged Liberty.
 
-Reduced set to stay within a few minutes on 2 cores: sg13g2_inv_1 on the full 7x7 kit grid, buf_1,
-nand2_1 and nor2_1 on the 3x3 corners-and-centre of the grid (slew and load indices 0, 3, 6).
+Cells: sg13g2_inv_1 and sg13g2_buf_4 (an x1 and an x4 cell: the x4 one on its own, drive-scaled
+load index and with two- and four-finger devices, which the characteriser splits), every point of
+their 7x7 grids, at each of the three kit corners (typ 1.2 V 25 C, slow 1.08 V 125 C, fast 1.32 V
+-40 C). Our tables are interpolated at the kit's indices (characterise.compare), so no point is
+dropped. About 1 min per corner on 2 cores.
 
-Bounds (fixed before the test was run, from the brief's aim and full-grid runs; never loosened):
-- delay and transition tables: mean |difference| to the kit <= 3 % per table type (the brief's
-  aim). Full 4-cell grids measured 1.5-2.0 % (tt) and 1.4-1.7 % (ss), so 3 % leaves room for the
-  reduced set and for a model update of the order seen in leakage, not for a broken waveform,
-  threshold or unit (a linear ramp was 2-7 % off per KIT-NOTES, a wrong threshold or unit is
-  tens of %).
-- leakage: mean <= 10 % (measured 5.2 % tt: the kit's files predate the installed models).
-- input capacitance: mean <= 30 %: our definition (pin charge over the input edge / VDD, mean
-  over the table) sits 15-25 % above the kit's numbers; the bound only catches unit or sign errors.
+Bounds (fixed before these runs, from the issue's aim; never loosened):
+- delay and transition tables: mean |difference| <= 3 % and worst <= 10 % at every corner (the
+  issue's target; measured with six inv/buf cells: mean 1.1-2.8 %, worst 3-7 % outside two kit
+  points that repeat the neighbouring slew's value at ff).
+- input capacitance, leakage and internal power do not meet the 3 %/10 % target yet (README,
+  "Accuracy against the kit"): measured Cin mean 3-4 % (an x1 cell's pin reads ~0.1-0.17 fF low,
+  a constant the kit's extraction adds), leakage 5 % (tt), 1 % (ss), 3 % (ff), power mean 3-14 %
+  with single kit points off by up to 80 % (the kit's own tables are not smooth there). Here they
+  are held to bounds that catch a broken measure (wrong window, sign, unit or supply): Cin mean
+  <= 10 %, leakage mean <= 10 %, power mean <= 20 %.
 - check_arc: a table is "wrong" above 10 % (the brief's threshold).
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from keeperbench import characterise as ch
-from keeperbench.corners import corner
 
-FULL = "sg13g2_inv_1"
-FEW = {"sg13g2_buf_1": ([0, 3, 6], [0, 3, 6]),
-       "sg13g2_nand2_1": ([0, 3, 6], [0, 3, 6]),
-       "sg13g2_nor2_1": ([0, 3, 6], [0, 3, 6])}
+CELLS = ("sg13g2_inv_1", "sg13g2_buf_4")
+CORNERS = ("tt", "ss", "ff")
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    d = tmp_path_factory.mktemp("char_tt")
-    rep = ch.compare_kit("tt", [FULL, *FEW], run_dir=d / "runs", points=FEW, lib_out=d / "ours_tt.lib")
-    return rep, d
+def runs(tmp_path_factory):
+    out = {}
+    for cn in CORNERS:
+        d = tmp_path_factory.mktemp(f"char_{cn}")
+        out[cn] = (ch.compare_kit(cn, list(CELLS), run_dir=d / "runs", lib_out=d / f"ours_{cn}.lib"), d)
+    return out
 
 
 # ------------------------------------------------------------------ pure functions
@@ -49,33 +54,65 @@ def test_function_parser_and_arcs():
     assert ch.arcs(ch.kit_cell("sg13g2_buf_1"))[0].sense == "positive_unate"
 
 
-def test_context_read_from_kit():
+def test_context_and_corners_read_from_kit():
     ctx = ch.lib_context("tt")
     assert len(ctx.slews) == 7 and len(ctx.loads) == 7
     assert ctx.thr["slew_lower_rise"] == 0.2 and ctx.thr["slew_upper_fall"] == 0.8
     assert ctx.thr["input_rise"] == 0.5
+    assert ctx.max_transition == ctx.slews[-1]
+    ff = ch.lib_corner("ff")
+    assert (ff.lib, ff.vdd, ff.temp) == ("mos_ff", 1.32, -40.0)     # the kit's fast file, not hot
+    assert ch.lib_corner("ss").temp == 125.0
+
+
+def test_fingers_split_and_drive_from_kit():
+    spec = ch.kit_cell("sg13g2_buf_4")
+    assert spec.drive == 4.0
+    text = spec.spice.read_text()
+    assert not re.search(r"ng=[2-9]", text) and "m=4" in text
+    assert ch.cell_loads(ch.lib_context("tt"), 4)[-1] == pytest.approx(1.2)
+
+
+def test_interpolation_hits_grid_points_and_lines():
+    tab = ([1.0, 2.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 5.0]])
+    assert ch.interp2(tab, 2.0, 20.0) == 5.0
+    assert ch.interp2(tab, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert ch.interp2(tab, 3.0, 10.0) == pytest.approx(5.0)            # extended from the edge
 
 
 # ------------------------------------------------------------------ against the kit Liberty
 
-def test_tt_matches_kit(tt_run):
-    rep, _ = tt_run
+@pytest.mark.parametrize("cn", CORNERS)
+def test_matches_kit(runs, cn):
+    rep, _ = runs[cn]
     s = rep["summary"]
     for kind in TIMING:
-        assert s[kind]["n"] >= 49 + 9 * 5, kind                  # every reduced-set point compared
-        assert s[kind]["mean_abs_pct"] <= 3.0, (kind, s[kind])
-    assert s["leakage_power"]["mean_abs_pct"] <= 10.0, s["leakage_power"]
-    for kind in ("rise_capacitance", "fall_capacitance"):
-        assert s[kind]["mean_abs_pct"] <= 30.0, (kind, s[kind])
+        assert s[kind]["n"] == 49 * len(CELLS), kind                    # every kit point compared
+        assert s[kind]["mean_abs_pct"] <= 3.0, (cn, kind, s[kind])
+        assert abs(s[kind]["worst_pct"]) <= 10.0, (cn, kind, s[kind])
     for kind in ("rise_power", "fall_power"):
-        assert s[kind]["n"] >= 49 + 9 * 5
+        assert s[kind]["n"] == 49 * len(CELLS)
+        assert s[kind]["mean_abs_pct"] <= 20.0, (cn, kind, s[kind])
+    for kind in ("rise_capacitance", "fall_capacitance", "capacitance_range"):
+        assert s[kind]["mean_abs_pct"] <= 10.0, (cn, kind, s[kind])
+    assert s["leakage_power"]["n"] == 4 and s["leakage_power"]["mean_abs_pct"] <= 10.0, s["leakage_power"]
+
+
+def test_liberty_has_the_kit_attributes(runs):
+    rep, _ = runs["ff"]
+    t = open(rep["ours"]).read()
+    assert "operating_conditions (" in t and "default_operating_conditions :" in t
+    assert "nom_temperature : -40;" in t and "nom_voltage : 1.32;" in t
+    assert re.search(r"default_max_transition : 2\.5074;", t)
+    assert t.count("max_transition : 2.5074;") >= 1 + len(CELLS)
+    assert "min_capacitance : 0.001;" in t and "max_capacitance : 1.2;" in t     # buf_4: 4 x 0.3 pF
 
 
 # ------------------------------------------------------------------ determinism
 
 def test_rebuild_is_byte_identical(tmp_path):
-    cell = [ch.kit_cell(FULL)]
-    pts = {FULL: ([0, 6], [0, 6])}
+    cell = [ch.kit_cell("sg13g2_inv_1")]
+    pts = {"sg13g2_inv_1": ([0, 6], [0, 6])}
     a = ch.write_lib(ch.characterise(cell, "tt", run_dir=tmp_path / "a", points=pts), "tt", tmp_path / "a.lib")
     b = ch.write_lib(ch.characterise(cell, "tt", run_dir=tmp_path / "b", points=pts), "tt", tmp_path / "b.lib")
     assert a.read_bytes() == b.read_bytes()
@@ -85,26 +122,25 @@ def test_rebuild_is_byte_identical(tmp_path):
 
 # ------------------------------------------------------------------ re-simulation check
 
-def test_check_arc_catches_halved_delay(tt_run, tmp_path):
-    rep, d = tt_run
+def test_check_arc_catches_halved_delay(runs, tmp_path):
+    rep, d = runs["tt"]
     ours = rep["ours"]
-    arc = "A/Y/cell_rise"
-    good = ch.check_arc(ours, FULL, arc, "tt", run_dir=tmp_path / "good")
+    cell, arc = "sg13g2_inv_1", "A/Y/cell_rise"
+    good = ch.check_arc(ours, cell, arc, "tt", run_dir=tmp_path / "good")
     assert good <= 0.10, good
-    kit_err = ch.check_arc(ch._kit_lib(corner("tt")), FULL, arc, "tt", run_dir=tmp_path / "kit")
+    kit_err = ch.check_arc(ch._kit_lib("tt"), cell, arc, "tt", run_dir=tmp_path / "kit")
     assert kit_err <= 0.10, kit_err
 
     # damaged copy: every cell_rise value of inv_1 halved
     text = open(ours).read()
-    start = text.index("cell (sg13g2_inv_1)")
+    start = text.index(f"cell ({cell})")
     head, body = text[:start], text[start:]
     i = body.index("cell_rise (")
     j = body.index("values (", i)
     k = body.index(");", j)
     rows = body[j + len("values ("):k]
-    halved = __import__("re").sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                                  lambda m: ch.liberty.num(float(m.group()) / 2), rows)
+    halved = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: ch.liberty.num(float(m.group()) / 2), rows)
     bad = tmp_path / "halved.lib"
     bad.write_text(head + body[:j + len("values (")] + halved + body[k:])
-    err = ch.check_arc(bad, FULL, arc, "tt", run_dir=tmp_path / "bad")
+    err = ch.check_arc(bad, cell, arc, "tt", run_dir=tmp_path / "bad")
     assert err > 0.10, err

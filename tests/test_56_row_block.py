@@ -1,6 +1,7 @@
-"""Routed block of the row cells (issue 5): our row cells beside kit cells, placed and routed by
-OpenROAD-flow-scripts on the kit's rows; the merged GDS passes the kit's DRC (--no_density,
---mp) and LVS (deep, against write_cdl -include_fillers with the kit CDL and our hand CDL).
+"""Routed block of the row cells (issues 5 and 17): every one of our row cells beside kit cells,
+placed and routed by OpenROAD-flow-scripts on the kit's rows; the merged GDS passes the kit's DRC
+(--no_density, --mp) and LVS (deep, against write_cdl -include_fillers with the kit CDL and our
+hand CDL); OpenSTA times it at tt and ss with the kit's and our Liberty.
 
 One test on purpose: the build runs once (xdist_group keeps it on one worker, as static_ref).
 Everything goes to build/row_block/. About 2-3 min on 2 cores.
@@ -27,6 +28,12 @@ def test_row_block_routed_drc_and_lvs():
     # kit KLayout DRC (no density) and LVS of the merged GDS
     assert b["drc_errors"] == 0, b["drc"]
     assert b["lvs_match"] is True
+
+    # timed with OpenSTA at tt and ss: kit and our Liberty of the corner, the 2 ns cycle met
+    for cn in ("tt", "ss"):
+        t = b["timing"][cn]
+        assert 0 < t["arrival_ns"] < 2.0 and t["worst_slack_ns"] >= 0, (cn, t)
+    assert b["timing"]["ss"]["arrival_ns"] > b["timing"]["tt"]["arrival_ns"]
 
     cw, ch = b["area"]["core_um"]
     assert cw >= 100 and ch >= 100

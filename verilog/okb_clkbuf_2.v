@@ -7,8 +7,8 @@ module okb_clkbuf_2 (A, X, VDD, VSS);
   output X;
   inout VDD;
   inout VSS;
-  specparam tFALL = 0.149;
-  specparam tRISE = 0.151;
+  specparam tFALL = 0.147;
+  specparam tRISE = 0.149;
   assign X = A;
   specify
     (A => X) = (tRISE, tFALL);

@@ -7,8 +7,8 @@ module okb_clkbuf_4 (A, X, VDD, VSS);
   output X;
   inout VDD;
   inout VSS;
-  specparam tFALL = 0.159;
-  specparam tRISE = 0.155;
+  specparam tFALL = 0.152;
+  specparam tRISE = 0.150;
   assign X = A;
   specify
     (A => X) = (tRISE, tFALL);

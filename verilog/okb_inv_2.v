@@ -7,8 +7,8 @@ module okb_inv_2 (A, Y, VDD, VSS);
   output Y;
   inout VDD;
   inout VSS;
-  specparam tFALL = 0.109;
-  specparam tRISE = 0.108;
+  specparam tFALL = 0.106;
+  specparam tRISE = 0.104;
   assign Y = ~A;
   specify
     (A => Y) = (tRISE, tFALL);

@@ -4,9 +4,12 @@ What it measures, per combinational unate arc (related input -> output):
   cell_rise/cell_fall      input threshold crossing -> output threshold crossing
   rise/fall_transition     output slew between the library's lower/upper slew thresholds
   rise/fall_power          internal energy per output edge (see _power)
-and per cell: input pin capacitance (charge drawn from the input source during its edge / VDD,
-rise and fall, nominal = mean over the table points, range = min/max) and leakage power per input
-state (all source currents, gate leakage included).
+and per cell: input pin capacitance (charge drawn from the input source from the start of its edge
+to its 50 % point / (0.5 VDD), rise and fall, nominal = mean over the table points, range =
+min/max; CAP_MEASURE) and leakage power per input state (all source currents, gate leakage
+included). Kit netlists run with their multi-finger devices split (split_fingers); each cell's
+load index is the kit's x1 grid scaled by its drive (cell_loads). Corners are the kit Liberty
+files' conditions (lib_corner: tt, ss, ff at -40 C).
 
 Index breakpoints, table template names, thresholds and units are read from the kit Liberty of
 the corner (the same file we compare with), never retyped.
@@ -34,6 +37,7 @@ import argparse
 import itertools
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -51,7 +55,7 @@ OUT = BUILD / "characterise"
 _LEVELS = (0.002, 0.005, 0.01, 0.02, 0.03, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45,
            0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.925, 0.95, 0.97, 0.98, 0.99, 0.995, 0.998)
 
-# Settling allowance after an edge: SETTLE_R * (load + SETTLE_C) * SETTLE_N. SETTLE_R is a
+# Settling allowance after an edge: SETTLE_R * (load / drive + SETTLE_C) * SETTLE_N. SETTLE_R is a
 # generous output resistance for a x1 cell at the slow corner (kit inv_1 at tt is about 4 kohm);
 # every deck checks that the output did settle (else FlowError), so this is a speed knob only.
 SETTLE_R = 20e3
@@ -60,27 +64,47 @@ SETTLE_R = 20e3
 # load, the load inverters' Miller kick puts a shelf at 65-70 % of the edge (measured: 3.8 % mean
 # cell_fall error on inv_1 at tt against 1.2 % with the lumped load).
 SHAPE_FANOUT = 4
-# Input capacitance: charge the input source delivers over its whole edge / VDD ("cin"); the
-# alternative "ciw" (charge between the slew thresholds / their voltage span) was further from the
-# kit for the wide range (see the report).
-CAP_MEASURE = "cin"
+# Input capacitance: charge the input source delivers from the start of its edge to the input's
+# 50 % point / (0.5 VDD) ("chalf"), per table point; the pin's rise/fall capacitance is the mean
+# over the table, its range the min and max. Found from the kit's numbers (README): this window
+# reproduces the kit's min, mean and max together within one factor per cell, where the whole
+# edge ("cin", a state function: the same at every point, 22-28 % high) and the 20-80 % window
+# ("ciw", range twice too wide) do not.
+CAP_MEASURE = "chalf"
 
 
-def TMAX_FN(slew: float, load: float, tstop: float) -> float:
-    """ngspice step limit of an arc deck. Measured against a limit 2-2.5x tighter on inv_1 and
-    nor2_1 (all 49 points, tt): delay and transition tables move <= 0.4 % (mean <= 0.03 %),
-    power <= 0.4 %. A limit 4-10x looser moved transitions up to 5 %."""
-    return max(0.2e-12, min(slew / 20, 5e-12 + load * 1e3 / 40))
+def TMAX_FN(slew: float, load: float, tstop: float, drive: float = 1.0) -> float:
+    """ngspice step limit of an arc deck: a twentieth of the faster of the two edges (the input
+    slew, or the output's, estimated as 2 * SETTLE_R / 5 / drive * load), capped by a limit that
+    follows the load per unit drive. The limit holds over the whole window, so a fast input into
+    a large load (an x8 cell at 2.4 pF) must not set it: with the input slew alone such a deck ran
+    6 minutes. Measured against a limit 2-2.5x tighter on inv_1 and nor2_1 (all 49 points, tt):
+    delay and transition tables move <= 0.4 % (mean <= 0.03 %), power <= 0.4 %. A limit 4-10x
+    looser moved transitions up to 5 %."""
+    per = load / drive
+    t_out = 2 * SETTLE_R / 5 * per
+    return max(0.2e-12, min(max(slew, t_out) / 20, 5e-12 + TMAX_LOAD * per * 1e3 / 40))
+
+
+# Scale of the load-following part of TMAX_FN's cap: 3 against 1 makes the large-load decks of the
+# x8 cells 2-3x faster. On inv_1, inv_4 and buf_4 (every point, tt) delays and transitions move
+# <= 0.15 %, internal power <= 1.8 % (at the largest load, where it is 1 % of 0.5 C_L VDD^2). The
+# light-load cap (5 ps) is kept: scaled as well, it moved light-load transitions up to 3.4 %.
+TMAX_LOAD = 3.0
 # Each job gets its own folder: spice.run rewrites .spiceinit in the job's folder, so jobs
 # sharing a folder race on that file (an empty .spiceinit loses the model path).
 SETTLE_C = 10e-15
 SETTLE_N = 10
 SETTLED_TOL = 0.01          # output within 1 % of the rail at the end of each window
 
-# The four kit cells of the proof, with the functions we give the characteriser.
+# The kit cells `compare` runs by default, with the functions we give the characteriser.
 KIT_PROOF = {
     "sg13g2_inv_1": {"Y": "!A"},
+    "sg13g2_inv_2": {"Y": "!A"},
+    "sg13g2_inv_4": {"Y": "!A"},
     "sg13g2_buf_1": {"X": "A"},
+    "sg13g2_buf_2": {"X": "A"},
+    "sg13g2_buf_4": {"X": "A"},
     "sg13g2_nand2_1": {"Y": "!(A&B)"},
     "sg13g2_nor2_1": {"Y": "!(A|B)"},
 }
@@ -179,23 +203,46 @@ class LibContext:
     power_vars: tuple
     header: tuple                  # (attr, value) pairs copied verbatim into our writer's header
     complex_header: tuple
+    max_transition: float = 0.0    # the kit's default_max_transition (ns): the slew grid's last point
+    min_capacitance: float = 0.0   # the kit's output min_capacitance (pF): the load grid's first point
 
 
 _UNITS_EXPECTED = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 
 
-def _kit_lib(corner: Corner) -> Path:
-    view = {"tt": "lib_tt", "ss": "lib_ss"}.get(corner.name)
+_KIT_VIEWS = {"tt": "lib_tt", "ss": "lib_ss", "ff": "lib_ff"}
+
+
+def _kit_lib(corner: Corner | str) -> Path:
+    name = corner if isinstance(corner, str) else corner.name
+    view = _KIT_VIEWS.get(name)
     if view is None:
-        raise FlowError(f"no kit Liberty matches corner '{corner.name}' (tt and ss have one)",
+        raise FlowError(f"no kit Liberty matches corner '{name}' (one of {', '.join(_KIT_VIEWS)})",
                         step="characterise")
     return kit.stdcell(view)
 
 
 @lru_cache(maxsize=None)
+def lib_corner(name: str) -> Corner:
+    """The Liberty corner: the study's corner (model section, supply) at the kit Liberty's
+    nom_temperature. The supply must equal the kit file's nom_voltage. For ff that is -40 C (the
+    kit's fast file), not the study's hot noise corner: hold is signed off fast and cold."""
+    base = get_corner(name)
+    path = _kit_lib(name)
+    a = liberty.read(str(path)).attrs
+    v, t = float(a["nom_voltage"]), float(a["nom_temperature"])
+    if abs(v - base.vdd) > 1e-9:
+        raise FlowError(f"{path}: nom_voltage {v} V, corner {name} is {base.vdd} V", step="characterise")
+    return Corner(base.name, base.lib, v, t)
+
+
+def _corner(corner: Corner | str) -> Corner:
+    return lib_corner(corner) if isinstance(corner, str) else corner
+
+
+@lru_cache(maxsize=None)
 def lib_context(corner_name: str) -> LibContext:
-    c = get_corner(corner_name)
-    path = _kit_lib(c)
+    path = _kit_lib(corner_name)
     L = liberty.read(str(path))
     a = L.attrs
     for k, v in _UNITS_EXPECTED.items():
@@ -236,10 +283,22 @@ def lib_context(corner_name: str) -> LibContext:
             "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
     quoted = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
     header = tuple((k, f'"{a[k]}"' if k in quoted else a[k]) for k in keep if k in a)
+    mt = float(a["default_max_transition"])
+    if abs(mt - slews[-1]) > 1e-9:
+        raise FlowError(f"{path}: default_max_transition {mt} is not the last slew point {slews[-1]}",
+                        step="characterise")
+    mc = float(inv.one("pin", "Y").attrs.get("min_capacitance", loads[0]))
     return LibContext(str(path), thr, dname, pname, slews, loads,
                       (("variable_1", dt.attrs["variable_1"]), ("variable_2", dt.attrs["variable_2"])),
                       (("variable_1", pt.attrs["variable_1"]), ("variable_2", pt.attrs["variable_2"])),
-                      header, (("capacitive_load_unit", "1, pf"),))
+                      header, (("capacitive_load_unit", "1, pf"),), mt, mc)
+
+
+def cell_loads(ctx: LibContext, drive: float) -> tuple:
+    """The load index of a cell of drive strength `drive` (x1 = 1): as the kit's files scale it,
+    every point but the first (the minimum load) times the drive (sg13g2_inv_4 has 0.001, 0.0936,
+    ..., 1.2 where the x1 template has 0.001, 0.0234, ..., 0.3)."""
+    return (ctx.loads[0],) + tuple(round(x * drive, 9) for x in ctx.loads[1:])
 
 
 # ------------------------------------------------------------------ cells
@@ -252,6 +311,7 @@ class CellSpec:
     functions: dict[str, str]      # output pin -> Liberty boolean expression
     vdd: str = "VDD"
     vss: str = "VSS"
+    drive: float = 1.0             # load index scale (cell_loads): x2 cells 2, x4 cells 4 ...
 
     @property
     def outputs(self) -> tuple[str, ...]:
@@ -282,14 +342,70 @@ def subckt_pins(spice_file: Path, name: str) -> tuple[str, ...]:
     return tuple(t for t in m.group(1).split() if "=" not in t)
 
 
+def split_fingers(netlist: str) -> str:
+    """Each ng=N device line as N parallel one-finger devices (ng=1 m=N, w and ad/as/pd/ps per
+    finger). Why: the installed PSP (OSDI) gives a two-finger device 11 % less gate capacitance
+    than two one-finger devices of the same total width (AC at Vg 0.6 V: 2.39 against 2.68 fF for
+    w=1.48u ng=2), while drive current is unchanged; the kit's Liberty scales input capacitance
+    with width (sg13g2_inv_2 / inv_1 = 1.98), as a layout extraction with one device per finger
+    does. Only whole-device lines with an explicit ng change."""
+    out = []
+    for ln in netlist.splitlines():
+        f = ln.split()
+        kv = dict(t.split("=", 1) for t in f if "=" in t)
+        ng = int(float(kv.get("ng", "1"))) if f and f[0][:1].upper() in "XM" else 1
+        if ng <= 1:
+            out.append(ln)
+            continue
+        for k in ("w", "ad", "as", "pd", "ps"):
+            if k in kv:
+                kv[k] = f"{_si(kv[k]) / ng:.6g}"
+        kv["ng"] = "1"
+        kv["m"] = str(ng * int(float(kv.get("m", "1"))))
+        out.append(" ".join([t for t in f if "=" not in t] + [f"{k}={v}" for k, v in kv.items()]))
+    return "\n".join(out) + "\n"
+
+
+_SI = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+
+
+def _si(v: str) -> float:
+    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]?)", v)
+    if not m or m.group(2).lower() not in _SI:
+        raise FlowError(f"cannot read the value '{v}'", step="characterise")
+    return float(m.group(1)) * _SI[m.group(2).lower()]
+
+
 def kit_cell(name: str, functions: dict[str, str] | None = None) -> CellSpec:
-    """A kit standard cell from libs.ref/sg13g2_stdcell/spice (read in place). The function comes
-    from the caller (KIT_PROOF for the proof cells)."""
+    """A kit standard cell from libs.ref/sg13g2_stdcell/spice (read in place; its subcircuit,
+    fingers split by split_fingers, goes to build/characterise/kitnets/NAME.spice). Its function
+    comes from the caller, else from the kit's typical Liberty; its drive (load index scale) from
+    the kit's own load index of that cell."""
     f = kit.stdcell("spice")
-    funcs = functions or KIT_PROOF.get(name)
+    text = f.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise FlowError(f"subcircuit {name} not found in {f}", cell=name, step="characterise")
+    L = liberty.read(str(_kit_lib("tt")))
+    try:
+        kc = L.one("cell", name)
+    except Exception:
+        raise FlowError(f"{name} is not in {_kit_lib('tt')}", cell=name, step="characterise") from None
+    funcs = functions or KIT_PROOF.get(name) or {p.name: p.attrs["function"].strip('"')
+                                                   for p in kc.sub("pin") if "function" in p.attrs}
     if not funcs:
         raise FlowError(f"give the function of {name}", cell=name, step="characterise")
-    spec = CellSpec(name, f, subckt_pins(f, name), dict(funcs))
+    out = OUT / "kitnets" / f"{name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    body = f"* {name} from {f.name}, fingers split (characterise.split_fingers)\n" + split_fingers(m.group(0))
+    if not out.exists() or out.read_text() != body:
+        tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+        tmp.write_text(body)
+        os.replace(tmp, out)
+    i2 = next(liberty.table(g)[1] for p in kc.sub("pin") for t in p.sub("timing") for g in t.sub("cell_rise"))
+    ctx = lib_context("tt")
+    drive = round(i2[-1] / ctx.loads[-1], 6)
+    spec = CellSpec(name, out, subckt_pins(out, name), dict(funcs), drive=drive)
     spec.check()
     return spec
 
@@ -419,7 +535,7 @@ def _arc_job(cell: CellSpec, arc: Arc, corner: Corner, ctx: LibContext, shape: S
     vdd = corner.vdd
     slew = slew_ns * 1e-9
     load = load_pf * 1e-12
-    settle = SETTLE_N * SETTLE_R * (load + SETTLE_C) + 0.5e-9
+    settle = SETTLE_N * SETTLE_R * (load / cell.drive + SETTLE_C) + 0.5e-9
     t1 = 0.2e-9
     p1, dur = shape.pwl(True, t1, slew, vdd)
     t2 = t1 + dur + settle
@@ -469,6 +585,9 @@ def _arc_job(cell: CellSpec, arc: Arc, corner: Corner, ctx: LibContext, shape: S
         tau = shape.tau_rise if ind == "rise" else shape.tau_fall
         ta, tb = td + _interp(shape.lev, tau, fl) * slew, td + _interp(shape.lev, tau, fh) * slew
         m.append(f".meas tran qiw{k} integ i(vin_{arc.related.lower()}) from={_fmt_t(ta)} to={_fmt_t(tb)}")
+        # pin charge from the start of the edge to the input's 50 % point (the kit's measure)
+        th50 = td + _interp(shape.lev, tau, 0.5) * slew
+        m.append(f".meas tran qh{k} integ i(vin_{arc.related.lower()}) from={tdx} to={_fmt_t(th50)}")
         # leakage just before the edge and at the end of the window (static state)
         m.append(f".meas tran idd_b{k} find i(vdd) at={_fmt_t(td - 1e-12)}")
         bf = _fmt_t(tend - 1e-12)
@@ -479,12 +598,12 @@ def _arc_job(cell: CellSpec, arc: Arc, corner: Corner, ctx: LibContext, shape: S
 
     edge(1, t1, "rise", o1, t2)
     edge(2, t2, "fall", o2, tstop)
-    tmax = TMAX_FN(slew, load, tstop)
+    tmax = TMAX_FN(slew, load, tstop, cell.drive)
     body = spice.bench("char_arc", stdcell=kit_or_file(cell), vdd=vdd, sources="\n".join(src),
                        ports=ports, cell=cell.name, related=arc.related, out=out, slew_ns=slew_ns,
                        load_pf=f"{load_pf:.9g}", reltol="1e-4", tstep="1p", tstop=_fmt_t(tstop),
                        tmax=_fmt_t(tmax), measures="\n".join(m))
-    expect = tuple(f"{n}{k}" for k in (1, 2) for n in ("tin", "tout", "tr", "sin", "qdd", "qss", "qin", "qiw",
+    expect = tuple(f"{n}{k}" for k in (1, 2) for n in ("tin", "tout", "tr", "sin", "qdd", "qss", "qin", "qiw", "qh",
                                                         "idd_b", "idd_a", "iss_b", "iss_a", "vend"))
     fw = th["slew_upper_rise"] - th["slew_lower_rise"]
     if abs(fw - (th["slew_upper_fall"] - th["slew_lower_fall"])) > 1e-12:
@@ -522,8 +641,9 @@ def _point(res: dict, meta: dict, corner: Corner, cell: str, job: str) -> dict:
         sgn = -1 if k == 1 else 1          # source current is negative while it charges the pin
         qin = sgn * res[f"qin{k}"] / vdd
         qiw = sgn * res[f"qiw{k}"] / (vdd * meta["fw"])
+        chalf = sgn * res[f"qh{k}"] / (0.5 * vdd)
         outp[od] = {"delay": delay, "trans": trans, "e_vdd": qdd * vdd, "e_vss": qss * vdd,
-                    "cin": qin, "ciw": qiw, "in_edge": "rise" if k == 1 else "fall"}
+                    "cin": qin, "ciw": qiw, "chalf": chalf, "in_edge": "rise" if k == 1 else "fall"}
     return outp
 
 
@@ -589,7 +709,7 @@ def characterise(cells: list[CellSpec], corner: Corner | str, run_dir: Path | No
                  points: dict | None = None, procs: int | None = None) -> list[CellResult]:
     """Characterise cells at a corner. slew_idx/load_idx select kit breakpoints (default all);
     points = {cell name: (slew_idx, load_idx)} overrides per cell (reduced runs in tests)."""
-    c = get_corner(corner) if isinstance(corner, str) else corner
+    c = _corner(corner)
     ctx = lib_context(c.name)
     run_dir = Path(run_dir or OUT / f"runs_{c.name}")
     shape = driver_shape(c, run_dir, ctx)
@@ -599,11 +719,12 @@ def characterise(cells: list[CellSpec], corner: Corner | str, run_dir: Path | No
         si, li = (points or {}).get(cell.name, (slew_idx, load_idx))
         si = list(range(len(ctx.slews))) if si is None else list(si)
         li = list(range(len(ctx.loads))) if li is None else list(li)
+        loads = cell_loads(ctx, cell.drive)
         for arc in arcs(cell):
             for i in si:
                 for j in li:
                     name = f"{cell.name}_{arc.related}_{arc.out}_s{i}_l{j}"
-                    job, meta = _arc_job(cell, arc, c, ctx, shape, ctx.slews[i], ctx.loads[j],
+                    job, meta = _arc_job(cell, arc, c, ctx, shape, ctx.slews[i], loads[j],
                                          run_dir / cell.name / name, name)
                     jobs.append(job)
                     plan.append(("arc", cell, arc, i, j, meta))
@@ -635,7 +756,8 @@ def characterise(cells: list[CellSpec], corner: Corner | str, run_dir: Path | No
         for key, pts in list(r.tables.items()):
             si = sorted({i for i, _ in pts})
             li = sorted({j for _, j in pts})
-            r.tables[key] = ([ctx.slews[i] for i in si], [ctx.loads[j] for j in li],
+            loads = cell_loads(ctx, r.cell.drive)
+            r.tables[key] = ([ctx.slews[i] for i in si], [loads[j] for j in li],
                              [[pts[(i, j)] for j in li] for i in si])
     for (cn, rel, edge), vals in capacc.items():
         d = out[cn].cap.setdefault(rel, {})
@@ -651,14 +773,18 @@ def characterise(cells: list[CellSpec], corner: Corner | str, run_dir: Path | No
 
 def to_liberty(results: list[CellResult], corner: Corner | str, name: str | None = None,
                cell_attrs: dict | None = None) -> str:
-    """cell_attrs: optional {cell: {"area": um2, "footprint": str, "max_capacitance": pF}}: area and
-    footprint go into the cell group, max_capacitance onto each output pin."""
-    c = get_corner(corner) if isinstance(corner, str) else corner
+    """cell_attrs: optional {cell: {"area": um2, "footprint": str}} for the cell group. Each output
+    pin gets min/max_capacitance (the cell's load range), each input max_transition (the slew range)."""
+    c = _corner(corner)
     ctx = lib_context(c.name)
+    lname = name or f"keeperbench_{c.name}"
     lib = {
-        "name": name or f"keeperbench_{c.name}",
+        "name": lname,
         "header": list(ctx.header) + [("nom_process", "1"), ("nom_temperature", liberty.num(c.temp)),
-                                      ("nom_voltage", liberty.num(c.vdd))],
+                                      ("nom_voltage", liberty.num(c.vdd)),
+                                      ("default_max_transition", liberty.num(ctx.max_transition))],
+        "operating_conditions": (lname, [("process", "1"), ("temperature", liberty.num(c.temp)),
+                                         ("voltage", liberty.num(c.vdd))]),
         "complex_header": list(ctx.complex_header),
         "templates": [("lu_table_template", ctx.delay_template, list(ctx.delay_vars), [ctx.slews, ctx.loads]),
                       ("power_lut_template", ctx.power_template, list(ctx.power_vars), [ctx.slews, ctx.loads])],
@@ -669,14 +795,16 @@ def to_liberty(results: list[CellResult], corner: Corner | str, name: str | None
         for p in r.cell.inputs:
             if p in r.cap:
                 d = r.cap[p]
-                cell["pins"][p] = {"direction": "input", "capacitance": d["capacitance"],
+                cell["pins"][p] = {"direction": "input", "max_transition": ctx.max_transition,
+                                   "capacitance": d["capacitance"],
                                    "rise_capacitance": d["rise"], "fall_capacitance": d["fall"],
                                    "rise_capacitance_range": d["rise_range"],
                                    "fall_capacitance_range": d["fall_range"]}
         for o in r.cell.outputs:
-            pin = {"direction": "output", "function": r.cell.functions[o], "timing": {}, "power": {}}
-            if "max_capacitance" in cell:      # from cell_attrs: pF, on every output pin
-                pin["max_capacitance"] = cell["max_capacitance"]
+            pin = {"direction": "output", "function": r.cell.functions[o], "timing": {}, "power": {},
+                   # the characterised load range: the kit's first load point, the cell's last
+                   "min_capacitance": ctx.min_capacitance,
+                   "max_capacitance": cell_loads(ctx, r.cell.drive)[-1]}
             for (rel, oo), sense in r.senses.items():
                 if oo != o:
                     continue
@@ -720,6 +848,10 @@ def lib_tables(lib_file: Path | str, cell: str) -> dict:
             for k in ("rise_capacitance", "fall_capacitance"):
                 if k in p.attrs:
                     out[("cap", p.name, k)] = float(p.attrs[k])
+            for k in ("rise_capacitance_range", "fall_capacitance_range"):
+                r = p.cx(k)
+                if r:
+                    out[("cap", p.name, f"{k}_lo")], out[("cap", p.name, f"{k}_hi")] = map(float, r[:2])
     for lp in c.sub("leakage_power"):
         out[("leak", lp.attrs.get("when", ""))] = float(lp.attrs["value"])
     out["functions"] = funcs
@@ -739,25 +871,48 @@ def _state_of(when: str, inputs, funcs) -> tuple:
     return tuple(hits)
 
 
+def _seg(xs, x):
+    """Index k and weight u with x = xs[k] + u (xs[k+1] - xs[k]); outside the range the end
+    segment is extended (u < 0 or > 1)."""
+    if len(xs) == 1:
+        return 0, 0.0
+    k = 0
+    while k < len(xs) - 2 and x > xs[k + 1]:
+        k += 1
+    return k, (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def interp2(tab, x: float, y: float) -> float:
+    """Bilinear interpolation of a Liberty table (i1, i2, rows) at (x, y), as STA does: inside
+    the grid between the four neighbours, outside it linearly from the edge cells."""
+    i1, i2, rows = tab
+    a, u = _seg(i1, x)
+    b, v = _seg(i2, y)
+    a1, b1 = min(a + 1, len(i1) - 1), min(b + 1, len(i2) - 1)
+    r0 = rows[a][b] + v * (rows[a][b1] - rows[a][b])
+    r1 = rows[a1][b] + v * (rows[a1][b1] - rows[a1][b])
+    return r0 + u * (r1 - r0)
+
+
 def compare(ours: dict, ref: dict, inputs) -> dict[str, list[float]]:
-    """Per table type, the list of relative differences (ours/ref - 1) over every shared point."""
+    """Per table type, the list of relative differences (ours/ref - 1) at every point of the
+    reference table: ours is interpolated at the reference's indices (interp2) where they differ,
+    so no point is dropped."""
     diffs: dict[str, list[float]] = {}
     for key, val in ours.items():
         if key == "functions" or key not in ref:
             continue
         if key[0] == "cap":
-            diffs.setdefault(key[2], []).append(val / ref[key] - 1)
+            kind = "capacitance_range" if "_range_" in key[2] else key[2]
+            diffs.setdefault(kind, []).append(val / ref[key] - 1)
             continue
         if key[0] == "leak":
             continue
         kind = key[2]
-        i1, i2, rows = val
         r1, r2, rrows = ref[key]
-        for a, x in enumerate(i1):
-            for b, y in enumerate(i2):
-                if x in r1 and y in r2:
-                    rv = rrows[r1.index(x)][r2.index(y)]
-                    diffs.setdefault(kind, []).append(rows[a][b] / rv - 1)
+        for a, x in enumerate(r1):
+            for b, y in enumerate(r2):
+                diffs.setdefault(kind, []).append(interp2(val, x, y) / rrows[a][b] - 1)
     # leakage: match states by evaluating both `when`s
     ref_states = {_state_of(k[1], inputs, ref["functions"]): v for k, v in ref.items()
                   if isinstance(k, tuple) and k[0] == "leak"}
@@ -781,7 +936,7 @@ def summarise(diffs: dict[str, list[float]]) -> dict:
 
 def compare_kit(corner: str, cells: list[str] | None = None, run_dir: Path | None = None,
                 points: dict | None = None, procs: int | None = None, lib_out: Path | None = None) -> dict:
-    c = get_corner(corner)
+    c = lib_corner(corner)
     specs = [kit_cell(n) for n in (cells or list(KIT_PROOF))]
     t0 = time.monotonic()
     results = characterise(specs, c, run_dir=run_dir, points=points, procs=procs)
@@ -805,12 +960,12 @@ def compare_kit(corner: str, cells: list[str] | None = None, run_dir: Path | Non
 
 def check_arc(lib_file: Path | str, cell: str, arc, corner: Corner | str,
               points=((1, 1), (3, 3), (5, 5)), spice_file: Path | None = None,
-              run_dir: Path | None = None) -> float:
+              run_dir: Path | None = None, drive: float = 1.0) -> float:
     """Re-simulate one table of a Liberty file and return the worst relative error |lib/sim - 1|
     over a few table points. arc = "RELATED/OUT/KIND" (KIND one of cell_rise, cell_fall,
     rise_transition, fall_transition) or a tuple of the three. The cell's subcircuit comes from
     the kit stdcell spice (or spice_file); its function from the Liberty file's output pin."""
-    c = get_corner(corner) if isinstance(corner, str) else corner
+    c = _corner(corner)
     rel, out, kind = arc.split("/") if isinstance(arc, str) else arc
     if kind not in TIMING_KINDS:
         raise FlowError(f"check_arc checks {', '.join(TIMING_KINDS)}, not {kind}", cell=cell, step="check")
@@ -819,7 +974,7 @@ def check_arc(lib_file: Path | str, cell: str, arc, corner: Corner | str,
         raise FlowError(f"{lib_file} has no {kind} table for {rel}->{out}", cell=cell, step="check")
     i1, i2, rows = tabs[(rel, out, kind)]
     sf = Path(spice_file) if spice_file else kit.stdcell("spice")
-    spec = CellSpec(cell, sf, subckt_pins(sf, cell), dict(tabs["functions"]))
+    spec = CellSpec(cell, sf, subckt_pins(sf, cell), dict(tabs["functions"]), drive=drive)
     spec.check()
     a = next((x for x in arcs(spec) if x.related == rel and x.out == out), None)
     if a is None:
@@ -855,6 +1010,41 @@ def _print_summary(rep: dict, fh=sys.stdout):
     print(f"simulation {rep['sim_seconds']} s", file=fh)
 
 
+REPORT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4")
+REPORT_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_capacitance",
+                "fall_capacitance", "capacitance_range", "leakage_power", "rise_power", "fall_power")
+
+
+def write_report(out: Path | None = None, corners=("tt", "ss", "ff"), cells=REPORT_CELLS,
+                 procs: int | None = None) -> Path:
+    """reports/characteriser_vs_kit.md: our characteriser on the kit's own netlists against the
+    kit's Liberty, every point of every table, at each corner (from the runs, nothing typed in)."""
+    from keeperbench import ROOT
+    out = Path(out or ROOT / "reports" / "characteriser_vs_kit.md")
+    reps = {cn: compare_kit(cn, list(cells), procs=procs) for cn in corners}
+    L = ["# Characteriser against the kit's Liberty, on the kit's own netlists", "",
+         "Generated by `python -m keeperbench.characterise report`. Cells: " + ", ".join(cells) + ".",
+         "Every point of every table; ours interpolated at the kit's indices. Mean |ours/kit - 1| and",
+         "the worst signed difference, in %. Target (issue 17): mean <= 3 %, worst <= 10 %.", "",
+         "| quantity | " + " | ".join(f"{cn} mean / worst" for cn in corners) + " |",
+         "|---|" + "---|" * len(corners)]
+    for k in REPORT_KINDS:
+        row = []
+        for cn in corners:
+            v = reps[cn]["summary"].get(k)
+            row.append(f"{v['mean_abs_pct']:.1f} / {v['worst_pct']:+.1f}" if v else "-")
+        L.append(f"| {k} | " + " | ".join(row) + " |")
+    L += ["", "Per cell (mean / worst %):", ""]
+    for cn in corners:
+        L += [f"## {cn}", "", "| cell | " + " | ".join(REPORT_KINDS) + " |", "|---|" + "---|" * len(REPORT_KINDS)]
+        for c, d in reps[cn]["per_cell"].items():
+            L.append(f"| {c} | " + " | ".join(f"{d[k]['mean_abs_pct']:.1f} / {d[k]['worst_pct']:+.0f}"
+                                               if k in d else "-" for k in REPORT_KINDS) + " |")
+        L.append("")
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m keeperbench.characterise")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -862,6 +1052,8 @@ def main(argv=None) -> int:
     pc.add_argument("--corner", default="tt")
     pc.add_argument("--cells", nargs="*")
     pc.add_argument("--jobs", type=int)
+    pr = sub.add_parser("report", help="write reports/characteriser_vs_kit.md (tt, ss, ff)")
+    pr.add_argument("--jobs", type=int)
     pl = sub.add_parser("lib", help="characterise kit cells and write a .lib")
     pl.add_argument("--corner", default="tt")
     pl.add_argument("--cells", nargs="*")
@@ -869,7 +1061,9 @@ def main(argv=None) -> int:
     pl.add_argument("--jobs", type=int)
     args = ap.parse_args(argv)
     try:
-        if args.cmd == "compare":
+        if args.cmd == "report":
+            print(f"wrote {write_report(procs=args.jobs)}")
+        elif args.cmd == "compare":
             rep = compare_kit(args.corner, args.cells, procs=args.jobs)
             OUT.mkdir(parents=True, exist_ok=True)
             jf = OUT / f"compare_{args.corner}.json"
@@ -877,7 +1071,7 @@ def main(argv=None) -> int:
             _print_summary(rep)
             print(f"wrote {jf} and {rep['ours']}")
         else:
-            c = get_corner(args.corner)
+            c = lib_corner(args.corner)
             specs = [kit_cell(n) for n in (args.cells or list(KIT_PROOF))]
             res = characterise(specs, c, procs=args.jobs)
             p = write_lib(res, c, args.out or OUT / f"kitcells_{c.name}.lib")

@@ -181,6 +181,13 @@ def write(lib: dict) -> str:
         w(f"  {k} : {v};")
     for k, v in lib.get("complex_header", []):
         w(f"  {k} ({v});")
+    if "operating_conditions" in lib:
+        oname, attrs = lib["operating_conditions"]
+        w(f"  operating_conditions ({oname}) {{")
+        for k, v in attrs:
+            w(f"    {k} : {v};")
+        w("  }")
+        w(f"  default_operating_conditions : {oname};")
     for kind, name, variables, indices in lib["templates"]:
         w(f"  {kind} ({name}) {{")
         for k, v in variables:
@@ -208,14 +215,17 @@ def write(lib: dict) -> str:
             w(f"    pin ({pname}) {{")
             w(f'      direction : "{p["direction"]}";')
             if p["direction"] == "input":
+                if "max_transition" in p:
+                    w(f"      max_transition : {num(p['max_transition'])};")
                 for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                     w(f"      {k} : {num(p[k])};")
                 for k in ("rise_capacitance_range", "fall_capacitance_range"):
                     w(f"      {k} ({num(p[k][0])}, {num(p[k][1])});")
             else:
                 w(f'      function : "{p["function"]}";')
-                if "max_capacitance" in p:
-                    w(f"      max_capacitance : {num(p['max_capacitance'])};")
+                for k in ("min_capacitance", "max_capacitance"):
+                    if k in p:
+                        w(f"      {k} : {num(p[k])};")
                 for rel in sorted(p.get("timing", {})):
                     t = p["timing"][rel]
                     w("      timing () {")

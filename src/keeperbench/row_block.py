@@ -5,8 +5,9 @@ build()   draws our row cells from source (GDS into build/row_block/cells/), run
           structural netlist row_block/row_block.v (row_block/config.mk: committed LEF and
           Liberty of our cells, ADDITIONAL_* variables), checks that every instance survived as
           written, writes the LVS netlist with `write_cdl -include_fillers` (kit CDL and our
-          hand CDL as masters), and runs the kit's DRC (--no_density, --mp) and LVS (deep) on
-          the merged GDS. Writes build/row_block/build.json.
+          hand CDL as masters), runs the kit's DRC (--no_density, --mp) and LVS (deep) on
+          the merged GDS, and times the routed block with OpenSTA at tt and ss (kit and our
+          Liberty of each corner). Writes build/row_block/build.json.
 
 Everything is written under build/row_block/. Run as `python -m keeperbench.row_block build`.
 """
@@ -149,6 +150,42 @@ def lvs(gds: Path) -> bool:
     return "Congratulations! Netlists match." in text and "Netlists don't match" not in text
 
 
+_STA_TCL = r"""
+read_liberty {kit_lib}
+read_liberty {our_lib}
+read_db {odb}
+read_sdc {sdc}
+{parasitics}
+report_checks -path_delay max -digits 4
+report_worst_slack -max -digits 4
+"""
+
+TIMING_CORNERS = ("tt", "ss")
+
+
+def timing(res: Path, corner: str) -> dict:
+    """OpenSTA (in OpenROAD) on the routed block at a corner: the kit's and our Liberty of that
+    corner, the block's SDC, parasitics from the flow's SPEF when it wrote one, else estimated
+    from the global route. Returns the worst path's arrival and the worst slack (ns)."""
+    from keeperbench import characterise as ch
+    from keeperbench.cells.rowcell import committed_lib
+    d = OUT / "signoff" / f"sta_{corner}"
+    d.mkdir(parents=True, exist_ok=True)
+    spef = res / "6_final.spef"
+    par = f"read_spef {spef}" if spef.exists() else "estimate_parasitics -global_routing"
+    tcl = d / "sta.tcl"
+    tcl.write_text(_STA_TCL.format(kit_lib=ch._kit_lib(corner), our_lib=committed_lib(corner),
+                                   odb=res / "6_final.odb", sdc=SRC / "constraint.sdc", parasitics=par))
+    text = _run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], f"sta_{corner}",
+                d / "sta.log", d)
+    arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
+    slack = re.search(r"^worst slack(?: max)? (\S+)", text, re.M)
+    if not arr or not slack:
+        raise FlowError(f"OpenSTA reported no path at {corner}", cell=CELL, step="sta", log=str(d / "sta.log"))
+    return {"arrival_ns": float(arr.group(1)), "worst_slack_ns": float(slack.group(1)),
+            "parasitics": "spef" if spef.exists() else "estimated"}
+
+
 def build(clean: bool = True, mp: int | None = None) -> dict:
     OUT.mkdir(parents=True, exist_ok=True)
     t: dict[str, float] = {}
@@ -180,6 +217,7 @@ def build(clean: bool = True, mp: int | None = None) -> dict:
         summary["drc_errors"] = sum(summary["drc"].values())
         summary["lvs_match"] = f_lvs.result()
     t["drc_lvs_s"] = time.time() - t2
+    summary["timing"] = {cn: timing(res, cn) for cn in TIMING_CORNERS}
     t["total_s"] = time.time() - t0
     summary["runtime_s"] = {k: round(v, 1) for k, v in t.items()}
     summary["files"] = {"gds": str(gds), "netlist": str(res / "6_final.v"),
@@ -204,7 +242,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         r = build(clean=not a.keep)
         print(json.dumps({k: r[k] for k in ("routed_cells", "row_cells_used", "instances_as_written",
-                                             "drc_errors", "drc", "lvs_match", "area", "runtime_s")}, indent=2))
+                                             "drc_errors", "drc", "lvs_match", "timing", "area",
+                                             "runtime_s")}, indent=2))
         return 0 if r["drc_errors"] == 0 and r["lvs_match"] and r["instances_as_written"] else 1
     except FlowError as e:
         print(str(e), file=sys.stderr)

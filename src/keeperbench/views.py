@@ -259,6 +259,11 @@ def lef_text(cell: Cell, site: str | None = None, cls: str = "CORE", block_obs: 
               f"    USE {p.use.upper()} ;"]
         if p.use in ("power", "ground"):
             L.append("    SHAPE ABUTMENT ;")
+        ant = getattr(cell, "antenna", {}).get(p.name)      # (kind, um2) where the cell gives it
+        if ant and ant[0] == "gate":
+            L += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {ant[1]:.4f} LAYER Metal1 ;"]
+        elif ant:
+            L.append(f"    ANTENNADIFFAREA {ant[1]:.4f} LAYER Metal1 ;")
         L.append("    PORT")
         last = None
         for lay, r in p.rects:

@@ -1,8 +1,9 @@
 """okb_clkbuf_4: precharge clock buffer, x4 (X = A): a one-finger inverter driving a four-finger one.
 
 Row cell on the kit's CoreSite row (cells/rowcell.py draws the frame and the stages);
-hand-written schematic cdl/okb_clkbuf_4.cdl. Liberty from our ngspice runs on the extracted netlist
-(keeperbench.cells.rowcell), LEF with SITE CoreSite (lef/okb_clkbuf_4.lef), Verilog model (verilog/okb_clkbuf_4.v).
+hand-written schematic cdl/okb_clkbuf_4.cdl. Liberty at tt, ss and ff from our ngspice runs on the extracted
+netlist (keeperbench.cells.rowcell), LEF with SITE CoreSite and antenna areas (lef/okb_clkbuf_4.lef),
+Verilog model (verilog/okb_clkbuf_4.v).
 """
 from __future__ import annotations
 
@@ -14,6 +15,10 @@ LEF_SITE = rc.SITE
 FUNCTION = {'X': 'A'}          # Liberty function of the output pin
 WN, WP = rc.WN, rc.WP            # per-finger widths (um), shared by every row cell
 STAGES = [('A', 'n1', 1), ('n1', 'X', 4)]   # (input net, output net, fingers), left to right
+DRIVE = 4                    # load index scale of its Liberty tables (x1 = the kit's x1 grid)
+# why delay x area may exceed the kit cell's (reports/rowcells_vs_kit.md)
+VS_KIT = ""
+FOOTPRINT = "okb_clkbuf"          # shared by every drive of the function: the resizer may swap among them
 
 
 def create_layout(r=None, name: str = NAME):

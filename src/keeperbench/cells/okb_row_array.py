@@ -8,7 +8,7 @@ from keeperbench.cells import rowcell as rc
 
 NAME = "okb_row_array"
 CDL = None          # DRC-only: each cell's function is checked by its own LVS
-ROW_CELLS = ("okb_inv_2", "okb_clkbuf_2", "okb_clkbuf_4")
+ROW_CELLS = rc.ROW_CELLS
 
 
 def create_layout(r=None, name: str = NAME):

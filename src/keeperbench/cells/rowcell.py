@@ -16,7 +16,8 @@ Numbers that are not in the kit's LEF (well and implant edges, band heights) are
 the frame's lines so our implants meet a kit neighbour's on the same lines (no pSD.b gap between
 a kit cell's pSD, which runs past its edge, and ours).
 
-A cell is a row of inverter stages, each a diffusion island of `nf` fingers: source, gate,
+draw_gate() draws the NAND and NOR gates (series and parallel stacks on one contacted pitch, see
+its docstring). A cell of draw() is a row of inverter stages, each a diffusion island of `nf` fingers: source, gate,
 drain, gate, source... Its gates are joined in poly across the gap, where one poly contact (on
 the island's first source column, which carries no metal in the gap) takes the input. Outputs
 are Metal1 straps from the NMOS drains to the PMOS drains across the gap, joined by a bar when
@@ -125,9 +126,22 @@ class RowCell(Cell):
             return f"port make {first[names[i - 1]]}"
         text = re.sub(r"^port make \d+$", sub, text, flags=re.M)
         if self.psd_hints:
-            vals = " ".join(f"{v:.3f}" for r in self.psd_hints for v in (r.x1, r.y1, r.x2, r.y2))
+            vals = " ".join(f"{v:.3f}" for r in _merge_bands(self.psd_hints) for v in (r.x1, r.y1, r.x2, r.y2))
             text += f"property MASKHINTS_PSD {{{vals}}}\n"
         return text
+
+
+def _merge_bands(rects: list[Rect]) -> list[Rect]:
+    """Hint rectangles of the same y range that touch or overlap in x, as one (a row of abutted
+    cells has one pSD band per line; Magic reads at most 2048 characters a command)."""
+    out: list[Rect] = []
+    for r in sorted(rects, key=lambda r: (round(r.y1, 4), round(r.y2, 4), r.x1)):
+        last = out[-1] if out else None
+        if last and abs(last.y1 - r.y1) < 1e-6 and abs(last.y2 - r.y2) < 1e-6 and r.x1 <= last.x2 + 1e-6:
+            out[-1] = box(last.x1, last.y1, max(last.x2, r.x2), last.y2)
+        else:
+            out.append(r)
+    return out
 
 
 def place_row(name: str, cells: list[tuple[RowCell, bool]], rows: int = 1) -> RowCell:
@@ -237,6 +251,134 @@ def draw(name: str, stages: list[Stage], wn: float, wp: float, inp: str = "A",
         c.port(out, "m1", box(xo[0] - PIN_W / 2, b.y_in - PIN_W / 2, xo[-1] + PIN_W / 2, b.y_in + PIN_W / 2),
                "output")
     c.ports.sort(key=lambda p: ({"VDD": 2, "VSS": 3}.get(p.name, 0 if p.direction == "input" else 1)))
+    last = stages[-1]
+    c.antenna = {inp: ("gate", round(stages[0].nf * (wn + wp) * gl, 6)),
+                 out: ("diff", round(sum(drain_area(ch, last.out, w) for ch, w in ((last.n, wn), (last.p, wp))), 6))}
+    return c
+
+
+def drain_area(chain: dv.Chain, net: str, w: float) -> float:
+    """Diffusion area (um2) of the contact columns of `net` in a chain: each from the gate (or
+    diffusion end) on its left to the one on its right, times the width, as the kit's LEF
+    counts ANTENNADIFFAREA (sg13g2_inv_2's Y: its drains' ad, 0.2812 + 0.4256 um2)."""
+    gl = rule("Gat.a")
+    items = chain.items
+    area = 0.0
+    for k, (kind, name, x) in enumerate(items):
+        if kind != C or name != net:
+            continue
+        left = items[k - 1][2] + gl / 2 if k > 0 else chain.diff.x1
+        right = items[k + 1][2] - gl / 2 if k + 1 < len(items) else chain.diff.x2
+        area += (right - left) * w
+    return area
+
+
+# ------------------------------------------------------------------ NAND / NOR gates
+
+WN_G, WP_G = 0.72, 1.12   # per-device widths of the gates: the kit's (0.74/1.12) less what the gap
+                          # between the bands needs for two Metal1 tracks (input pads, output bar)
+PAD_W = 0.31              # gate input pads: wider than PIN_W so a shorter pad has the M1 area
+
+
+def draw_gate(name: str, kind: str, inputs: list[str], out: str = "Y", wn: float = WN_G,
+              wp: float = WP_G) -> RowCell:
+    """A static NAND (kind 'nand': NMOS in series, PMOS in parallel) or NOR ('nor': the
+    reverse) of len(inputs) inputs, one device per input on each side, all on one contacted
+    pitch so that every gate is one straight poly line from NMOS to PMOS:
+
+        parallel side: rail, in0, out, in1, rail, in2, out ...   (contacts between all gates)
+        series side:   out, in0, in1, in2 ..., rail              (contacts only at the ends)
+
+    In the gap, the track beside the series band holds one input pad on each gate line (a pad
+    between two lines would be too close to the other line's poly); the track beside the
+    parallel band holds the output bar, joined to the parallel side's output contacts by
+    straps and to the series side's output contact by a strap just left of the first gate
+    (so it clears the first input pad). Frame, wells and implants are the inverters' (bands of
+    WN/WP), so every row cell meets every other on the same lines."""
+    if kind not in ("nand", "nor"):
+        raise FlowError(f"unknown gate kind '{kind}'", cell=name, step="rowcell")
+    f = frame()
+    fb = bands(WN, WP)                       # frame, NWell and pSD lines shared by every row cell
+    b = bands(wn, wp)
+    k = len(inputs)
+    ser, par = ("n", "p") if kind == "nand" else ("p", "n")
+    rail = {"n": "VSS", "p": "VDD"}
+    # parallel side items: rail, g0, out, g1, rail, g2, out ...
+    pitems = [(C, rail[par])]
+    for i, pin in enumerate(inputs):
+        pitems += [(G, pin), (C, out if i % 2 == 0 else rail[par])]
+    length = dv.chain_length(pitems)
+    gl, cw, enc, m1w = rule("Gat.a"), rule("Cnt.a"), rule("Cnt.c"), rule("M1.a")
+    sp = rule("M1.b")
+    jog = 0.16                                # series-side output strap: left of the first contact
+    W = round(math.ceil((length + jog + 2 * MARGIN) / f.site_w - 1e-9) * f.site_w, 4)
+    c = RowCell(name, W, f.height)
+    _frame(c, fb)
+    x0 = snap(MARGIN + jog + (W - 2 * MARGIN - jog - length) / 2)
+    band = {"n": b.n, "p": b.p}
+    wdt = {"n": wn, "p": wp}
+    pc = dv.chain(c, x0, band[par][0], wdt[par], par, pitems)
+    gx = [pc.gate(pin) for pin in inputs]
+    cols = [x for kk, _, x in pc.items if kk == C]
+    # series side: one diffusion, contacts only at the two ends
+    y0, y1 = band[ser]
+    diff = "ndiff" if ser == "n" else "pdiff"
+    dc = "ndc" if ser == "n" else "pdc"
+    c.paint(diff, x0, y0, x0 + length, y1)
+    sc = (cols[0], cols[-1])
+    for xc in sc:
+        c.paint(dc, xc - cw / 2, y0 + enc, xc + cw / 2, y1 - enc)
+        c.paint("m1", xc - cw / 2 - rule("M1.c1"), y0 + enc, xc + cw / 2 + rule("M1.c1"), y1 - enc)
+    sitems = [(C, out, sc[0])] + [(G, pin, x) for pin, x in zip(inputs, gx)] + [(C, rail[ser], sc[1])]
+    schain = dv.Chain(box(x0, y0, x0 + length, y1), {pin: x for pin, x in zip(inputs, gx)},
+                      {out: [sc[0]], rail[ser]: [sc[1]]}, sitems)
+    # gates: straight poly lines across both bands and the gap
+    ext = rule("Gat.c")
+    lo, hi = b.n[0] - ext, b.p[1] + ext
+    for x in gx:
+        c.paint("poly", x - gl / 2, lo, x + gl / 2, hi)
+    # rails: the parallel side's rail contacts and the series side's end contact
+    top = {"n": 0.0, "p": f.height}
+    for xv in pc.contacts[rail[par]]:
+        yin = band[par][0] + enc if par == "n" else band[par][1] - enc
+        dv.wire(c, "m1", [(xv, yin), (xv, top[par])], m1w)
+    yin = band[ser][0] + enc if ser == "n" else band[ser][1] - enc
+    dv.wire(c, "m1", [(sc[1], yin), (sc[1], top[ser])], m1w)
+    # tracks in the gap: contact Metal1 ends at n[1]-enc and p[0]+enc
+    g_lo, g_hi = b.n[1] - enc + sp, b.p[0] + enc - sp      # free Metal1 span of the gap
+    pad_h = snap(max(rule("M1.d") / PAD_W, rule("V1.a") + 2 * rule("V1.c1")) + 0.0049)
+    bar_h = m1w
+    if g_hi - g_lo < pad_h + sp + bar_h - 1e-9:
+        raise FlowError(f"gap {g_hi - g_lo:.3f} um holds no pad track and bar track", cell=name, step="rowcell")
+    if ser == "n":
+        pad = (g_lo, g_lo + pad_h)
+        bar = (g_hi - bar_h, g_hi)
+    else:
+        pad = (g_hi - pad_h, g_hi)
+        bar = (g_lo, g_lo + bar_h)
+    ypad = snap((pad[0] + pad[1]) / 2)
+    hw, pw = PIN_W / 2, PAD_W / 2
+    for pin, x in zip(inputs, gx):
+        dv.poly_contact(c, x, ypad)
+        c.port(pin, "m1", c.paint("m1", x - pw, pad[0], x + pw, pad[1]), "input")
+    # output: parallel-side output contacts strapped to the bar, series side's end contact too
+    xo = pc.contacts[out]
+    xs = snap(sc[0] - jog)                  # series strap, clear of the first input pad
+    if (gx[0] - pw) - (xs + m1w / 2) < sp - 1e-9:
+        raise FlowError("series output strap too close to the first input pad", cell=name, step="rowcell")
+    shapes = [box(xs - m1w / 2, min(bar[0], band[ser][0] + enc), xs + m1w / 2, max(bar[1], band[ser][1] - enc)),
+              box(xs - m1w / 2, band[ser][0] + enc, sc[0] + cw / 2 + rule("M1.c1"), band[ser][1] - enc),
+              box(xs - m1w / 2, bar[0], xo[-1] + hw, bar[1])]
+    for xd in xo:
+        ya, yb = (bar[0], band[par][0] + enc) if par == "p" else (band[par][1] - enc, bar[1])
+        shapes.append(box(xd - hw, ya, xd + hw, yb))
+    for r in shapes:
+        c.paint("m1", r.x1, r.y1, r.x2, r.y2)
+        c.port(out, "m1", r, "output")
+    c.ports.sort(key=lambda p: ({"VDD": 2, "VSS": 3}.get(p.name, 0 if p.direction == "input" else 1)))
+    area = {pin: round((wn + wp) * gl, 6) for pin in inputs}
+    c.antenna = {**{pin: ("gate", a) for pin, a in area.items()},
+                 out: ("diff", round(drain_area(pc, out, wdt[par]) + drain_area(schain, out, wdt[ser]), 6))}
     return c
 
 
@@ -266,37 +408,47 @@ def _frame(c: RowCell, b: Bands) -> None:
 # ------------------------------------------------------------------ Verilog model
 
 def verilog_model(name: str, function: dict[str, str]) -> str:
-    """Behavioural model: the output's Liberty function as a continuous assignment, and a
-    specify path whose rise/fall delays are the committed tt Liberty's cell_rise/cell_fall at
-    the table point VERILOG_POINT (slew, load indices). No Liberty yet: zero delays."""
+    """Behavioural model: the output's Liberty function as a continuous assignment, and one
+    specify path per input whose rise/fall delays are the committed tt Liberty's
+    cell_rise/cell_fall interpolated at VERILOG_POINT (input slew, load: the same physical point
+    for every drive). No Liberty yet: zero delays."""
     from keeperbench import ROOT, views
+    from keeperbench import characterise as ch
     (out, expr), = function.items()
+    _, names = ch.parse_function(expr)
+    inputs = sorted(names)
     lib = ROOT / "liberty" / "okb_cells_tt.lib"
     sp: dict[str, float] = {}
     src = "no committed Liberty found: zero-delay paths"
-    if lib.exists():
-        from keeperbench import characterise as ch
-        t = ch.lib_tables(lib, name)
-        i, j = VERILOG_POINT
-        rise = t[("A", out, "cell_rise")]
-        fall = t[("A", out, "cell_fall")]
-        sp = {"tRISE": rise[2][i][j], "tFALL": fall[2][i][j]}
+    t = ch.lib_tables(lib, name) if lib.exists() else {}
+    if (inputs[0], out, "cell_rise") in t:
+        x, y = VERILOG_POINT
+        for pin in inputs:
+            sfx = "" if len(inputs) == 1 else f"_{pin}"
+            sp[f"tRISE{sfx}"] = ch.interp2(t[(pin, out, "cell_rise")], x, y)
+            sp[f"tFALL{sfx}"] = ch.interp2(t[(pin, out, "cell_fall")], x, y)
         src = (f"delays from liberty/okb_cells_tt.lib (tt, extracted netlist) at input slew "
-               f"{rise[0][i]} ns, load {rise[1][j]} pF")
+               f"{x} ns, load {y} pF")
     expr_v = expr.replace("!", "~")
     body = [f"assign {out} = {expr_v};"]
-    spec = [f"(A => {out}) = (tRISE, tFALL);"] if sp else [f"(A => {out}) = 0;"]
-    ports = [("input", "A"), ("output", out), ("inout", "VDD"), ("inout", "VSS")]
+    if sp:
+        spec = [f"({pin} => {out}) = (tRISE{'' if len(inputs) == 1 else '_' + pin}, "
+                f"tFALL{'' if len(inputs) == 1 else '_' + pin});" for pin in inputs]
+    else:
+        spec = [f"({pin} => {out}) = 0;" for pin in inputs]
+    ports = [("input", p) for p in inputs] + [("output", out), ("inout", "VDD"), ("inout", "VSS")]
     return views.write_verilog(name, ports, body, spec, specparams=sp, comment=src)
 
 
-VERILOG_POINT = (1, 2)      # kit index: slew 0.0966 ns, load 0.039 pF
+VERILOG_POINT = (0.0966, 0.039)      # input slew (ns), load (pF): a kit grid point of the x1 tables
 
 
 # ------------------------------------------------------------------ Liberty from extracted netlists
 
-ROW_CELLS = ("okb_clkbuf_2", "okb_clkbuf_4", "okb_inv_2")
-CORNERS = ("tt", "ss")
+ROW_CELLS = ("okb_clkbuf_1", "okb_clkbuf_2", "okb_clkbuf_4", "okb_clkbuf_8",
+             "okb_inv_1", "okb_inv_2", "okb_inv_4", "okb_inv_8",
+             "okb_nand2_1", "okb_nand3_1", "okb_nor2_1")
+CORNERS = ("tt", "ss", "ff")      # the kit's typical, slow and fast Liberty conditions
 
 
 def lib_name(corner: str) -> str:
@@ -377,16 +529,18 @@ def spec(name: str, pex):
     from keeperbench import characterise as ch
     from keeperbench.cells import get
     pex = canonical(pex)
-    s = ch.CellSpec(name, pex, ch.subckt_pins(pex, name), dict(get(name).FUNCTION))
+    mod = get(name)
+    s = ch.CellSpec(name, pex, ch.subckt_pins(pex, name), dict(mod.FUNCTION), drive=mod.DRIVE)
     s.check()
     return s
 
 
 def write_liberty(corner: str, out, pex: dict, run_dir=None, procs=None, points=None):
-    """Characterise every row cell on its extracted netlist at the corner (kit grid, kit
-    thresholds) and write one Liberty file with area (the abutment box) and an own footprint
-    per cell (so that a resizer never swaps ours for kit cells), and each output's max_capacitance
-    (the largest load of the table: OpenROAD's CTS and repairers need one)."""
+    """Characterise every row cell on its extracted netlist at the corner (kit slew grid, the kit's
+    load grid scaled by the cell's DRIVE, kit thresholds and conditions) and write one Liberty
+    file with area (the abutment box) and the cell's FOOTPRINT, one per function shared by its
+    drives and never a kit footprint (the resizer may swap our drives, never ours for kit cells).
+    Pins carry min/max_capacitance and max_transition (characterise.to_liberty)."""
     from pathlib import Path
 
     from keeperbench import BUILD
@@ -396,10 +550,7 @@ def write_liberty(corner: str, out, pex: dict, run_dir=None, procs=None, points=
     run_dir = Path(run_dir or BUILD / "rowcell_liberty" / corner)
     res = ch.characterise([spec(n, pex[n]) for n in names], corner, run_dir=run_dir, procs=procs,
                           points=points)
-    ctx = ch.lib_context(corner)
-    # max_capacitance: the largest load characterised (the kit grid's last point), not beyond
-    attrs = {n: {"area": get(n).create_layout().area, "footprint": n, "max_capacitance": ctx.loads[-1]}
-             for n in names}
+    attrs = {n: {"area": get(n).create_layout().area, "footprint": get(n).FOOTPRINT} for n in names}
     return ch.write_lib(res, corner, out, name=lib_name(corner), cell_attrs=attrs)
 
 
@@ -409,7 +560,103 @@ def check_arc(lib, name: str, pex, corner: str, run_dir=None) -> float:
     from keeperbench import characterise as ch
     from keeperbench.cells import get
     (out, _), = get(name).FUNCTION.items()
-    return ch.check_arc(lib, name, f"A/{out}/cell_rise", corner, spice_file=canonical(pex), run_dir=run_dir)
+    return ch.check_arc(lib, name, f"A/{out}/cell_rise", corner, spice_file=canonical(pex), run_dir=run_dir,
+                        drive=get(name).DRIVE)
+
+
+# ------------------------------------------------------------------ comparison with the kit's cells
+
+REPORT = "rowcells_vs_kit.md"
+REPORT_SLEW = 0.174          # ns: the mid slew point of the kit grid
+REPORT_LOAD = 0.0648         # pF per unit drive: the mid load point of the kit's x1 grid
+
+
+def kit_counterpart(name: str) -> str:
+    """The kit cell of the same function and drive: okb_inv_N -> sg13g2_inv_N, okb_clkbuf_N ->
+    sg13g2_buf_N, okb_nand2_1 -> sg13g2_nand2_1 ..."""
+    m = re.fullmatch(r"okb_(\w+?)_(\d+)", name)
+    fam = {"clkbuf": "buf"}.get(m.group(1), m.group(1))
+    return f"sg13g2_{fam}_{m.group(2)}"
+
+
+def _figures(lib, cell: str, drive: float) -> dict:
+    """Area, mean input capacitance, worst-arc delay and transition, mean internal energy at the
+    report point, and mean leakage, read from a Liberty file."""
+    from keeperbench import characterise as ch
+    from keeperbench import liberty
+    L = liberty.read(str(lib))
+    c = L.one("cell", cell)
+    t = ch.lib_tables(lib, cell)
+    x, y = REPORT_SLEW, REPORT_LOAD * drive
+    arcs = {k[:2] for k in t if isinstance(k, tuple) and len(k) == 3 and k[0] != "cap"}
+    caps = [v for k, v in t.items() if isinstance(k, tuple) and k[0] == "cap" and k[2] in
+            ("rise_capacitance", "fall_capacitance")]
+    d = max(ch.interp2(t[(r, o, k)], x, y) for r, o in arcs for k in ("cell_rise", "cell_fall"))
+    tr = max(ch.interp2(t[(r, o, k)], x, y) for r, o in arcs for k in ("rise_transition", "fall_transition"))
+    pw = [ch.interp2(t[(r, o, k)], x, y) for r, o in arcs for k in ("rise_power", "fall_power")
+          if (r, o, k) in t]
+    leak = [v for k, v in t.items() if isinstance(k, tuple) and k[0] == "leak"]
+    return {"area": float(c.attrs["area"]), "cin_ff": 1e3 * sum(caps) / len(caps), "delay_ps": 1e3 * d,
+            "trans_ps": 1e3 * tr, "power_fj": 1e3 * sum(pw) / len(pw),
+            "leak_pw": sum(leak) / len(leak) if leak else float(c.attrs.get("cell_leakage_power", "nan"))}
+
+
+def write_report(out=None, corners=("tt", "ss")) -> "Path":
+    """reports/rowcells_vs_kit.md: each row cell beside the kit cell of the same function and
+    drive, from the committed Liberty (ours, extracted netlists) and the kit's Liberty."""
+    from pathlib import Path
+
+    from keeperbench import ROOT
+    from keeperbench import characterise as ch
+    from keeperbench.cells import get
+    out = Path(out or ROOT / "reports" / REPORT)
+    L = ["# Row cells against the kit's cells of the same function and drive",
+         "",
+         "Generated by `python -m keeperbench.cells.rowcell report` from liberty/okb_cells_CORNER.lib (ours,",
+         "characterised on Magic-extracted netlists) and the kit's own Liberty files; nothing typed in.",
+         f"Delay and transition: the slower of rise and fall over every arc, interpolated at input slew",
+         f"{REPORT_SLEW} ns and a load of {REPORT_LOAD} pF per unit drive (the middle of the kit's grid,",
+         "the same point relative to drive for ours and the kit's). Power: mean internal energy of the",
+         "cell's arcs at that point. Cin: mean rise/fall capacitance over the input pins. Leakage: mean",
+         "over the input states. Ratio columns are ours / kit; `d*A` is delay times area.",
+         ""]
+    for cn in corners:
+        kl = ch._kit_lib(cn)
+        L += [f"## {cn} ({ch.lib_corner(cn).vdd} V, {liberty_num(ch.lib_corner(cn).temp)} C)", "",
+              "| ours | kit | area um2 | Cin fF | delay ps | trans ps | power fJ | leak pW | d*A ours/kit | note |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for n in ROW_CELLS:
+            k = kit_counterpart(n)
+            o = _figures(committed_lib(cn), n, get(n).DRIVE)
+            r = _figures(kl, k, get(n).DRIVE)
+            da = o["delay_ps"] * o["area"] / (r["delay_ps"] * r["area"])
+
+            def pair(key, fmt):
+                return f"{o[key]:{fmt}} / {r[key]:{fmt}}"
+            note = "no worse" if da <= 1.0 else "; ".join(x for x in (_why(o, r), getattr(get(n), "VS_KIT", "")) if x)
+            L.append(f"| {n} | {k} | {pair('area', '.2f')} | {pair('cin_ff', '.2f')} | "
+                     f"{pair('delay_ps', '.1f')} | {pair('trans_ps', '.1f')} | {pair('power_fj', '.2f')} | "
+                     f"{pair('leak_pw', '.0f')} | {da:.2f} | {note} |")
+        L.append("")
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
+def liberty_num(v: float) -> str:
+    from keeperbench import liberty
+    return liberty.num(v)
+
+
+def _why(o: dict, r: dict) -> str:
+    """What makes delay x area worse, from the figures themselves."""
+    parts = []
+    if o["area"] > r["area"] * 1.001:
+        parts.append(f"area +{100 * (o['area'] / r['area'] - 1):.0f} % (more sites)")
+    if o["delay_ps"] > r["delay_ps"]:
+        parts.append(f"delay +{100 * (o['delay_ps'] / r['delay_ps'] - 1):.0f} %")
+    if o["cin_ff"] < r["cin_ff"] * 0.95:
+        parts.append("smaller input stage (lighter load on the driver)")
+    return "; ".join(parts)
 
 
 def main(argv=None) -> int:
@@ -427,7 +674,11 @@ def main(argv=None) -> int:
     p.add_argument("--commit", action="store_true")
     p = sub.add_parser("check")
     p.add_argument("--corner", nargs="+", default=list(CORNERS))
+    sub.add_parser("report", help=f"write reports/{REPORT} from the committed Liberty")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        print(f"wrote {write_report()}")
+        return 0
     t0 = time.time()
     pex = extracted()
     print(f"extracted {len(pex)} cells in {time.time() - t0:.1f} s")

@@ -1,0 +1,9 @@
+* okb_clkbuf_1: precharge clock buffer x1, X = A. Hand-written schematic for LVS; never derived
+* from the layout. Stage 1: 1 finger(s) (NMOS 0.72/0.13, PMOS 1.20/0.13 each); stage 2: 1 fingers.
+.SUBCKT okb_clkbuf_1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+MP0 n1 A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+MN1 X n1 VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+MP1 X n1 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,7 @@
+* okb_inv_1: row-cell inverter, Y = !A. Hand-written schematic for LVS; never derived from the layout.
+* 1 finger(s) of NMOS 0.72/0.13 and PMOS 1.20/0.13 (W below is the total).
+.SUBCKT okb_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,29 @@
+"""okb_clkbuf_8: precharge clock buffer, x8 (X = A): a two-finger inverter driving an eight-finger one.
+
+Row cell on the kit's CoreSite row (cells/rowcell.py draws the frame and the stages);
+hand-written schematic cdl/okb_clkbuf_8.cdl. Liberty at tt, ss and ff from our ngspice runs on the extracted
+netlist (keeperbench.cells.rowcell), LEF with SITE CoreSite and antenna areas (lef/okb_clkbuf_8.lef),
+Verilog model (verilog/okb_clkbuf_8.v).
+"""
+from __future__ import annotations
+
+from keeperbench.cells import rowcell as rc
+
+NAME = "okb_clkbuf_8"
+CDL = "okb_clkbuf_8.cdl"
+LEF_SITE = rc.SITE
+FUNCTION = {'X': 'A'}          # Liberty function of the output pin
+WN, WP = rc.WN, rc.WP            # per-finger widths (um), shared by every row cell
+STAGES = [('A', 'n1', 2), ('n1', 'X', 8)]   # (input net, output net, fingers), left to right
+DRIVE = 8                    # load index scale of its Liberty tables (x1 = the kit's x1 grid)
+# why delay x area may exceed the kit cell's (reports/rowcells_vs_kit.md)
+VS_KIT = "its two-finger first stage drives the eight-finger output stage (a stage ratio of 4)"
+FOOTPRINT = "okb_clkbuf"          # shared by every drive of the function: the resizer may swap among them
+
+
+def create_layout(r=None, name: str = NAME):
+    return rc.draw(name, [rc.Stage(i, o, nf) for i, o, nf in STAGES], WN, WP, inp="A", out='X')
+
+
+def verilog_model(measure=None) -> str:
+    return rc.verilog_model(NAME, FUNCTION)

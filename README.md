@@ -39,8 +39,11 @@ keeperbench pincheck CELL...          # LEF pins against the drawn GDS shapes
 keeperbench xor CELL...               # KLayout XOR of Activ/GatPoly/Metal1 against every kit cell
 keeperbench study [--only ...]        # the whole study; keeperbench report rewrites the report
 python -m keeperbench.static_ref build|measure --corner tt    # the static reference column
-python -m keeperbench.row_block build                         # row cells routed with kit cells
-python -m keeperbench.characterise compare --corner tt        # characteriser against kit Liberty
+python -m keeperbench.row_block build                         # every row cell routed with kit cells, DRC, LVS, STA tt/ss
+python -m keeperbench.characterise compare --corner tt        # characteriser against kit Liberty (tt, ss, ff)
+python -m keeperbench.characterise report                     # reports/characteriser_vs_kit.md
+python -m keeperbench.cells.rowcell lib --corner tt ss ff     # row-cell Liberty (--commit writes liberty/)
+python -m keeperbench.cells.rowcell report                    # reports/rowcells_vs_kit.md
 ```
 
 ## The cells
@@ -55,13 +58,14 @@ python -m keeperbench.characterise compare --corner tt        # characteriser ag
 | `lbl_ccd`, `lbl_ckccd` | current-comparison domino and its controlled-keeper version |
 | `gbl_merge` | N-input dynamic OR merging the local blocks (fan-in a parameter, 8 drawn) |
 | `rs_driver` | footed domino read-select driver, pitch-matched to a bit-cell row |
-| `okb_inv_2`, `okb_clkbuf_2`, `okb_clkbuf_4` | static row cells on the kit's CoreSite, with Liberty |
+| `okb_inv_1/2/4/8`, `okb_clkbuf_1/2/4/8`, `okb_nand2_1`, `okb_nand3_1`, `okb_nor2_1` | static row cells on the kit's CoreSite, with Liberty at tt, ss and ff |
 | `lbl_dyn1_part`, `dyn0_stage` | a diode-partitioned block keeping only its Dyn-1 part, and the shared Dyn-0 stage of a port |
 | `column_<variant>` | 64 x 1 read column: 4 blocks, 2 merges, 128 drivers, the clock buffer |
 | `column_partitioned_merged` | diode-partitioned column as seed 000 draws it: the 4 blocks' partition diodes on one Dyn-0 per port (no merge) |
 
 Each cell has a hand-written CDL in `cdl/`, a generator module in `src/keeperbench/cells/`, a
-committed LEF and Verilog model; the row cells also Liberty at tt and ss. The columns' LEF is a
+committed LEF and Verilog model; the row cells also Liberty at tt, ss and ff (the kit's typ, slow
+and fast conditions) and antenna areas in their LEF. The columns' LEF is a
 BLOCK macro (OBS over the whole box on each drawn layer, Metal1 to Metal4, pins cut out) and
 their Verilog model times CLKIN -> Q from the tt read of the extracted column.
 
@@ -88,3 +92,64 @@ half at ss). It takes a few hours on 8 cores; results are JSON under `build/stud
   and compared by the tests. Everything else is built in `build/` and never committed.
 
 Corners: tt = mos_tt, 1.2 V, 25 C; ss = mos_ss, 1.08 V, 125 C; ff = mos_ff, 1.32 V (noise).
+Liberty corners are the kit's files: tt and ss as above, ff = mos_ff, 1.32 V, -40 C (the kit's fast
+file, for hold), each read from the kit Liberty's nom_voltage and nom_temperature.
+
+## Liberty of the row cells and accuracy against the kit
+
+`keeperbench.characterise` writes NLDM Liberty from ngspice: the kit's slew grid, the kit's x1
+load grid scaled by the cell's drive (every point but the first times the drive, as the kit's
+x2/x4/x8 cells have it), the kit's thresholds, units and conditions (operating_conditions,
+default_max_transition, input max_transition, output min/max_capacitance), one cell_footprint
+per function shared by our drives of it (`okb_inv`, `okb_clkbuf`, ...; never a kit footprint).
+Our own row cells are characterised on their Magic-extracted netlists. The NAND/NOR gates
+(`rowcell.draw_gate`) put both stacks on one contacted pitch so every gate is one straight poly
+line; input pads sit on the gate lines beside the series stack, the output bar beside the parallel
+stack. The routed block (`row_block/row_block.v`) uses every row cell beside kit cells and is timed
+with OpenSTA at tt and ss on the flow's SPEF.
+
+How the kit's method was found from its numbers (characterise on the kit's own spice netlists,
+compare table by table; our tables are interpolated at the kit's indices, no point dropped):
+
+- Input waveform: a kit-inverter-shaped edge (tabulated from a chain of sg13g2_inv_1 with
+  fanout-of-4 loads, scaled to each slew), not a linear ramp (KIT-NOTES: a ramp is 2-7 % fast).
+- Input capacitance: the charge the input source gives from the start of its edge to the input's
+  50 % point, over 0.5 VDD, at every table point; the pin's value is the mean over the table and
+  its range the min and max. Of the windows tried on sg13g2_inv_1 (whole edge, 20-80 %, 10-90 %,
+  0-45/50/55/60 %, 0 to the output's 2/10/20/50 % point), only 0-50 % of the input puts the kit's
+  minimum, mean and maximum at one common ratio to ours (0.963-0.969 for inv_1, 0.92-0.94 for
+  buf_1): the whole edge is a state function (the same at every point, 28 % high), the 20-80 %
+  window gives a range twice as wide as the kit's.
+- Fingers: the installed PSP (OSDI) gives a two-finger device (ng=2) 11 % less gate capacitance
+  than two one-finger devices of the same width (AC at 0.6 V: 2.39 against 2.68 fF for an NMOS
+  w=1.48u), drive unchanged; the kit's input capacitance scales with width (inv_2/inv_1 = 1.98,
+  ours with ng=2: 1.82). The characteriser therefore runs the kit netlists with each ng=N device
+  as N parallel one-finger devices (`split_fingers`), as a layout extraction has them.
+- Internal power: energy per output edge as the mean of what VDD delivers and what VSS takes
+  over the whole settled window (leakage of the states before and after subtracted), less
+  0.5 C_L VDD^2. VDD-only, VSS-only, either with the input source's energy added or subtracted,
+  and windows cut at the output's 99-99.95 % point were all further from the kit.
+- Leakage: every source's power (input sources included) per input state.
+
+The accuracy table (every point of every table of sg13g2_inv_1/2/4 and buf_1/2/4, at tt, ss and
+ff) is generated into `reports/characteriser_vs_kit.md` by `python -m keeperbench.characterise
+report`; the cell-by-cell comparison of our row cells with the kit's in `reports/rowcells_vs_kit.md`.
+
+What is left, and why (the 3 % mean / 10 % worst target is met for delay and transition only):
+- The ff cell_rise worst (-14 % inv_2, -19 % inv_4) is one kit point: at the slowest slew and the
+  smallest load the kit's table repeats the value of the slew before it (0.0387, 0.0387 ns).
+- Input capacitance: ours is low by a near-constant 0.11-0.17 fF per pin (so 1-2 % on x4 cells,
+  4-7 % on x1 cells), at the minimum, mean and maximum alike; most likely a pin wiring
+  capacitance in the netlists the kit characterised that its spice netlists lack. Magic's
+  extraction of the kit layout adds 0.36 fF to inv_1's pin (and makes light-load delays 12-16 %
+  slow against the kit), so the kit did not use that either.
+- Leakage: 1 % at 125 C but 5 % low at 25 C and 3 % at -40 C, in every cell alike: a model
+  difference with temperature (at 26 C the A=1 state of inv_1 matches to 0.1 %, A=0 does not).
+- Internal power: the kit's tables are not smooth (sg13g2_inv_1 rise_power at 0.3294 ns:
+  1.81, 1.73, 1.69, 1.89, 1.60, 1.41 fJ along the load axis) and fall with load where the energy
+  left after subtracting 0.5 C_L VDD^2 is under 1 % of it; no smooth method meets 10 % worst there.
+  Buffers agree within 2.5-4.7 % mean, inverters 6-14 %.
+- Two-input kit cells (nand2_1, nor2_1) are not in the accuracy set: their internal power differs
+  by tens of % (the kit's power arcs of multi-input cells follow conventions not yet matched).
+The CI test (tests/test_50_characterise.py: inv_1 and buf_4, every point, tt/ss/ff) asserts the
+target on delay and transition and bounds that catch a broken measure on the rest.
