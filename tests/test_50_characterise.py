@@ -98,6 +98,18 @@ def test_matches_kit(runs, cn):
     assert s["leakage_power"]["n"] == 4 and s["leakage_power"]["mean_abs_pct"] <= 10.0, s["leakage_power"]
 
 
+@pytest.mark.parametrize("cn", CORNERS)
+def test_matches_kit_target(runs, cn, unmet):
+    """The issue's target on every quantity: mean |difference| <= 3 %, worst <= 10 %. Not met yet
+    for capacitance, leakage and internal power (reports/unmet.toml; reports/characteriser_vs_kit.md)."""
+    s = runs[cn][0]["summary"]
+    with unmet(f"characterise.kit_accuracy.{cn}"):
+        bad = {k: (round(v["mean_abs_pct"], 1), round(v["worst_pct"], 1)) for k, v in s.items()
+               if isinstance(v, dict) and "mean_abs_pct" in v
+               and (v["mean_abs_pct"] > 3.0 or abs(v.get("worst_pct", 0.0)) > 10.0)}
+        assert not bad, bad
+
+
 def test_liberty_has_the_kit_attributes(runs):
     rep, _ = runs["ff"]
     t = open(rep["ours"]).read()
