@@ -10,6 +10,14 @@
 *   One footed read-select driver per word and port (rs_driver): RSp_w = CLK & SELp_w.
 *   The clock buffer okb_clkbuf_4 makes CLK from CLKIN for both stages and every driver.
 *   One leakage-replica mirror (replica_bias) makes BIAS for both stages' keepers.
+* Sizes live in the subcircuits' CDL. Issue 12 (speed at the users' noise margin, within 15 % of
+* column_footless's first-drawn core, 1204.7 um2): the partition diodes 2 x 1.50/0.30 (was 2 x
+* 2.50/0.30, cdl/lbl_dyn1_part.cdl), the stages' precharge and keepers 0.50 um (was 2.00,
+* cdl/dyn0_stage.cdl), the mirror's replica of the 0.60 um read stacks (cdl/replica_bias.cdl) in
+* a lower slice of its own. Extracted column, word 63, port 1 (keeperbench size / colbench):
+* RS -> Q 694 ps tt / 1130 ps ss (774 / 1307 before these sizes, 1030 / 1760 with the 0.40 um
+* bit cell); energy per read 777 fJ tt / 609 fJ ss; core 1383 um2; UNA at 0.3 VDD passes at
+* tt, ss and ff; Dyn-0 held at ff 125 C.
 .INCLUDE lbl_dyn1_part.cdl
 .INCLUDE dyn0_stage.cdl
 .INCLUDE replica_bias.cdl

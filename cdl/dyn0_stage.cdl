@@ -7,7 +7,7 @@
 * M1/MEVAL, MPINV/MNINV), once per port for 64 words instead of once per block of 16:
 *   MPRE     precharge PMOS, gate CLK.
 *   MP1/MP2  the main keepers in series: MP1's gate is BIAS from the column's leakage-replica
-*            mirror (replica_bias: MRP 0.50 um against one port's 16-stack network), MP2's gate
+*            mirror (replica_bias: MRP 0.50 um against one port's 16-stack network; MP1 0.50 um), MP2's gate
 *            is OUT, so the keeper lets go once the output rises.
 *   M1       the assist, in series with MEVAL (gate CLK), which keeps it from fighting MPRE at
 *            the start of precharge.
@@ -28,10 +28,20 @@
 *      MD 2.5 -> 1.5 um per finger made it worse (0.88 V: Dyn-0 follows LBL less low); MPINV
 *      2 x 2.5 um raised the trip point and finished the read (Q1 1.06 V at ss); 2 x 3.5 um
 *      gained only 30 ps more. Chosen: MPINV 5.0 um (2 x 2.5), MNINV minimum (0.30/0.13).
+*   3. Issue 12 (speed at the users' noise margin; `keeperbench size column_partitioned_merged`,
+*      build/column_partitioned_merged/sweep.json): MPRE, MP1 and MP2 2.00 -> 0.50 um. Their
+*      drains sit on Dyn-0 and MP2's gate on OUT; on the extracted column (netlist what-ifs,
+*      read of word 63, port 1, with the diode at 2 x 1.50/0.30) the read went 777 -> 735 ps at
+*      tt and 1314 -> 1237 ps at ss at 1.00 um, and -> 708 / 1149 ps at 0.50 um. MP1 is now the
+*      size of replica_bias's MRP (1:1, as in lbl_partitioned); the keepers still hold Dyn-0
+*      through an evaluate phase at ff and 125 C with every word storing 1 (the column's test).
+*      Tried and not taken: MPINV 2 x 3.5 um (-10 ps tt, -27 ps ss, but +1.0 um of stage height
+*      each, over the column's 15 % area budget); M1/MEVAL 0.60 -> 1.50 um (+16 ps tt, +27 ps ss:
+*      more load on OUT and Dyn-0).
 .SUBCKT dyn0_stage DYN CLK BIAS OUT VDD VSS
-MPRE DYN CLK VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
-MP1 KP BIAS VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
-MP2 DYN OUT KP VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
+MPRE DYN CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP1 KP BIAS VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP2 DYN OUT KP VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 M1 DYN OUT E VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MEVAL E CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MPINV OUT DYN VDD VDD sg13_lv_pmos w=5.00u l=0.13u ng=2 m=1

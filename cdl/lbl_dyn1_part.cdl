@@ -9,7 +9,14 @@
 * of lbl_partitioned (and the reasons recorded there):
 *   Dyn-1 = LBLp: the 16 read stacks of the bit cells (RSp_i AND storage gate of word i).
 *   MD       the partition diode, gate = drain = DYNp (a port: the shared Dyn-0), source LBLp.
-*            2 x 2.50/0.30: the wide, long diode of lbl_partitioned (item 2 there).
+*            2 x 1.50/0.30 (issue 12 sizing; was 2 x 2.50/0.30, lbl_partitioned's). Four diodes'
+*            gates and drains load the shared Dyn-0, so a wider diode buys its own current with
+*            load on the node it discharges. On the extracted column (netlist what-ifs, read of
+*            word 63, port 1): 2 x 1.50/0.30 read in 777 ps tt / 1314 ps ss against 774 / 1307
+*            at 2 x 2.50/0.30; 2 x 1.25/0.30 786 / 1332; shorter 2 x 1.50/0.13 837 / 1422 (the
+*            halo: a short lv NMOS has the higher Vt, Dyn-0 stays higher above LBL); longer
+*            2 x 1.50/0.40 790 / 1341 and 2 x 2.50/0.50 810 / 1374 (gate load). The narrower
+*            diode lowers the head by 1.0 um, which the column's area budget needs.
 *   MDL      diode-connected NMOS making VDDLp = VDD - Vtn (0.30/0.13, item 3 there).
 *   MPN1/MNN1 the N1 inverter on VDDLp (input LBLp) and MK, the LBL keeper from VDDLp, gate N1_p.
 *            Kept although N1 does not rise in a read (lbl_partitioned item 3: MK acts as a weak
@@ -38,13 +45,13 @@ XR13 LBL0 LBL1 DIN RS0_13 RS1_13 WWL_13 VDD VSS bitcell
 XR14 LBL0 LBL1 DIN RS0_14 RS1_14 WWL_14 VDD VSS bitcell
 XR15 LBL0 LBL1 DIN RS0_15 RS1_15 WWL_15 VDD VSS bitcell
 * port 0: Dyn-1 = LBL0; DYN0 is the column's shared Dyn-0 of port 0
-MD_P0 DYN0 DYN0 LBL0 VSS sg13_lv_nmos w=5.00u l=0.30u ng=2 m=1
+MD_P0 DYN0 DYN0 LBL0 VSS sg13_lv_nmos w=3.00u l=0.30u ng=2 m=1
 MDL_P0 VDD VDD VDDL0 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MPN1_P0 N1_0 LBL0 VDDL0 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MNN1_P0 N1_0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MK_P0 LBL0 N1_0 VDDL0 VDD sg13_lv_pmos w=0.30u l=0.50u ng=1 m=1
 * port 1: Dyn-1 = LBL1; DYN1 is the column's shared Dyn-0 of port 1
-MD_P1 DYN1 DYN1 LBL1 VSS sg13_lv_nmos w=5.00u l=0.30u ng=2 m=1
+MD_P1 DYN1 DYN1 LBL1 VSS sg13_lv_nmos w=3.00u l=0.30u ng=2 m=1
 MDL_P1 VDD VDD VDDL1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MPN1_P1 N1_1 LBL1 VDDL1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MNN1_P1 N1_1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1

@@ -49,9 +49,21 @@
 *      it and the N1 inverter are the seed's topology, kept, but inert here (MK, gate N1, is a
 *      weak always-on pull-up from VDDL). With MDL 1.00/0.13 N1 reaches 0.62 V at tt, after OUT
 *      has risen (no delay gain), and the ss first read drops to 1.00 V: not worth it.
+*   4. Issue 12 (speed at the users' noise margin; bit cell NMOS band 0.60 um, merge pull-downs
+*      1.6 um): in column_partitioned at ss the global line was no longer reset in precharge
+*      (Q1 0.13 V at the end of precharge, > 0.1 VDD): MNINV 0.30 um, the only device that pulls
+*      the ~70 fF Metal4 global line down, was too weak. Netlist what-ifs on the extracted
+*      column (word 63, port 1, tt / ss): as drawn 837 / 1364 ps (precharge failing at ss);
+*      MNINV 0.60: 878 / 1459 ps, precharge resets; MPINV 6.0 + MNINV 0.60: 757 / 1264;
+*      MPINV 4.0: 778 / 1271 (precharge failing); MD 2 x 1.50: 872 ps tt (slower: the block's
+*      own Dyn-0 is small, the diode's drive counts more than its load). Chosen: MNINV 0.60
+*      (B5 band already 0.60 high for M1/MEVAL: no area), MPINV 4.00 (as the footless head's
+*      global-line driver; +1.0 um of head height, head_partitioned.height 16.35). The column
+*      cannot meet issue 12's area budget (1.15 x 1204.7 um2) with a full Dyn-0 stage in every
+*      head: its core is 1582 um2 (see column_partitioned_merged for the paper's arrangement).
 *   The main keepers MP1/MP2 carry a leakage-sized current (MP1 mirrors MRP 1:1); they hold
 *   DYN through an evaluate phase at ss and 125 C (KIT-NOTES' hazard) because M1's gate (N1)
-*   stays low while LBL is high, so M1/MEVAL in series leak far less than MRN's 6.4 um.
+*   stays low while LBL is high, so M1/MEVAL in series leak far less than MRN's 9.6 um.
 .INCLUDE bitcell.cdl
 .SUBCKT lbl_partitioned CLK BIAS OUT0 OUT1 DIN RS0_0 RS0_1 RS0_2 RS0_3 RS0_4 RS0_5 RS0_6 RS0_7 RS0_8 RS0_9 RS0_10 RS0_11 RS0_12 RS0_13 RS0_14 RS0_15
 + RS1_0 RS1_1 RS1_2 RS1_3 RS1_4 RS1_5 RS1_6 RS1_7 RS1_8 RS1_9 RS1_10 RS1_11 RS1_12 RS1_13 RS1_14 RS1_15
@@ -79,8 +91,8 @@ MP2_P0 DYN0 OUT0 KP0 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MD_P0 DYN0 DYN0 LBL0 VSS sg13_lv_nmos w=5.00u l=0.30u ng=2 m=1
 M1_P0 DYN0 N1_0 E0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MEVAL_P0 E0 CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MPINV_P0 OUT0 DYN0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=1 m=1
-MNINV_P0 OUT0 DYN0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MPINV_P0 OUT0 DYN0 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MNINV_P0 OUT0 DYN0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MDL_P0 VDD VDD VDDL0 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MPN1_P0 N1_0 LBL0 VDDL0 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MNN1_P0 N1_0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
@@ -92,8 +104,8 @@ MP2_P1 DYN1 OUT1 KP1 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MD_P1 DYN1 DYN1 LBL1 VSS sg13_lv_nmos w=5.00u l=0.30u ng=2 m=1
 M1_P1 DYN1 N1_1 E1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MEVAL_P1 E1 CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-MPINV_P1 OUT1 DYN1 VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=1 m=1
-MNINV_P1 OUT1 DYN1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MPINV_P1 OUT1 DYN1 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MNINV_P1 OUT1 DYN1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MDL_P1 VDD VDD VDDL1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MPN1_P1 N1_1 LBL1 VDDL1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MNN1_P1 N1_1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1

@@ -6,14 +6,14 @@ MACRO column_partitioned
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_partitioned 0 0 ;
-  SIZE 13.670 BY 299.730 ;
+  SIZE 13.670 BY 315.830 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 20.030 5.305 20.230 ;
+        RECT 0.000 14.330 5.305 14.530 ;
     END
   END CLKIN
   PIN DIN
@@ -21,7 +21,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 232.780 6.525 235.880 ;
+        RECT 6.325 244.680 6.525 247.980 ;
     END
   END DIN
   PIN Q0
@@ -29,7 +29,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 20.530 13.670 20.730 ;
+        RECT 6.835 14.830 13.670 15.030 ;
     END
   END Q0
   PIN Q1
@@ -37,7 +37,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 33.430 13.670 33.630 ;
+        RECT 6.835 32.730 13.670 32.930 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 50.720 2.095 50.920 ;
+        RECT 0.000 51.020 2.095 51.220 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 56.040 2.095 56.240 ;
+        RECT 0.000 56.740 2.095 56.940 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 81.720 2.095 81.920 ;
+        RECT 0.000 84.020 2.095 84.220 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 87.040 2.095 87.240 ;
+        RECT 0.000 89.740 2.095 89.940 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 87.920 2.095 88.120 ;
+        RECT 0.000 90.620 2.095 90.820 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 93.240 2.095 93.440 ;
+        RECT 0.000 96.340 2.095 96.540 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 94.120 2.095 94.320 ;
+        RECT 0.000 97.220 2.095 97.420 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 99.440 2.095 99.640 ;
+        RECT 0.000 102.940 2.095 103.140 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 149.490 2.095 149.690 ;
+        RECT 0.000 156.190 2.095 156.390 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 144.170 2.095 144.370 ;
+        RECT 0.000 150.470 2.095 150.670 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 143.290 2.095 143.490 ;
+        RECT 0.000 149.590 2.095 149.790 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.970 2.095 138.170 ;
+        RECT 0.000 143.870 2.095 144.070 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 56.920 2.095 57.120 ;
+        RECT 0.000 57.620 2.095 57.820 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.090 2.095 137.290 ;
+        RECT 0.000 142.990 2.095 143.190 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 131.770 2.095 131.970 ;
+        RECT 0.000 137.270 2.095 137.470 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 130.890 2.095 131.090 ;
+        RECT 0.000 136.390 2.095 136.590 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.570 2.095 125.770 ;
+        RECT 0.000 130.670 2.095 130.870 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 124.690 2.095 124.890 ;
+        RECT 0.000 129.790 2.095 129.990 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 119.370 2.095 119.570 ;
+        RECT 0.000 124.070 2.095 124.270 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.490 2.095 118.690 ;
+        RECT 0.000 123.190 2.095 123.390 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 113.170 2.095 113.370 ;
+        RECT 0.000 117.470 2.095 117.670 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 112.290 2.095 112.490 ;
+        RECT 0.000 116.590 2.095 116.790 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 106.970 2.095 107.170 ;
+        RECT 0.000 110.870 2.095 111.070 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 62.240 2.095 62.440 ;
+        RECT 0.000 63.340 2.095 63.540 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 106.090 2.095 106.290 ;
+        RECT 0.000 109.990 2.095 110.190 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 100.770 2.095 100.970 ;
+        RECT 0.000 104.270 2.095 104.470 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 183.070 2.095 183.270 ;
+        RECT 0.000 191.770 2.095 191.970 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 188.390 2.095 188.590 ;
+        RECT 0.000 197.490 2.095 197.690 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 189.270 2.095 189.470 ;
+        RECT 0.000 198.370 2.095 198.570 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 194.590 2.095 194.790 ;
+        RECT 0.000 204.090 2.095 204.290 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 195.470 2.095 195.670 ;
+        RECT 0.000 204.970 2.095 205.170 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 200.790 2.095 200.990 ;
+        RECT 0.000 210.690 2.095 210.890 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 201.670 2.095 201.870 ;
+        RECT 0.000 211.570 2.095 211.770 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 206.990 2.095 207.190 ;
+        RECT 0.000 217.290 2.095 217.490 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 63.120 2.095 63.320 ;
+        RECT 0.000 64.220 2.095 64.420 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 207.870 2.095 208.070 ;
+        RECT 0.000 218.170 2.095 218.370 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 213.190 2.095 213.390 ;
+        RECT 0.000 223.890 2.095 224.090 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 214.070 2.095 214.270 ;
+        RECT 0.000 224.770 2.095 224.970 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 219.390 2.095 219.590 ;
+        RECT 0.000 230.490 2.095 230.690 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 220.270 2.095 220.470 ;
+        RECT 0.000 231.370 2.095 231.570 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 225.590 2.095 225.790 ;
+        RECT 0.000 237.090 2.095 237.290 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 226.470 2.095 226.670 ;
+        RECT 0.000 237.970 2.095 238.170 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 231.790 2.095 231.990 ;
+        RECT 0.000 243.690 2.095 243.890 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 281.840 2.095 282.040 ;
+        RECT 0.000 296.940 2.095 297.140 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 276.520 2.095 276.720 ;
+        RECT 0.000 291.220 2.095 291.420 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 68.440 2.095 68.640 ;
+        RECT 0.000 69.940 2.095 70.140 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 275.640 2.095 275.840 ;
+        RECT 0.000 290.340 2.095 290.540 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 270.320 2.095 270.520 ;
+        RECT 0.000 284.620 2.095 284.820 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 269.440 2.095 269.640 ;
+        RECT 0.000 283.740 2.095 283.940 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 264.120 2.095 264.320 ;
+        RECT 0.000 278.020 2.095 278.220 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 263.240 2.095 263.440 ;
+        RECT 0.000 277.140 2.095 277.340 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 257.920 2.095 258.120 ;
+        RECT 0.000 271.420 2.095 271.620 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 257.040 2.095 257.240 ;
+        RECT 0.000 270.540 2.095 270.740 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 251.720 2.095 251.920 ;
+        RECT 0.000 264.820 2.095 265.020 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 250.840 2.095 251.040 ;
+        RECT 0.000 263.940 2.095 264.140 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 245.520 2.095 245.720 ;
+        RECT 0.000 258.220 2.095 258.420 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 69.320 2.095 69.520 ;
+        RECT 0.000 70.820 2.095 71.020 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 244.640 2.095 244.840 ;
+        RECT 0.000 257.340 2.095 257.540 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 239.320 2.095 239.520 ;
+        RECT 0.000 251.620 2.095 251.820 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 238.440 2.095 238.640 ;
+        RECT 0.000 250.740 2.095 250.940 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 233.120 2.095 233.320 ;
+        RECT 0.000 245.020 2.095 245.220 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 74.640 2.095 74.840 ;
+        RECT 0.000 76.540 2.095 76.740 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 75.520 2.095 75.720 ;
+        RECT 0.000 77.420 2.095 77.620 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 80.840 2.095 81.040 ;
+        RECT 0.000 83.140 2.095 83.340 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 50.720 13.670 50.920 ;
+        RECT 11.575 51.020 13.670 51.220 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 56.040 13.670 56.240 ;
+        RECT 11.575 56.740 13.670 56.940 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 81.720 13.670 81.920 ;
+        RECT 11.575 84.020 13.670 84.220 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 87.040 13.670 87.240 ;
+        RECT 11.575 89.740 13.670 89.940 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 87.920 13.670 88.120 ;
+        RECT 11.575 90.620 13.670 90.820 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 93.240 13.670 93.440 ;
+        RECT 11.575 96.340 13.670 96.540 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 94.120 13.670 94.320 ;
+        RECT 11.575 97.220 13.670 97.420 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 99.440 13.670 99.640 ;
+        RECT 11.575 102.940 13.670 103.140 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 149.490 13.670 149.690 ;
+        RECT 11.575 156.190 13.670 156.390 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 144.170 13.670 144.370 ;
+        RECT 11.575 150.470 13.670 150.670 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 143.290 13.670 143.490 ;
+        RECT 11.575 149.590 13.670 149.790 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.970 13.670 138.170 ;
+        RECT 11.575 143.870 13.670 144.070 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 56.920 13.670 57.120 ;
+        RECT 11.575 57.620 13.670 57.820 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.090 13.670 137.290 ;
+        RECT 11.575 142.990 13.670 143.190 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 131.770 13.670 131.970 ;
+        RECT 11.575 137.270 13.670 137.470 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 130.890 13.670 131.090 ;
+        RECT 11.575 136.390 13.670 136.590 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.570 13.670 125.770 ;
+        RECT 11.575 130.670 13.670 130.870 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 124.690 13.670 124.890 ;
+        RECT 11.575 129.790 13.670 129.990 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 119.370 13.670 119.570 ;
+        RECT 11.575 124.070 13.670 124.270 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.490 13.670 118.690 ;
+        RECT 11.575 123.190 13.670 123.390 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 113.170 13.670 113.370 ;
+        RECT 11.575 117.470 13.670 117.670 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 112.290 13.670 112.490 ;
+        RECT 11.575 116.590 13.670 116.790 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 106.970 13.670 107.170 ;
+        RECT 11.575 110.870 13.670 111.070 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 62.240 13.670 62.440 ;
+        RECT 11.575 63.340 13.670 63.540 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 106.090 13.670 106.290 ;
+        RECT 11.575 109.990 13.670 110.190 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 100.770 13.670 100.970 ;
+        RECT 11.575 104.270 13.670 104.470 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 183.070 13.670 183.270 ;
+        RECT 11.575 191.770 13.670 191.970 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 188.390 13.670 188.590 ;
+        RECT 11.575 197.490 13.670 197.690 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 189.270 13.670 189.470 ;
+        RECT 11.575 198.370 13.670 198.570 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 194.590 13.670 194.790 ;
+        RECT 11.575 204.090 13.670 204.290 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 195.470 13.670 195.670 ;
+        RECT 11.575 204.970 13.670 205.170 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 200.790 13.670 200.990 ;
+        RECT 11.575 210.690 13.670 210.890 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 201.670 13.670 201.870 ;
+        RECT 11.575 211.570 13.670 211.770 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 206.990 13.670 207.190 ;
+        RECT 11.575 217.290 13.670 217.490 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 63.120 13.670 63.320 ;
+        RECT 11.575 64.220 13.670 64.420 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 207.870 13.670 208.070 ;
+        RECT 11.575 218.170 13.670 218.370 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 213.190 13.670 213.390 ;
+        RECT 11.575 223.890 13.670 224.090 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 214.070 13.670 214.270 ;
+        RECT 11.575 224.770 13.670 224.970 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 219.390 13.670 219.590 ;
+        RECT 11.575 230.490 13.670 230.690 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 220.270 13.670 220.470 ;
+        RECT 11.575 231.370 13.670 231.570 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 225.590 13.670 225.790 ;
+        RECT 11.575 237.090 13.670 237.290 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 226.470 13.670 226.670 ;
+        RECT 11.575 237.970 13.670 238.170 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 231.790 13.670 231.990 ;
+        RECT 11.575 243.690 13.670 243.890 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 281.840 13.670 282.040 ;
+        RECT 11.575 296.940 13.670 297.140 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 276.520 13.670 276.720 ;
+        RECT 11.575 291.220 13.670 291.420 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 68.440 13.670 68.640 ;
+        RECT 11.575 69.940 13.670 70.140 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 275.640 13.670 275.840 ;
+        RECT 11.575 290.340 13.670 290.540 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 270.320 13.670 270.520 ;
+        RECT 11.575 284.620 13.670 284.820 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 269.440 13.670 269.640 ;
+        RECT 11.575 283.740 13.670 283.940 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 264.120 13.670 264.320 ;
+        RECT 11.575 278.020 13.670 278.220 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 263.240 13.670 263.440 ;
+        RECT 11.575 277.140 13.670 277.340 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 257.920 13.670 258.120 ;
+        RECT 11.575 271.420 13.670 271.620 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 257.040 13.670 257.240 ;
+        RECT 11.575 270.540 13.670 270.740 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 251.720 13.670 251.920 ;
+        RECT 11.575 264.820 13.670 265.020 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 250.840 13.670 251.040 ;
+        RECT 11.575 263.940 13.670 264.140 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 245.520 13.670 245.720 ;
+        RECT 11.575 258.220 13.670 258.420 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 69.320 13.670 69.520 ;
+        RECT 11.575 70.820 13.670 71.020 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 244.640 13.670 244.840 ;
+        RECT 11.575 257.340 13.670 257.540 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 239.320 13.670 239.520 ;
+        RECT 11.575 251.620 13.670 251.820 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 238.440 13.670 238.640 ;
+        RECT 11.575 250.740 13.670 250.940 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 233.120 13.670 233.320 ;
+        RECT 11.575 245.020 13.670 245.220 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 74.640 13.670 74.840 ;
+        RECT 11.575 76.540 13.670 76.740 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 75.520 13.670 75.720 ;
+        RECT 11.575 77.420 13.670 77.620 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_partitioned
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 80.840 13.670 81.040 ;
+        RECT 11.575 83.140 13.670 83.340 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_partitioned
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 34.880 9.340 35.180 ;
+        RECT 4.330 34.180 9.340 34.480 ;
     END
   END VDD
   PIN VSS
@@ -1079,94 +1079,94 @@ MACRO column_partitioned
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 50.230 9.340 50.530 ;
+        RECT 4.330 50.530 9.340 50.830 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 13.670 34.880 ;
-      RECT 0.000 0.000 4.330 299.730 ;
-      RECT 9.340 0.000 13.670 299.730 ;
-      RECT 0.000 35.180 13.670 50.230 ;
-      RECT 0.000 50.530 13.670 299.730 ;
+      RECT 0.000 0.000 13.670 34.180 ;
+      RECT 0.000 0.000 4.330 315.830 ;
+      RECT 9.340 0.000 13.670 315.830 ;
+      RECT 0.000 34.480 13.670 50.530 ;
+      RECT 0.000 50.830 13.670 315.830 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 232.780 ;
-      RECT 0.000 0.000 6.325 299.730 ;
-      RECT 6.525 0.000 13.670 299.730 ;
-      RECT 0.000 235.880 13.670 299.730 ;
+      RECT 0.000 0.000 13.670 244.680 ;
+      RECT 0.000 0.000 6.325 315.830 ;
+      RECT 6.525 0.000 13.670 315.830 ;
+      RECT 0.000 247.980 13.670 315.830 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 13.670 20.030 ;
-      RECT 5.305 0.000 13.670 20.530 ;
-      RECT 0.000 20.230 6.835 50.720 ;
-      RECT 0.000 20.730 13.670 33.430 ;
-      RECT 0.000 33.630 13.670 50.720 ;
-      RECT 2.095 33.630 11.575 299.730 ;
-      RECT 0.000 50.920 13.670 56.040 ;
-      RECT 0.000 56.240 13.670 56.920 ;
-      RECT 0.000 57.120 13.670 62.240 ;
-      RECT 0.000 62.440 13.670 63.120 ;
-      RECT 0.000 63.320 13.670 68.440 ;
-      RECT 0.000 68.640 13.670 69.320 ;
-      RECT 0.000 69.520 13.670 74.640 ;
-      RECT 0.000 74.840 13.670 75.520 ;
-      RECT 0.000 75.720 13.670 80.840 ;
-      RECT 0.000 81.040 13.670 81.720 ;
-      RECT 0.000 81.920 13.670 87.040 ;
-      RECT 0.000 87.240 13.670 87.920 ;
-      RECT 0.000 88.120 13.670 93.240 ;
-      RECT 0.000 93.440 13.670 94.120 ;
-      RECT 0.000 94.320 13.670 99.440 ;
-      RECT 0.000 99.640 13.670 100.770 ;
-      RECT 0.000 100.970 13.670 106.090 ;
-      RECT 0.000 106.290 13.670 106.970 ;
-      RECT 0.000 107.170 13.670 112.290 ;
-      RECT 0.000 112.490 13.670 113.170 ;
-      RECT 0.000 113.370 13.670 118.490 ;
-      RECT 0.000 118.690 13.670 119.370 ;
-      RECT 0.000 119.570 13.670 124.690 ;
-      RECT 0.000 124.890 13.670 125.570 ;
-      RECT 0.000 125.770 13.670 130.890 ;
-      RECT 0.000 131.090 13.670 131.770 ;
-      RECT 0.000 131.970 13.670 137.090 ;
-      RECT 0.000 137.290 13.670 137.970 ;
-      RECT 0.000 138.170 13.670 143.290 ;
-      RECT 0.000 143.490 13.670 144.170 ;
-      RECT 0.000 144.370 13.670 149.490 ;
-      RECT 0.000 149.690 13.670 183.070 ;
-      RECT 0.000 183.270 13.670 188.390 ;
-      RECT 0.000 188.590 13.670 189.270 ;
-      RECT 0.000 189.470 13.670 194.590 ;
-      RECT 0.000 194.790 13.670 195.470 ;
-      RECT 0.000 195.670 13.670 200.790 ;
-      RECT 0.000 200.990 13.670 201.670 ;
-      RECT 0.000 201.870 13.670 206.990 ;
-      RECT 0.000 207.190 13.670 207.870 ;
-      RECT 0.000 208.070 13.670 213.190 ;
-      RECT 0.000 213.390 13.670 214.070 ;
-      RECT 0.000 214.270 13.670 219.390 ;
-      RECT 0.000 219.590 13.670 220.270 ;
-      RECT 0.000 220.470 13.670 225.590 ;
-      RECT 0.000 225.790 13.670 226.470 ;
-      RECT 0.000 226.670 13.670 231.790 ;
-      RECT 0.000 231.990 13.670 233.120 ;
-      RECT 0.000 233.320 13.670 238.440 ;
-      RECT 0.000 238.640 13.670 239.320 ;
-      RECT 0.000 239.520 13.670 244.640 ;
-      RECT 0.000 244.840 13.670 245.520 ;
-      RECT 0.000 245.720 13.670 250.840 ;
-      RECT 0.000 251.040 13.670 251.720 ;
-      RECT 0.000 251.920 13.670 257.040 ;
-      RECT 0.000 257.240 13.670 257.920 ;
-      RECT 0.000 258.120 13.670 263.240 ;
-      RECT 0.000 263.440 13.670 264.120 ;
-      RECT 0.000 264.320 13.670 269.440 ;
-      RECT 0.000 269.640 13.670 270.320 ;
-      RECT 0.000 270.520 13.670 275.640 ;
-      RECT 0.000 275.840 13.670 276.520 ;
-      RECT 0.000 276.720 13.670 281.840 ;
-      RECT 0.000 282.040 13.670 299.730 ;
+      RECT 0.000 0.000 13.670 14.330 ;
+      RECT 5.305 0.000 13.670 14.830 ;
+      RECT 0.000 14.530 6.835 51.020 ;
+      RECT 0.000 15.030 13.670 32.730 ;
+      RECT 0.000 32.930 13.670 51.020 ;
+      RECT 2.095 32.930 11.575 315.830 ;
+      RECT 0.000 51.220 13.670 56.740 ;
+      RECT 0.000 56.940 13.670 57.620 ;
+      RECT 0.000 57.820 13.670 63.340 ;
+      RECT 0.000 63.540 13.670 64.220 ;
+      RECT 0.000 64.420 13.670 69.940 ;
+      RECT 0.000 70.140 13.670 70.820 ;
+      RECT 0.000 71.020 13.670 76.540 ;
+      RECT 0.000 76.740 13.670 77.420 ;
+      RECT 0.000 77.620 13.670 83.140 ;
+      RECT 0.000 83.340 13.670 84.020 ;
+      RECT 0.000 84.220 13.670 89.740 ;
+      RECT 0.000 89.940 13.670 90.620 ;
+      RECT 0.000 90.820 13.670 96.340 ;
+      RECT 0.000 96.540 13.670 97.220 ;
+      RECT 0.000 97.420 13.670 102.940 ;
+      RECT 0.000 103.140 13.670 104.270 ;
+      RECT 0.000 104.470 13.670 109.990 ;
+      RECT 0.000 110.190 13.670 110.870 ;
+      RECT 0.000 111.070 13.670 116.590 ;
+      RECT 0.000 116.790 13.670 117.470 ;
+      RECT 0.000 117.670 13.670 123.190 ;
+      RECT 0.000 123.390 13.670 124.070 ;
+      RECT 0.000 124.270 13.670 129.790 ;
+      RECT 0.000 129.990 13.670 130.670 ;
+      RECT 0.000 130.870 13.670 136.390 ;
+      RECT 0.000 136.590 13.670 137.270 ;
+      RECT 0.000 137.470 13.670 142.990 ;
+      RECT 0.000 143.190 13.670 143.870 ;
+      RECT 0.000 144.070 13.670 149.590 ;
+      RECT 0.000 149.790 13.670 150.470 ;
+      RECT 0.000 150.670 13.670 156.190 ;
+      RECT 0.000 156.390 13.670 191.770 ;
+      RECT 0.000 191.970 13.670 197.490 ;
+      RECT 0.000 197.690 13.670 198.370 ;
+      RECT 0.000 198.570 13.670 204.090 ;
+      RECT 0.000 204.290 13.670 204.970 ;
+      RECT 0.000 205.170 13.670 210.690 ;
+      RECT 0.000 210.890 13.670 211.570 ;
+      RECT 0.000 211.770 13.670 217.290 ;
+      RECT 0.000 217.490 13.670 218.170 ;
+      RECT 0.000 218.370 13.670 223.890 ;
+      RECT 0.000 224.090 13.670 224.770 ;
+      RECT 0.000 224.970 13.670 230.490 ;
+      RECT 0.000 230.690 13.670 231.370 ;
+      RECT 0.000 231.570 13.670 237.090 ;
+      RECT 0.000 237.290 13.670 237.970 ;
+      RECT 0.000 238.170 13.670 243.690 ;
+      RECT 0.000 243.890 13.670 245.020 ;
+      RECT 0.000 245.220 13.670 250.740 ;
+      RECT 0.000 250.940 13.670 251.620 ;
+      RECT 0.000 251.820 13.670 257.340 ;
+      RECT 0.000 257.540 13.670 258.220 ;
+      RECT 0.000 258.420 13.670 263.940 ;
+      RECT 0.000 264.140 13.670 264.820 ;
+      RECT 0.000 265.020 13.670 270.540 ;
+      RECT 0.000 270.740 13.670 271.420 ;
+      RECT 0.000 271.620 13.670 277.140 ;
+      RECT 0.000 277.340 13.670 278.020 ;
+      RECT 0.000 278.220 13.670 283.740 ;
+      RECT 0.000 283.940 13.670 284.620 ;
+      RECT 0.000 284.820 13.670 290.340 ;
+      RECT 0.000 290.540 13.670 291.220 ;
+      RECT 0.000 291.420 13.670 296.940 ;
+      RECT 0.000 297.140 13.670 315.830 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 299.730 ;
+      RECT 0.000 0.000 13.670 315.830 ;
   END
 END column_partitioned
 

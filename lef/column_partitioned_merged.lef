@@ -6,14 +6,14 @@ MACRO column_partitioned_merged
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_partitioned_merged 0 0 ;
-  SIZE 13.670 BY 272.950 ;
+  SIZE 13.670 BY 276.050 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 20.030 5.305 20.230 ;
+        RECT 0.000 14.330 5.305 14.530 ;
     END
   END CLKIN
   PIN DIN
@@ -21,7 +21,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 213.000 6.525 216.100 ;
+        RECT 6.325 213.900 6.525 217.200 ;
     END
   END DIN
   PIN Q0
@@ -29,7 +29,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 7.230 20.530 13.670 20.730 ;
+        RECT 7.230 14.830 13.670 15.030 ;
     END
   END Q0
   PIN Q1
@@ -37,7 +37,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.440 34.650 13.670 34.850 ;
+        RECT 6.440 28.950 13.670 29.150 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 44.940 2.095 45.140 ;
+        RECT 0.000 38.240 2.095 38.440 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 50.260 2.095 50.460 ;
+        RECT 0.000 43.960 2.095 44.160 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 75.940 2.095 76.140 ;
+        RECT 0.000 71.240 2.095 71.440 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 81.260 2.095 81.460 ;
+        RECT 0.000 76.960 2.095 77.160 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 82.140 2.095 82.340 ;
+        RECT 0.000 77.840 2.095 78.040 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 87.460 2.095 87.660 ;
+        RECT 0.000 83.560 2.095 83.760 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 88.340 2.095 88.540 ;
+        RECT 0.000 84.440 2.095 84.640 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 93.660 2.095 93.860 ;
+        RECT 0.000 90.160 2.095 90.360 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 143.710 2.095 143.910 ;
+        RECT 0.000 143.410 2.095 143.610 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 138.390 2.095 138.590 ;
+        RECT 0.000 137.690 2.095 137.890 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.510 2.095 137.710 ;
+        RECT 0.000 136.810 2.095 137.010 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 132.190 2.095 132.390 ;
+        RECT 0.000 131.090 2.095 131.290 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 51.140 2.095 51.340 ;
+        RECT 0.000 44.840 2.095 45.040 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 131.310 2.095 131.510 ;
+        RECT 0.000 130.210 2.095 130.410 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.990 2.095 126.190 ;
+        RECT 0.000 124.490 2.095 124.690 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.110 2.095 125.310 ;
+        RECT 0.000 123.610 2.095 123.810 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 119.790 2.095 119.990 ;
+        RECT 0.000 117.890 2.095 118.090 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.910 2.095 119.110 ;
+        RECT 0.000 117.010 2.095 117.210 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 113.590 2.095 113.790 ;
+        RECT 0.000 111.290 2.095 111.490 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 112.710 2.095 112.910 ;
+        RECT 0.000 110.410 2.095 110.610 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 107.390 2.095 107.590 ;
+        RECT 0.000 104.690 2.095 104.890 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 106.510 2.095 106.710 ;
+        RECT 0.000 103.810 2.095 104.010 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 101.190 2.095 101.390 ;
+        RECT 0.000 98.090 2.095 98.290 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 56.460 2.095 56.660 ;
+        RECT 0.000 50.560 2.095 50.760 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 100.310 2.095 100.510 ;
+        RECT 0.000 97.210 2.095 97.410 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 94.990 2.095 95.190 ;
+        RECT 0.000 91.490 2.095 91.690 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 163.290 2.095 163.490 ;
+        RECT 0.000 160.990 2.095 161.190 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 168.610 2.095 168.810 ;
+        RECT 0.000 166.710 2.095 166.910 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.490 2.095 169.690 ;
+        RECT 0.000 167.590 2.095 167.790 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 174.810 2.095 175.010 ;
+        RECT 0.000 173.310 2.095 173.510 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.690 2.095 175.890 ;
+        RECT 0.000 174.190 2.095 174.390 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 181.010 2.095 181.210 ;
+        RECT 0.000 179.910 2.095 180.110 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 181.890 2.095 182.090 ;
+        RECT 0.000 180.790 2.095 180.990 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 187.210 2.095 187.410 ;
+        RECT 0.000 186.510 2.095 186.710 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 57.340 2.095 57.540 ;
+        RECT 0.000 51.440 2.095 51.640 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 188.090 2.095 188.290 ;
+        RECT 0.000 187.390 2.095 187.590 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 193.410 2.095 193.610 ;
+        RECT 0.000 193.110 2.095 193.310 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 194.290 2.095 194.490 ;
+        RECT 0.000 193.990 2.095 194.190 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 199.610 2.095 199.810 ;
+        RECT 0.000 199.710 2.095 199.910 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 200.490 2.095 200.690 ;
+        RECT 0.000 200.590 2.095 200.790 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 205.810 2.095 206.010 ;
+        RECT 0.000 206.310 2.095 206.510 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 206.690 2.095 206.890 ;
+        RECT 0.000 207.190 2.095 207.390 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 212.010 2.095 212.210 ;
+        RECT 0.000 212.910 2.095 213.110 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 262.060 2.095 262.260 ;
+        RECT 0.000 266.160 2.095 266.360 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 256.740 2.095 256.940 ;
+        RECT 0.000 260.440 2.095 260.640 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 62.660 2.095 62.860 ;
+        RECT 0.000 57.160 2.095 57.360 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 255.860 2.095 256.060 ;
+        RECT 0.000 259.560 2.095 259.760 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 250.540 2.095 250.740 ;
+        RECT 0.000 253.840 2.095 254.040 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 249.660 2.095 249.860 ;
+        RECT 0.000 252.960 2.095 253.160 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 244.340 2.095 244.540 ;
+        RECT 0.000 247.240 2.095 247.440 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 243.460 2.095 243.660 ;
+        RECT 0.000 246.360 2.095 246.560 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 238.140 2.095 238.340 ;
+        RECT 0.000 240.640 2.095 240.840 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 237.260 2.095 237.460 ;
+        RECT 0.000 239.760 2.095 239.960 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 231.940 2.095 232.140 ;
+        RECT 0.000 234.040 2.095 234.240 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 231.060 2.095 231.260 ;
+        RECT 0.000 233.160 2.095 233.360 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 225.740 2.095 225.940 ;
+        RECT 0.000 227.440 2.095 227.640 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 63.540 2.095 63.740 ;
+        RECT 0.000 58.040 2.095 58.240 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 224.860 2.095 225.060 ;
+        RECT 0.000 226.560 2.095 226.760 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 219.540 2.095 219.740 ;
+        RECT 0.000 220.840 2.095 221.040 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 218.660 2.095 218.860 ;
+        RECT 0.000 219.960 2.095 220.160 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 213.340 2.095 213.540 ;
+        RECT 0.000 214.240 2.095 214.440 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 68.860 2.095 69.060 ;
+        RECT 0.000 63.760 2.095 63.960 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 69.740 2.095 69.940 ;
+        RECT 0.000 64.640 2.095 64.840 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 75.060 2.095 75.260 ;
+        RECT 0.000 70.360 2.095 70.560 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 44.940 13.670 45.140 ;
+        RECT 11.575 38.240 13.670 38.440 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 50.260 13.670 50.460 ;
+        RECT 11.575 43.960 13.670 44.160 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 75.940 13.670 76.140 ;
+        RECT 11.575 71.240 13.670 71.440 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 81.260 13.670 81.460 ;
+        RECT 11.575 76.960 13.670 77.160 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 82.140 13.670 82.340 ;
+        RECT 11.575 77.840 13.670 78.040 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 87.460 13.670 87.660 ;
+        RECT 11.575 83.560 13.670 83.760 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 88.340 13.670 88.540 ;
+        RECT 11.575 84.440 13.670 84.640 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 93.660 13.670 93.860 ;
+        RECT 11.575 90.160 13.670 90.360 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 143.710 13.670 143.910 ;
+        RECT 11.575 143.410 13.670 143.610 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 138.390 13.670 138.590 ;
+        RECT 11.575 137.690 13.670 137.890 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.510 13.670 137.710 ;
+        RECT 11.575 136.810 13.670 137.010 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 132.190 13.670 132.390 ;
+        RECT 11.575 131.090 13.670 131.290 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 51.140 13.670 51.340 ;
+        RECT 11.575 44.840 13.670 45.040 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 131.310 13.670 131.510 ;
+        RECT 11.575 130.210 13.670 130.410 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.990 13.670 126.190 ;
+        RECT 11.575 124.490 13.670 124.690 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.110 13.670 125.310 ;
+        RECT 11.575 123.610 13.670 123.810 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 119.790 13.670 119.990 ;
+        RECT 11.575 117.890 13.670 118.090 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.910 13.670 119.110 ;
+        RECT 11.575 117.010 13.670 117.210 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 113.590 13.670 113.790 ;
+        RECT 11.575 111.290 13.670 111.490 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 112.710 13.670 112.910 ;
+        RECT 11.575 110.410 13.670 110.610 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 107.390 13.670 107.590 ;
+        RECT 11.575 104.690 13.670 104.890 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 106.510 13.670 106.710 ;
+        RECT 11.575 103.810 13.670 104.010 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 101.190 13.670 101.390 ;
+        RECT 11.575 98.090 13.670 98.290 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 56.460 13.670 56.660 ;
+        RECT 11.575 50.560 13.670 50.760 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 100.310 13.670 100.510 ;
+        RECT 11.575 97.210 13.670 97.410 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 94.990 13.670 95.190 ;
+        RECT 11.575 91.490 13.670 91.690 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 163.290 13.670 163.490 ;
+        RECT 11.575 160.990 13.670 161.190 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 168.610 13.670 168.810 ;
+        RECT 11.575 166.710 13.670 166.910 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.490 13.670 169.690 ;
+        RECT 11.575 167.590 13.670 167.790 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 174.810 13.670 175.010 ;
+        RECT 11.575 173.310 13.670 173.510 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.690 13.670 175.890 ;
+        RECT 11.575 174.190 13.670 174.390 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 181.010 13.670 181.210 ;
+        RECT 11.575 179.910 13.670 180.110 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 181.890 13.670 182.090 ;
+        RECT 11.575 180.790 13.670 180.990 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 187.210 13.670 187.410 ;
+        RECT 11.575 186.510 13.670 186.710 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 57.340 13.670 57.540 ;
+        RECT 11.575 51.440 13.670 51.640 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 188.090 13.670 188.290 ;
+        RECT 11.575 187.390 13.670 187.590 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 193.410 13.670 193.610 ;
+        RECT 11.575 193.110 13.670 193.310 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 194.290 13.670 194.490 ;
+        RECT 11.575 193.990 13.670 194.190 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 199.610 13.670 199.810 ;
+        RECT 11.575 199.710 13.670 199.910 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 200.490 13.670 200.690 ;
+        RECT 11.575 200.590 13.670 200.790 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 205.810 13.670 206.010 ;
+        RECT 11.575 206.310 13.670 206.510 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 206.690 13.670 206.890 ;
+        RECT 11.575 207.190 13.670 207.390 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 212.010 13.670 212.210 ;
+        RECT 11.575 212.910 13.670 213.110 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 262.060 13.670 262.260 ;
+        RECT 11.575 266.160 13.670 266.360 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 256.740 13.670 256.940 ;
+        RECT 11.575 260.440 13.670 260.640 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 62.660 13.670 62.860 ;
+        RECT 11.575 57.160 13.670 57.360 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 255.860 13.670 256.060 ;
+        RECT 11.575 259.560 13.670 259.760 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 250.540 13.670 250.740 ;
+        RECT 11.575 253.840 13.670 254.040 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 249.660 13.670 249.860 ;
+        RECT 11.575 252.960 13.670 253.160 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 244.340 13.670 244.540 ;
+        RECT 11.575 247.240 13.670 247.440 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 243.460 13.670 243.660 ;
+        RECT 11.575 246.360 13.670 246.560 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 238.140 13.670 238.340 ;
+        RECT 11.575 240.640 13.670 240.840 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 237.260 13.670 237.460 ;
+        RECT 11.575 239.760 13.670 239.960 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 231.940 13.670 232.140 ;
+        RECT 11.575 234.040 13.670 234.240 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 231.060 13.670 231.260 ;
+        RECT 11.575 233.160 13.670 233.360 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 225.740 13.670 225.940 ;
+        RECT 11.575 227.440 13.670 227.640 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 63.540 13.670 63.740 ;
+        RECT 11.575 58.040 13.670 58.240 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 224.860 13.670 225.060 ;
+        RECT 11.575 226.560 13.670 226.760 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 219.540 13.670 219.740 ;
+        RECT 11.575 220.840 13.670 221.040 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 218.660 13.670 218.860 ;
+        RECT 11.575 219.960 13.670 220.160 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 213.340 13.670 213.540 ;
+        RECT 11.575 214.240 13.670 214.440 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 68.860 13.670 69.060 ;
+        RECT 11.575 63.760 13.670 63.960 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 69.740 13.670 69.940 ;
+        RECT 11.575 64.640 13.670 64.840 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_partitioned_merged
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 75.060 13.670 75.260 ;
+        RECT 11.575 70.360 13.670 70.560 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_partitioned_merged
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 36.100 9.340 36.400 ;
+        RECT 4.330 30.400 9.340 30.700 ;
     END
   END VDD
   PIN VSS
@@ -1079,95 +1079,95 @@ MACRO column_partitioned_merged
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 44.450 9.340 44.750 ;
+        RECT 4.330 37.750 9.340 38.050 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 13.670 36.100 ;
-      RECT 0.000 0.000 4.330 272.950 ;
-      RECT 9.340 0.000 13.670 272.950 ;
-      RECT 0.000 36.400 13.670 44.450 ;
-      RECT 0.000 44.750 13.670 272.950 ;
+      RECT 0.000 0.000 13.670 30.400 ;
+      RECT 0.000 0.000 4.330 276.050 ;
+      RECT 9.340 0.000 13.670 276.050 ;
+      RECT 0.000 30.700 13.670 37.750 ;
+      RECT 0.000 38.050 13.670 276.050 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 213.000 ;
-      RECT 0.000 0.000 6.325 272.950 ;
-      RECT 6.525 0.000 13.670 272.950 ;
-      RECT 0.000 216.100 13.670 272.950 ;
+      RECT 0.000 0.000 13.670 213.900 ;
+      RECT 0.000 0.000 6.325 276.050 ;
+      RECT 6.525 0.000 13.670 276.050 ;
+      RECT 0.000 217.200 13.670 276.050 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 13.670 20.030 ;
-      RECT 5.305 0.000 13.670 20.530 ;
-      RECT 0.000 20.230 7.230 34.650 ;
-      RECT 0.000 20.230 6.440 44.940 ;
-      RECT 0.000 20.730 13.670 34.650 ;
-      RECT 0.000 34.850 13.670 44.940 ;
-      RECT 2.095 34.850 11.575 272.950 ;
-      RECT 0.000 45.140 13.670 50.260 ;
-      RECT 0.000 50.460 13.670 51.140 ;
-      RECT 0.000 51.340 13.670 56.460 ;
-      RECT 0.000 56.660 13.670 57.340 ;
-      RECT 0.000 57.540 13.670 62.660 ;
-      RECT 0.000 62.860 13.670 63.540 ;
-      RECT 0.000 63.740 13.670 68.860 ;
-      RECT 0.000 69.060 13.670 69.740 ;
-      RECT 0.000 69.940 13.670 75.060 ;
-      RECT 0.000 75.260 13.670 75.940 ;
-      RECT 0.000 76.140 13.670 81.260 ;
-      RECT 0.000 81.460 13.670 82.140 ;
-      RECT 0.000 82.340 13.670 87.460 ;
-      RECT 0.000 87.660 13.670 88.340 ;
-      RECT 0.000 88.540 13.670 93.660 ;
-      RECT 0.000 93.860 13.670 94.990 ;
-      RECT 0.000 95.190 13.670 100.310 ;
-      RECT 0.000 100.510 13.670 101.190 ;
-      RECT 0.000 101.390 13.670 106.510 ;
-      RECT 0.000 106.710 13.670 107.390 ;
-      RECT 0.000 107.590 13.670 112.710 ;
-      RECT 0.000 112.910 13.670 113.590 ;
-      RECT 0.000 113.790 13.670 118.910 ;
-      RECT 0.000 119.110 13.670 119.790 ;
-      RECT 0.000 119.990 13.670 125.110 ;
-      RECT 0.000 125.310 13.670 125.990 ;
-      RECT 0.000 126.190 13.670 131.310 ;
-      RECT 0.000 131.510 13.670 132.190 ;
-      RECT 0.000 132.390 13.670 137.510 ;
-      RECT 0.000 137.710 13.670 138.390 ;
-      RECT 0.000 138.590 13.670 143.710 ;
-      RECT 0.000 143.910 13.670 163.290 ;
-      RECT 0.000 163.490 13.670 168.610 ;
-      RECT 0.000 168.810 13.670 169.490 ;
-      RECT 0.000 169.690 13.670 174.810 ;
-      RECT 0.000 175.010 13.670 175.690 ;
-      RECT 0.000 175.890 13.670 181.010 ;
-      RECT 0.000 181.210 13.670 181.890 ;
-      RECT 0.000 182.090 13.670 187.210 ;
-      RECT 0.000 187.410 13.670 188.090 ;
-      RECT 0.000 188.290 13.670 193.410 ;
-      RECT 0.000 193.610 13.670 194.290 ;
-      RECT 0.000 194.490 13.670 199.610 ;
-      RECT 0.000 199.810 13.670 200.490 ;
-      RECT 0.000 200.690 13.670 205.810 ;
-      RECT 0.000 206.010 13.670 206.690 ;
-      RECT 0.000 206.890 13.670 212.010 ;
-      RECT 0.000 212.210 13.670 213.340 ;
-      RECT 0.000 213.540 13.670 218.660 ;
-      RECT 0.000 218.860 13.670 219.540 ;
-      RECT 0.000 219.740 13.670 224.860 ;
-      RECT 0.000 225.060 13.670 225.740 ;
-      RECT 0.000 225.940 13.670 231.060 ;
-      RECT 0.000 231.260 13.670 231.940 ;
-      RECT 0.000 232.140 13.670 237.260 ;
-      RECT 0.000 237.460 13.670 238.140 ;
-      RECT 0.000 238.340 13.670 243.460 ;
-      RECT 0.000 243.660 13.670 244.340 ;
-      RECT 0.000 244.540 13.670 249.660 ;
-      RECT 0.000 249.860 13.670 250.540 ;
-      RECT 0.000 250.740 13.670 255.860 ;
-      RECT 0.000 256.060 13.670 256.740 ;
-      RECT 0.000 256.940 13.670 262.060 ;
-      RECT 0.000 262.260 13.670 272.950 ;
+      RECT 0.000 0.000 13.670 14.330 ;
+      RECT 5.305 0.000 13.670 14.830 ;
+      RECT 0.000 14.530 7.230 28.950 ;
+      RECT 0.000 14.530 6.440 38.240 ;
+      RECT 0.000 15.030 13.670 28.950 ;
+      RECT 0.000 29.150 13.670 38.240 ;
+      RECT 2.095 29.150 11.575 276.050 ;
+      RECT 0.000 38.440 13.670 43.960 ;
+      RECT 0.000 44.160 13.670 44.840 ;
+      RECT 0.000 45.040 13.670 50.560 ;
+      RECT 0.000 50.760 13.670 51.440 ;
+      RECT 0.000 51.640 13.670 57.160 ;
+      RECT 0.000 57.360 13.670 58.040 ;
+      RECT 0.000 58.240 13.670 63.760 ;
+      RECT 0.000 63.960 13.670 64.640 ;
+      RECT 0.000 64.840 13.670 70.360 ;
+      RECT 0.000 70.560 13.670 71.240 ;
+      RECT 0.000 71.440 13.670 76.960 ;
+      RECT 0.000 77.160 13.670 77.840 ;
+      RECT 0.000 78.040 13.670 83.560 ;
+      RECT 0.000 83.760 13.670 84.440 ;
+      RECT 0.000 84.640 13.670 90.160 ;
+      RECT 0.000 90.360 13.670 91.490 ;
+      RECT 0.000 91.690 13.670 97.210 ;
+      RECT 0.000 97.410 13.670 98.090 ;
+      RECT 0.000 98.290 13.670 103.810 ;
+      RECT 0.000 104.010 13.670 104.690 ;
+      RECT 0.000 104.890 13.670 110.410 ;
+      RECT 0.000 110.610 13.670 111.290 ;
+      RECT 0.000 111.490 13.670 117.010 ;
+      RECT 0.000 117.210 13.670 117.890 ;
+      RECT 0.000 118.090 13.670 123.610 ;
+      RECT 0.000 123.810 13.670 124.490 ;
+      RECT 0.000 124.690 13.670 130.210 ;
+      RECT 0.000 130.410 13.670 131.090 ;
+      RECT 0.000 131.290 13.670 136.810 ;
+      RECT 0.000 137.010 13.670 137.690 ;
+      RECT 0.000 137.890 13.670 143.410 ;
+      RECT 0.000 143.610 13.670 160.990 ;
+      RECT 0.000 161.190 13.670 166.710 ;
+      RECT 0.000 166.910 13.670 167.590 ;
+      RECT 0.000 167.790 13.670 173.310 ;
+      RECT 0.000 173.510 13.670 174.190 ;
+      RECT 0.000 174.390 13.670 179.910 ;
+      RECT 0.000 180.110 13.670 180.790 ;
+      RECT 0.000 180.990 13.670 186.510 ;
+      RECT 0.000 186.710 13.670 187.390 ;
+      RECT 0.000 187.590 13.670 193.110 ;
+      RECT 0.000 193.310 13.670 193.990 ;
+      RECT 0.000 194.190 13.670 199.710 ;
+      RECT 0.000 199.910 13.670 200.590 ;
+      RECT 0.000 200.790 13.670 206.310 ;
+      RECT 0.000 206.510 13.670 207.190 ;
+      RECT 0.000 207.390 13.670 212.910 ;
+      RECT 0.000 213.110 13.670 214.240 ;
+      RECT 0.000 214.440 13.670 219.960 ;
+      RECT 0.000 220.160 13.670 220.840 ;
+      RECT 0.000 221.040 13.670 226.560 ;
+      RECT 0.000 226.760 13.670 227.440 ;
+      RECT 0.000 227.640 13.670 233.160 ;
+      RECT 0.000 233.360 13.670 234.040 ;
+      RECT 0.000 234.240 13.670 239.760 ;
+      RECT 0.000 239.960 13.670 240.640 ;
+      RECT 0.000 240.840 13.670 246.360 ;
+      RECT 0.000 246.560 13.670 247.240 ;
+      RECT 0.000 247.440 13.670 252.960 ;
+      RECT 0.000 253.160 13.670 253.840 ;
+      RECT 0.000 254.040 13.670 259.560 ;
+      RECT 0.000 259.760 13.670 260.440 ;
+      RECT 0.000 260.640 13.670 266.160 ;
+      RECT 0.000 266.360 13.670 276.050 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 272.950 ;
+      RECT 0.000 0.000 13.670 276.050 ;
   END
 END column_partitioned_merged
 

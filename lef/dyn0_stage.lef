@@ -60,14 +60,14 @@ MACRO dyn0_stage
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.270 0.150 0.430 2.410 ;
-      RECT 1.800 0.150 1.960 2.410 ;
+      RECT 0.270 0.150 0.430 0.910 ;
+      RECT 1.800 0.150 1.960 0.910 ;
       RECT 2.310 0.150 2.470 2.910 ;
       RECT 3.330 0.150 3.490 2.910 ;
-      RECT 0.220 0.550 0.480 2.410 ;
-      RECT 0.730 0.550 0.990 2.410 ;
-      RECT 1.240 0.550 1.500 2.410 ;
-      RECT 1.750 0.550 2.010 2.410 ;
+      RECT 0.220 0.550 0.480 0.910 ;
+      RECT 0.730 0.550 0.990 0.910 ;
+      RECT 1.240 0.550 1.500 0.910 ;
+      RECT 1.750 0.550 2.010 0.910 ;
       RECT 2.260 0.550 2.520 2.910 ;
       RECT 2.770 0.550 3.030 2.910 ;
       RECT 2.820 0.550 2.980 4.710 ;
@@ -88,7 +88,7 @@ MACRO dyn0_stage
     LAYER Metal2 ;
       RECT 2.800 -0.100 3.000 0.000 ;
       RECT 2.800 0.200 3.000 0.840 ;
-      RECT 1.270 0.855 1.470 0.900 ;
+      RECT 1.270 0.585 1.470 0.900 ;
       RECT 1.270 1.100 1.470 4.925 ;
       RECT 0.505 2.890 0.705 3.610 ;
       RECT 0.505 3.850 0.705 4.570 ;

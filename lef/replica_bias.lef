@@ -6,7 +6,7 @@ MACRO replica_bias
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN replica_bias 0 0 ;
-  SIZE 5.010 BY 15.350 ;
+  SIZE 5.010 BY 9.650 ;
   SYMMETRY X Y ;
   PIN BIAS
     DIRECTION OUTPUT ;
@@ -39,7 +39,7 @@ MACRO replica_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 15.200 5.010 15.500 ;
+        RECT 0.000 9.500 5.010 9.800 ;
     END
   END VSS
   OBS
@@ -57,22 +57,22 @@ MACRO replica_bias
       RECT 2.510 3.310 2.770 5.170 ;
       RECT 3.025 5.405 3.315 5.615 ;
       RECT 2.170 5.430 3.315 5.590 ;
-      RECT 3.025 8.935 3.315 9.145 ;
-      RECT 0.685 8.960 3.315 9.120 ;
-      RECT 0.685 8.960 0.845 10.760 ;
-      RECT 1.705 8.960 1.865 10.760 ;
-      RECT 0.125 9.300 0.385 10.760 ;
-      RECT 0.175 9.300 0.335 15.200 ;
-      RECT 0.635 9.300 0.895 10.760 ;
-      RECT 1.145 9.300 1.405 10.760 ;
-      RECT 1.195 9.300 1.355 15.200 ;
-      RECT 1.655 9.300 1.915 10.760 ;
-      RECT 2.165 9.300 2.425 10.760 ;
-      RECT 2.215 9.300 2.375 15.200 ;
+      RECT 3.025 5.915 3.315 6.125 ;
+      RECT 0.685 5.940 3.315 6.100 ;
+      RECT 0.685 5.940 0.845 8.540 ;
+      RECT 1.705 5.940 1.865 8.540 ;
+      RECT 0.125 6.280 0.385 8.540 ;
+      RECT 0.175 6.280 0.335 9.500 ;
+      RECT 0.635 6.280 0.895 8.540 ;
+      RECT 1.145 6.280 1.405 8.540 ;
+      RECT 1.195 6.280 1.355 9.500 ;
+      RECT 1.655 6.280 1.915 8.540 ;
+      RECT 2.165 6.280 2.425 8.540 ;
+      RECT 2.215 6.280 2.375 9.500 ;
     LAYER Metal2 ;
-      RECT 1.075 -0.145 1.275 15.350 ;
-      RECT 3.730 0.000 3.930 15.495 ;
-      RECT 3.070 1.105 3.270 9.185 ;
+      RECT 1.075 -0.145 1.275 9.650 ;
+      RECT 3.730 0.000 3.930 9.795 ;
+      RECT 3.070 1.105 3.270 6.165 ;
   END
 END replica_bias
 

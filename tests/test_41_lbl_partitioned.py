@@ -92,6 +92,13 @@ def test_read_and_hold(bench, blk, cn):
     assert lp.holds(h, v), h
 
 
+def test_hold_ff_125(bench, blk):
+    """Evaluate hold at ff and 125 C (issue 12's hold corner): Dyn-0 stays high, OUT low."""
+    c = corner("ff")
+    h = lb.run_hold(bench, c, blk.dir / "t_ff", temp=125.0)
+    assert lp.holds(h, c.vdd), h
+
+
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
 def test_una_reaches_target(bench, blk, cn):
     c = corner(cn)

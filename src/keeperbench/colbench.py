@@ -150,6 +150,19 @@ def run_leak(b: lb.Block, c: Corner, run_dir: Path) -> dict:
     return out
 
 
+def run_hold(b: lb.Block, c: Corner, run_dir: Path, temp: float = 125.0) -> dict:
+    """Evaluate hold of the column (issue 12's hold at ff 125 C): every word stores 1 (port 1's 64
+    stacks have their storage device on), no select, two clock cycles; Q1's maximum over the
+    second evaluate phase: the dynamic nodes' keepers against the leakage of every stack."""
+    v, T = c.vdd, TCLK
+    forced = {i: [(0, v)] for i in range(WORDS)}
+    meas = f".meas tran q1_max_hold max v(q1) from={T + T / 2:.6g} to={2 * T:.6g}"
+    body = _body(b, v, _sources(b, v, lb._clock(v, 2, T), {}, q_force=forced), "", meas, 2 * T, TSTEP)
+    r = spice.run(spice.Job("col_hold", body, c, run_dir, temp=temp, cell=b.name, options=OPTIONS,
+                            expect=("q1_max_hold",)))
+    return {"hold_q1_max_v": r["q1_max_hold"], "hold_temp_c": temp}
+
+
 def _noise_job(b: lb.Block, c: Corner, run_dir: Path, amp: float, name: str) -> spice.Job:
     """Noise on all 128 inputs of port 1 at once: every RS1 line (forced over its driver) and every
     storage gate Q, in the second evaluate phase; Q1 is the output."""

@@ -35,8 +35,10 @@ SCHEMA: dict[str, tuple[str, ...]] = {
     "head_ccd": ("height", "nwell_y"),
     # footless head with its sized output inverter (lbl_footless): validated like head_ccd
     "head_footless": ("height", "nwell_y"),
-    # diode-partitioned head and its replica mirror (lbl_partitioned): _validate_head_partitioned
+    # diode-partitioned head (lbl_partitioned): _validate_head_partitioned
     "head_partitioned": ("height", "nwell_y"),
+    # the leakage-replica mirror slice (replica_bias): validated like head_ccd
+    "replica_bias": ("height", "nwell_y"),
     # shared-Dyn-0 partitioned column (column_partitioned_merged): _validate_dyn0_stage
     "head_partitioned_dyn1": ("height", "nwell_y"),
     "dyn0_stage": ("height", "nwell_y", "bias_y", "clk_y", "dyn_x", "in_y"),
@@ -174,6 +176,7 @@ def _validate(r: Rules) -> None:
     _validate_slice_rg(r)
     _validate_head_ccd(r)
     _validate_head_ccd(r, "head_footless")
+    _validate_head_ccd(r, "replica_bias")
     _validate_head_partitioned(r)
     _validate_dyn0_stage(r)
 

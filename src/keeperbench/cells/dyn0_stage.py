@@ -48,7 +48,9 @@ CDL = "dyn0_stage.cdl"
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes (um), L = 0.13; equal to cdl/dyn0_stage.cdl (whose comments say why)."""
-    w_p: float = 2.00         # M_Pre, M_P1, M_P2 (one PMOS chain); M_P1 = 4 x replica_bias M_RP
+    w_p: float = 0.50         # M_Pre, M_P1, M_P2 (one PMOS chain); M_P1 = replica_bias M_RP (1:1).
+                              # 2.00 before issue 12: their drains and M_P2's gate load Dyn-0 and
+                              # OUT; 0.50 read 9 % faster at tt, 13 % at ss (cdl/dyn0_stage.cdl)
     w_pinv: float = 2.50      # each of M_PINV's two fingers (5.0 um; 3.0 as in lbl_partitioned
                               # left the ss read unfinished: see cdl/dyn0_stage.cdl)
     w_ninv: float = 0.30      # M_NINV

@@ -4,8 +4,11 @@ stage (lbl_partitioned.head_half(dyn0_stage=False)): per read port only the Dyn-
 000's gate stays in the block, the LBL keeper M_K and the N1 inverter on VDDL, the VDDL diode
 M_DL and the partition diode M_D, whose gate/drain (DYNp) leaves through the head's bottom edge
 on Metal2 to the column's Metal4 track and the shared dyn0_stage. Sizes: lbl_partitioned.Sizes
-(the Dyn-0 stage's entries unused). Head height and NWell edge: [head_partitioned_dyn1]."""
+(the Dyn-0 stage's entries unused) but for M_D, sized in the column (issue 12, see Sizes).
+Head height and NWell edge: [head_partitioned_dyn1]."""
 from __future__ import annotations
+
+from dataclasses import dataclass
 
 from keeperbench.cells import lbl_partitioned as lp
 from keeperbench.layout import Cell
@@ -15,7 +18,16 @@ NAME = "lbl_dyn1_part"
 CDL = "lbl_dyn1_part.cdl"
 HEAD = "lbl_dyn1_part_head"
 COMPANIONS = {HEAD: {"layout": "create_head", "cdl": None}}
-Sizes = lp.Sizes
+
+
+@dataclass(frozen=True)
+class Sizes(lp.Sizes):
+    """lbl_partitioned's sizes, with the partition diode of the shared-Dyn-0 column: M_D 2 x
+    1.50/0.30 (was lbl_partitioned's 2 x 2.50/0.30). Four diodes' gates and drains load the
+    shared Dyn-0: on the extracted column the narrower diode read as fast (+3 ps tt, +8 ps ss),
+    and its 1.0 um lower head is part of the column's 15 % area budget (`keeperbench size
+    column_partitioned_merged`; cdl/lbl_dyn1_part.cdl)."""
+    w_d: float = 1.50
 
 
 def create_head(r: Rules, s: Sizes = Sizes(), name: str = HEAD) -> Cell:

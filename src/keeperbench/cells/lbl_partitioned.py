@@ -67,8 +67,10 @@ class Sizes:
     keeper_l: float = 0.50    # M_K length
     w_k: float = 0.30         # M_K width
     w_pre: float = 0.50       # M_Pre, M_P1, M_P2 (M_P1 mirrors replica_bias's M_RP, same size)
-    w_pinv: float = 3.00      # output inverter PMOS (high-skew: DYN only falls to LBL + Vtn)
-    w_ninv: float = 0.30      # output inverter NMOS
+    w_pinv: float = 4.00      # output inverter PMOS (high-skew: DYN only falls to LBL + Vtn); it
+                              # drives the ~70 fF Metal4 global line in the column (issue 12: 3.00)
+    w_ninv: float = 0.60      # output inverter NMOS: it resets the global line in precharge (0.30
+                              # left Q1 at 0.13 V at the end of precharge at ss in the column)
     w_pn1: float = 1.00       # N1 inverter PMOS (on VDDL, body on VDD: needs the width)
     w_nn1: float = 0.30       # N1 inverter NMOS
     w_dl: float = 0.30        # VDDL diode (small: VDDL, and LBL with it, creeps less when idle)
@@ -80,7 +82,7 @@ class Sizes:
 
 # M_K length, weakest first (W = Sizes.w_k). The longest that fits the half-slice is 0.50 um.
 KEEPER_LADDER = (0.50, 0.40, 0.30, 0.22, 0.16, 0.13)
-PDN_WL = (0.40, 2 * 0.13)     # one read port: two-high 0.40/0.13 stack as one device (W, 2L)
+PDN_WL = (0.60, 2 * 0.13)     # one read port: two-high 0.60/0.13 stack as one device (W, 2L)
 
 
 def keeper_w(s: Sizes) -> float:

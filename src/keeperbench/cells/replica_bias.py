@@ -1,17 +1,18 @@
 """replica_bias: the leakage-replica current mirror of the diode-partitioned domino (Asyaei,
 seed 000, Fig. 2: M_RN, M_RP), cdl/replica_bias.cdl. One mirror serves every diode-partitioned
-head of a row: it is a slice of the head's height and pitch, and its BIAS leaves on the rule
-file's Metal3 bias track (head.bias_y), never on a shared rail; the CLK track passes through it so
-that it can sit anywhere in a row of heads.
+head of a column: it is a slice of the head's pitch with the head's Metal3 tracks, and its BIAS
+leaves on the rule file's Metal3 bias track (head.bias_y), never on a shared rail; the CLK track
+passes through it so that it can sit in a row of heads. Its height is its own ([replica_bias]:
+it sits under the column's clock buffer, and the head's 15.35 um cost the column area).
 
     M_RN  NMOS, gate on VSS: a replica of one port's 16-way network leaking (16 read stacks of
-          0.40 um with their storage gate on: one off 0.40/0.13 device each, 6.4 um in all,
-          drawn as 4 fingers). Its drain current is pulled from
+          0.60 um, the bit cell's NMOS band, with their storage gate on: one off 0.60/0.13
+          device each, 9.6 um in all, drawn as 4 fingers). Its drain current is pulled from
     M_RP  a diode-connected PMOS (gate = drain = BIAS) of the size of the heads' keeper M_P1:
           every M_P1 whose gate sits on BIAS sources a copy of the network's leakage.
 
 Slice (VDD + ntap1 on the bottom edge, VSS + ptap1 on the top edge, NWell to
-head_partitioned.nwell_y, as the head):
+replica_bias.nwell_y; [replica_bias] sets its height since issue 12):
 
     VSS ==================================================  ptap1
          [VSS] RN [BIAS] RN [VSS] RN [BIAS] RN [VSS]          gates on a poly bar above, tied to
@@ -42,8 +43,8 @@ CDL = "replica_bias.cdl"
 @dataclass(frozen=True)
 class Sizes:
     w_rp: float = 0.50        # M_RP (= lbl_partitioned.Sizes.w_pre, M_P1's width: mirror 1:1)
-    w_rn: float = 1.60        # M_RN finger width
-    rn_fingers: int = 4       # 4 x 1.6 = 6.4 um = 16 read stacks x 0.40 um
+    w_rn: float = 2.40        # M_RN finger width (1.60 while the bit cell's NMOS band was 0.40 um)
+    rn_fingers: int = 4       # 4 x 2.4 = 9.6 um = 16 read stacks x 0.60 um (rules [rows] nmos)
     w_cb: float = 2.00        # BIAS decoupling: PMOS gate capacitor to VDD (W x L)
     l_cb: float = 2.00
 
@@ -53,7 +54,7 @@ def _up(v: float) -> float:
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
-    hh, hp, m2 = r["head"], r["head_partitioned"], r["metal2"]
+    hh, hp, m2 = r["head"], r["replica_bias"], r["metal2"]
     W, H, nw = r.pitch_x, hp["height"], hp["nwell_y"]
     cw, enc, gl = rule("Cnt.a"), rule("Cnt.c"), rule("Gat.a")
     pad = cw / 2 + rule("Cnt.d")
@@ -75,7 +76,7 @@ def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
     dv.via1(c, x_b, yg, m1_dir="h")
     dv.via2(c, x_b, hh["bias_y"], m2_dir="v", m3_dir="h")
     if y + s.w_rp + rule("NW.c") > nw or hh["bias_y"] < yg:
-        raise r.error("replica_bias: M_RP does not fit below head_partitioned.nwell_y / head.bias_y")
+        raise r.error("replica_bias: M_RP does not fit below replica_bias.nwell_y / head.bias_y")
     # BIAS decoupling to VDD: BIAS is a leakage-impedance node; without it each CLK edge kicks it
     # by tens of mV through the crossings with the CLK track (seen on the extracted block)
     yc0 = _up(hh["bias_y"] + m3w / 2 + 0.3)
