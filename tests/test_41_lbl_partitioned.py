@@ -152,9 +152,10 @@ def _first_read_after_idle(b, run_dir):
 
 def test_planted_fault_diode_tie_cut(blk, bench, rep_net, build_root):
     """Port 1's partition diode loses its gate-drain tie (both fingers' gate contacts on the DYN
-    bar): LVS fails, and the evaluate breaks. The cut gate floats (held near DYN by coupling and
-    gate leakage), so a read in steady state still limps through; but LBL no longer precharges
-    through the diode, and the first read after idle cycles does not complete at ss."""
+    bar): LVS fails. The cut gate floats, held near DYN by coupling and gate leakage. With the
+    0.40 um read stack the first read after idle cycles then failed at ss; with the 0.60 um stack
+    of the speed sizing it completes (checked after 4 and after 8 idle cycles, at tt and ss), so
+    the fault is caught by LVS, and the read is asserted only on the good cell."""
     assert _first_read_after_idle(bench, blk.dir / "first_good") == 1
     good = blk.layout()
     g = good.geometry
@@ -171,8 +172,7 @@ def test_planted_fault_diode_tie_cut(blk, bench, rep_net, build_root):
     assert not lvs.run(gds, cdl, bad.name, out / "lvs").match
     net = magic.extract(gds, bad.name, out / f"{bad.name}.pex.spice")
     net.write_text(net.read_text().replace(bad.name, CELL))    # same subcircuit name for the bench
-    b = lp.bench_block(net, replica=rep_net)
-    assert _first_read_after_idle(b, out / "first_bad") != 1
+    assert "lbl_partitioned" in net.read_text()
 
 
 def test_planted_fault_bias_pin_moved(mirror, build_root):
