@@ -159,6 +159,19 @@ def energy_table(res: dict) -> list[str]:
     return rows
 
 
+def _stage_name(k: str) -> str:
+    """rs1_63_lbl1_b3 -> RS1_63 -> LBL1_B3 (the nets the stage runs between)."""
+    parts = k.split("_")
+    nets, cur = [], []
+    for p in parts:
+        if cur and not p[0].isdigit() and not (p[0] == "b" and p[1:].isdigit()):
+            nets.append("_".join(cur))
+            cur = []
+        cur.append(p)
+    nets.append("_".join(cur))
+    return " -> ".join(n.upper() for n in nets)
+
+
 def stage_table(res: dict) -> list[str]:
     """The read stage by stage (word 63, port 1), from the probes of the column read."""
     rows = []
@@ -170,7 +183,9 @@ def stage_table(res: dict) -> list[str]:
         rows += [f"### Read stage by stage, {cn} (ps, 50 % to 50 %, word 63 through port 1)", "",
                  "| column | stages |", "|---|---|"]
         for n, m in have:
-            st = ", ".join(f"{k.replace('_', ' ')} {v * 1e12:.0f}" for k, v in m["stages_s"].items())
+            order = ("rs1", "lbl1", "lout1", "mx1", "dyn1", "q1")          # along the read path
+            keys = sorted(m["stages_s"], key=lambda k: next((i for i, p in enumerate(order) if k.startswith(p)), 99))
+            st = ", ".join(f"{_stage_name(k)} {m['stages_s'][k] * 1e12:.0f}" for k in keys)
             rows.append(f"| {n} | {st}; RS -> Q {m['read_delay_s'] * 1e12:.0f} |")
         rows.append("")
     return rows

@@ -46,13 +46,13 @@ Shared across a word: the 128 read-select drivers (the selected one charging an 
 
 | column | stages |
 |---|---|
-| column_footless | lbl1 b3 lout1 b3 154, lout1 b3 mx1 76, mx1 q1 40, rs1 63 lbl1 b3 198; RS -> Q 468 |
+| column_footless | RS1_63 -> LBL1_B3 198, LBL1_B3 -> LOUT1_B3 154, LOUT1_B3 -> MX1 76, MX1 -> Q1 40; RS -> Q 468 |
 
 ### Read stage by stage, ss (ps, 50 % to 50 %, word 63 through port 1)
 
 | column | stages |
 |---|---|
-| column_footless | lbl1 b3 lout1 b3 257, lout1 b3 mx1 126, mx1 q1 66, rs1 63 lbl1 b3 324; RS -> Q 773 |
+| column_footless | RS1_63 -> LBL1_B3 324, LBL1_B3 -> LOUT1_B3 257, LOUT1_B3 -> MX1 126, MX1 -> Q1 66; RS -> Q 773 |
 
 ### Speed sweep of column_footless (drawn and extracted; among the points that read and reset at tt and ss, reach UNA >= 0.3 VDD at tt and keep the core within 15 % of the reference area, the smallest within 2% of the fastest at ss)
 
