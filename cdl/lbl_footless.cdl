@@ -16,7 +16,7 @@
 *   MP_INVp / MN_INVp  output inverter, high-skew (the output rises on a read). It drives the
 *             column's global line (~70 fF of Metal4, half of it coupling to the next track).
 *             Issue 12 (speed at the users' margin) re-sized it from P 1.00 / N 0.50 um, which
-*             left LBL -> OUT at 361 ps of the column's 893 ps read (tt), to P 4.00 / N 0.30 um
+*             left LBL -> OUT at 361 ps of the column's 893 ps read (tt), to P 5.00 / N 0.30 um
 *             (head_footless: a taller head): the wide PMOS drives the line, the narrow NMOS
 *             moves the trip point up so the inverter fires early as LBL falls (N 0.50: 47 ps
 *             slower at ss). UNA, which was 0.75 V, pays for it; see reports/study.md.
@@ -43,10 +43,10 @@ XR14 LBL0 LBL1 DIN RS0_14 RS1_14 WWL_14 VDD VSS bitcell
 XR15 LBL0 LBL1 DIN RS0_15 RS1_15 WWL_15 VDD VSS bitcell
 MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 MP_K0 LBL0 OUT0 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
-MP_INV0 OUT0 LBL0 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MP_INV0 OUT0 LBL0 VDD VDD sg13_lv_pmos w=5.00u l=0.13u ng=1 m=1
 MN_INV0 OUT0 LBL0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 MP_K1 LBL1 OUT1 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
-MP_INV1 OUT1 LBL1 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+MP_INV1 OUT1 LBL1 VDD VDD sg13_lv_pmos w=5.00u l=0.13u ng=1 m=1
 MN_INV1 OUT1 LBL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ENDS lbl_footless

@@ -220,9 +220,6 @@ def sweep_table(res: dict) -> list[str]:
                                f"({1.15 * ref:.0f} um2)")
                 elif x.get("una_tt_v", 1e9) < x.get("una_tt_target_v", 0):
                     why.append(f"{pt}: UNA {x['una_tt_v']:.3f} V below the target")
-                elif x["area_core_um2"] > b["area_core_um2"]:
-                    why.append(f"{pt}: {100 * (1 - x['read_delay_ss_s'] / b['read_delay_ss_s']):.1f} % faster at "
-                               f"ss for {x['area_core_um2'] - b['area_core_um2']:.0f} um2 more (past the knee)")
                 else:
                     why.append(f"{pt}: does not read, or reset Q in precharge, at both corners")
             binds = b["una_tt_v"] < 1.2 * b["una_tt_target_v"]

@@ -165,27 +165,19 @@ def sweep(mod, rule_file=None, procs: int = 2, una: bool = True) -> dict:
     return out
 
 
-KNEE = 0.02     # a point faster than a smaller one by less than this (at ss) is not worth its area
-
-
 def choose(mod, res: list[dict], una: bool = True) -> dict:
-    """The chosen point: among the points that read and reset at tt and ss, meet UNA >= 0.3 VDD at
-    tt and keep the core within 15 % of the reference area, the smallest whose ss delay is within
-    KNEE of the fastest (the knee of delay against area: more area for under 2 % is not taken)."""
+    """The chosen point: the fastest at ss among the points that read and reset at tt and ss, meet
+    UNA >= 0.3 VDD at tt and keep the core within 15 % of the reference area (issue 12: minimise
+    the read delay subject to the noise margin and the area budget)."""
     ref = getattr(mod, "SWEEP_REF_AREA", None)
     ok = [x for x in res
           if all(x[f"q_high_{cn}_v"] > 0.9 * corner(cn).vdd and x.get(f"q_low_{cn}_v", 0) < 0.1 * corner(cn).vdd
                  and x.get(f"idle_q_max_{cn}_v", 0) < 0.1 * corner(cn).vdd for cn in ("tt", "ss"))
           and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
           and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
-    best = None
-    if ok:
-        fastest = min(x["read_delay_ss_s"] for x in ok)
-        near = [x for x in ok if x["read_delay_ss_s"] <= (1 + KNEE) * fastest]
-        best = min(near, key=lambda x: (x["area_core_um2"], x["read_delay_ss_s"]))
+    best = min(ok, key=lambda x: x["read_delay_ss_s"]) if ok else None
     return {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(
         (k, list(v) if isinstance(v, tuple) else v) for k, v in mod.SWEEP_BASE.items()),
         "best": best and best["point"], "ref_area_core_um2": ref,
-        "rule": f"among the points that read and reset at tt and ss, reach UNA >= 0.3 VDD at tt and keep "
-                f"the core within 15 % of the reference area, the smallest within {KNEE:.0%} of the "
-                f"fastest at ss"}
+        "rule": "the fastest at ss among the points that read and reset at tt and ss, reach UNA >= 0.3 VDD "
+                "at tt and keep the core within 15 % of the reference area"}

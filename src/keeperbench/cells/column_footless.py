@@ -26,16 +26,21 @@ SWEEP = {
     "merge": [(1.20, 2.00), (1.60, 2.50)],
 }
 SWEEP_REF_AREA = column.REF_CORE_AREA   # the 15 % budget's base
-SWEEP_BASE = {"bitcell_wn": 0.60, "head_wp_inv": 4.0, "head_wn_inv": 0.30, "merge": (1.60, 2.50)}
+SWEEP_BASE = {                   # the centre of the one-knob-at-a-time exploration
+    "bitcell_wn": 0.60, "head_wp_inv": 4.0, "head_wn_inv": 0.30, "merge": (1.60, 2.50)}
 
 
 def sweep_point(r, p: dict):
     """(rules, layout kwargs) of one sweep point: the rule-file numbers that follow the sizes are
-    moved by the same amounts as the devices (the bands stack in y)."""
+    moved by the same amounts as the devices (the bands stack in y), from the drawn defaults (the
+    rule file and the generators' Sizes hold the chosen point; SWEEP_BASE is the sweep's centre)."""
     from dataclasses import replace
     from keeperbench import rules as rl
     from keeperbench.cells import gbl_merge
-    base = SWEEP_BASE
+    n0, n1 = r["rows"]["nmos"]
+    m = gbl_merge.Sizes()
+    base = {"bitcell_wn": round(n1 - n0, 3), "head_wp_inv": lbl_footless.Sizes().wp_inv,
+            "merge": (m.wn_pd, m.wp_inv)}
     d = {
         "rows.nmos": [0.66, 0.66 + p["bitcell_wn"]],
         "rows.pmos": [r["rows"]["pmos"][0] + p["bitcell_wn"] - base["bitcell_wn"],

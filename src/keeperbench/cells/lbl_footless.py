@@ -37,8 +37,9 @@ class Sizes:
     wp_pre_up: float = 0.60   # the precharge's own width: band B's diffusion is notched up over it
                               # (0.30: LBL precharges too slowly at ss for the head to reset the global
                               # line inside the precharge half; a 0.60 um keeper would fight the read)
-    wp_inv: float = 4.00      # output inverter PMOS (high-skew: the output rises on a read); it
-                              # drives the ~70 fF Metal4 global line (1.0 um: LBL -> OUT 361 ps, tt)
+    wp_inv: float = 5.00      # output inverter PMOS (high-skew: the output rises on a read); it
+                              # drives the ~70 fF Metal4 global line (1.0 um: LBL -> OUT 361 ps, tt);
+                              # the fastest point of `keeperbench size column_footless` in the budget
     wn_inv: float = 0.30      # output inverter NMOS: narrow, so the inverter trips early as LBL falls
                               # (0.50: 47 ps slower at ss; the noise margin pays for it)
 
