@@ -6,7 +6,7 @@ MACRO column_lcr
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_lcr 0 0 ;
-  SIZE 13.670 BY 256.530 ;
+  SIZE 13.670 BY 276.350 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 200.380 6.525 203.480 ;
+        RECT 6.325 216.495 6.525 219.795 ;
     END
   END DIN
   PIN Q0
@@ -37,7 +37,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 33.430 13.670 33.630 ;
+        RECT 6.835 38.430 13.670 38.630 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 39.920 2.095 40.120 ;
+        RECT 0.000 45.425 2.095 45.625 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 45.240 2.095 45.440 ;
+        RECT 0.000 51.145 2.095 51.345 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 70.920 2.095 71.120 ;
+        RECT 0.000 78.425 2.095 78.625 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 76.240 2.095 76.440 ;
+        RECT 0.000 84.145 2.095 84.345 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 77.120 2.095 77.320 ;
+        RECT 0.000 85.025 2.095 85.225 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 82.440 2.095 82.640 ;
+        RECT 0.000 90.745 2.095 90.945 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 83.320 2.095 83.520 ;
+        RECT 0.000 91.625 2.095 91.825 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 88.640 2.095 88.840 ;
+        RECT 0.000 97.345 2.095 97.545 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 138.690 2.095 138.890 ;
+        RECT 0.000 150.595 2.095 150.795 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 133.370 2.095 133.570 ;
+        RECT 0.000 144.875 2.095 145.075 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 132.490 2.095 132.690 ;
+        RECT 0.000 143.995 2.095 144.195 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 127.170 2.095 127.370 ;
+        RECT 0.000 138.275 2.095 138.475 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.120 2.095 46.320 ;
+        RECT 0.000 52.025 2.095 52.225 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 126.290 2.095 126.490 ;
+        RECT 0.000 137.395 2.095 137.595 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 120.970 2.095 121.170 ;
+        RECT 0.000 131.675 2.095 131.875 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 120.090 2.095 120.290 ;
+        RECT 0.000 130.795 2.095 130.995 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 114.770 2.095 114.970 ;
+        RECT 0.000 125.075 2.095 125.275 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 113.890 2.095 114.090 ;
+        RECT 0.000 124.195 2.095 124.395 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 108.570 2.095 108.770 ;
+        RECT 0.000 118.475 2.095 118.675 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 107.690 2.095 107.890 ;
+        RECT 0.000 117.595 2.095 117.795 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 102.370 2.095 102.570 ;
+        RECT 0.000 111.875 2.095 112.075 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 101.490 2.095 101.690 ;
+        RECT 0.000 110.995 2.095 111.195 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 96.170 2.095 96.370 ;
+        RECT 0.000 105.275 2.095 105.475 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 51.440 2.095 51.640 ;
+        RECT 0.000 57.745 2.095 57.945 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 95.290 2.095 95.490 ;
+        RECT 0.000 104.395 2.095 104.595 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 89.970 2.095 90.170 ;
+        RECT 0.000 98.675 2.095 98.875 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 150.670 2.095 150.870 ;
+        RECT 0.000 163.585 2.095 163.785 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 155.990 2.095 156.190 ;
+        RECT 0.000 169.305 2.095 169.505 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 156.870 2.095 157.070 ;
+        RECT 0.000 170.185 2.095 170.385 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 162.190 2.095 162.390 ;
+        RECT 0.000 175.905 2.095 176.105 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 163.070 2.095 163.270 ;
+        RECT 0.000 176.785 2.095 176.985 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 168.390 2.095 168.590 ;
+        RECT 0.000 182.505 2.095 182.705 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.270 2.095 169.470 ;
+        RECT 0.000 183.385 2.095 183.585 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 174.590 2.095 174.790 ;
+        RECT 0.000 189.105 2.095 189.305 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 52.320 2.095 52.520 ;
+        RECT 0.000 58.625 2.095 58.825 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.470 2.095 175.670 ;
+        RECT 0.000 189.985 2.095 190.185 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 180.790 2.095 180.990 ;
+        RECT 0.000 195.705 2.095 195.905 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 181.670 2.095 181.870 ;
+        RECT 0.000 196.585 2.095 196.785 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 186.990 2.095 187.190 ;
+        RECT 0.000 202.305 2.095 202.505 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 187.870 2.095 188.070 ;
+        RECT 0.000 203.185 2.095 203.385 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 193.190 2.095 193.390 ;
+        RECT 0.000 208.905 2.095 209.105 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 194.070 2.095 194.270 ;
+        RECT 0.000 209.785 2.095 209.985 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 199.390 2.095 199.590 ;
+        RECT 0.000 215.505 2.095 215.705 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 249.440 2.095 249.640 ;
+        RECT 0.000 268.755 2.095 268.955 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 244.120 2.095 244.320 ;
+        RECT 0.000 263.035 2.095 263.235 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 57.640 2.095 57.840 ;
+        RECT 0.000 64.345 2.095 64.545 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 243.240 2.095 243.440 ;
+        RECT 0.000 262.155 2.095 262.355 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 237.920 2.095 238.120 ;
+        RECT 0.000 256.435 2.095 256.635 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 237.040 2.095 237.240 ;
+        RECT 0.000 255.555 2.095 255.755 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 231.720 2.095 231.920 ;
+        RECT 0.000 249.835 2.095 250.035 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 230.840 2.095 231.040 ;
+        RECT 0.000 248.955 2.095 249.155 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 225.520 2.095 225.720 ;
+        RECT 0.000 243.235 2.095 243.435 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 224.640 2.095 224.840 ;
+        RECT 0.000 242.355 2.095 242.555 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 219.320 2.095 219.520 ;
+        RECT 0.000 236.635 2.095 236.835 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 218.440 2.095 218.640 ;
+        RECT 0.000 235.755 2.095 235.955 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 213.120 2.095 213.320 ;
+        RECT 0.000 230.035 2.095 230.235 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 58.520 2.095 58.720 ;
+        RECT 0.000 65.225 2.095 65.425 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 212.240 2.095 212.440 ;
+        RECT 0.000 229.155 2.095 229.355 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 206.920 2.095 207.120 ;
+        RECT 0.000 223.435 2.095 223.635 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 206.040 2.095 206.240 ;
+        RECT 0.000 222.555 2.095 222.755 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 200.720 2.095 200.920 ;
+        RECT 0.000 216.835 2.095 217.035 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 63.840 2.095 64.040 ;
+        RECT 0.000 70.945 2.095 71.145 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 64.720 2.095 64.920 ;
+        RECT 0.000 71.825 2.095 72.025 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 70.040 2.095 70.240 ;
+        RECT 0.000 77.545 2.095 77.745 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 39.920 13.670 40.120 ;
+        RECT 11.575 45.425 13.670 45.625 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 45.240 13.670 45.440 ;
+        RECT 11.575 51.145 13.670 51.345 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 70.920 13.670 71.120 ;
+        RECT 11.575 78.425 13.670 78.625 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 76.240 13.670 76.440 ;
+        RECT 11.575 84.145 13.670 84.345 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 77.120 13.670 77.320 ;
+        RECT 11.575 85.025 13.670 85.225 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 82.440 13.670 82.640 ;
+        RECT 11.575 90.745 13.670 90.945 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 83.320 13.670 83.520 ;
+        RECT 11.575 91.625 13.670 91.825 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 88.640 13.670 88.840 ;
+        RECT 11.575 97.345 13.670 97.545 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 138.690 13.670 138.890 ;
+        RECT 11.575 150.595 13.670 150.795 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 133.370 13.670 133.570 ;
+        RECT 11.575 144.875 13.670 145.075 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 132.490 13.670 132.690 ;
+        RECT 11.575 143.995 13.670 144.195 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 127.170 13.670 127.370 ;
+        RECT 11.575 138.275 13.670 138.475 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 46.120 13.670 46.320 ;
+        RECT 11.575 52.025 13.670 52.225 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 126.290 13.670 126.490 ;
+        RECT 11.575 137.395 13.670 137.595 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 120.970 13.670 121.170 ;
+        RECT 11.575 131.675 13.670 131.875 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 120.090 13.670 120.290 ;
+        RECT 11.575 130.795 13.670 130.995 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 114.770 13.670 114.970 ;
+        RECT 11.575 125.075 13.670 125.275 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 113.890 13.670 114.090 ;
+        RECT 11.575 124.195 13.670 124.395 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 108.570 13.670 108.770 ;
+        RECT 11.575 118.475 13.670 118.675 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 107.690 13.670 107.890 ;
+        RECT 11.575 117.595 13.670 117.795 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 102.370 13.670 102.570 ;
+        RECT 11.575 111.875 13.670 112.075 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 101.490 13.670 101.690 ;
+        RECT 11.575 110.995 13.670 111.195 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 96.170 13.670 96.370 ;
+        RECT 11.575 105.275 13.670 105.475 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 51.440 13.670 51.640 ;
+        RECT 11.575 57.745 13.670 57.945 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 95.290 13.670 95.490 ;
+        RECT 11.575 104.395 13.670 104.595 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 89.970 13.670 90.170 ;
+        RECT 11.575 98.675 13.670 98.875 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 150.670 13.670 150.870 ;
+        RECT 11.575 163.585 13.670 163.785 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 155.990 13.670 156.190 ;
+        RECT 11.575 169.305 13.670 169.505 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 156.870 13.670 157.070 ;
+        RECT 11.575 170.185 13.670 170.385 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 162.190 13.670 162.390 ;
+        RECT 11.575 175.905 13.670 176.105 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 163.070 13.670 163.270 ;
+        RECT 11.575 176.785 13.670 176.985 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 168.390 13.670 168.590 ;
+        RECT 11.575 182.505 13.670 182.705 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.270 13.670 169.470 ;
+        RECT 11.575 183.385 13.670 183.585 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 174.590 13.670 174.790 ;
+        RECT 11.575 189.105 13.670 189.305 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 52.320 13.670 52.520 ;
+        RECT 11.575 58.625 13.670 58.825 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.470 13.670 175.670 ;
+        RECT 11.575 189.985 13.670 190.185 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 180.790 13.670 180.990 ;
+        RECT 11.575 195.705 13.670 195.905 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 181.670 13.670 181.870 ;
+        RECT 11.575 196.585 13.670 196.785 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 186.990 13.670 187.190 ;
+        RECT 11.575 202.305 13.670 202.505 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 187.870 13.670 188.070 ;
+        RECT 11.575 203.185 13.670 203.385 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 193.190 13.670 193.390 ;
+        RECT 11.575 208.905 13.670 209.105 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 194.070 13.670 194.270 ;
+        RECT 11.575 209.785 13.670 209.985 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 199.390 13.670 199.590 ;
+        RECT 11.575 215.505 13.670 215.705 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 249.440 13.670 249.640 ;
+        RECT 11.575 268.755 13.670 268.955 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 244.120 13.670 244.320 ;
+        RECT 11.575 263.035 13.670 263.235 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 57.640 13.670 57.840 ;
+        RECT 11.575 64.345 13.670 64.545 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 243.240 13.670 243.440 ;
+        RECT 11.575 262.155 13.670 262.355 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 237.920 13.670 238.120 ;
+        RECT 11.575 256.435 13.670 256.635 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 237.040 13.670 237.240 ;
+        RECT 11.575 255.555 13.670 255.755 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 231.720 13.670 231.920 ;
+        RECT 11.575 249.835 13.670 250.035 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 230.840 13.670 231.040 ;
+        RECT 11.575 248.955 13.670 249.155 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 225.520 13.670 225.720 ;
+        RECT 11.575 243.235 13.670 243.435 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 224.640 13.670 224.840 ;
+        RECT 11.575 242.355 13.670 242.555 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 219.320 13.670 219.520 ;
+        RECT 11.575 236.635 13.670 236.835 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 218.440 13.670 218.640 ;
+        RECT 11.575 235.755 13.670 235.955 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 213.120 13.670 213.320 ;
+        RECT 11.575 230.035 13.670 230.235 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 58.520 13.670 58.720 ;
+        RECT 11.575 65.225 13.670 65.425 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 212.240 13.670 212.440 ;
+        RECT 11.575 229.155 13.670 229.355 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 206.920 13.670 207.120 ;
+        RECT 11.575 223.435 13.670 223.635 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 206.040 13.670 206.240 ;
+        RECT 11.575 222.555 13.670 222.755 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 200.720 13.670 200.920 ;
+        RECT 11.575 216.835 13.670 217.035 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 63.840 13.670 64.040 ;
+        RECT 11.575 70.945 13.670 71.145 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 64.720 13.670 64.920 ;
+        RECT 11.575 71.825 13.670 72.025 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 70.040 13.670 70.240 ;
+        RECT 11.575 77.545 13.670 77.745 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_lcr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 34.880 9.340 35.180 ;
+        RECT 4.330 39.880 9.340 40.180 ;
     END
   END VDD
   PIN VSS
@@ -1079,94 +1079,94 @@ MACRO column_lcr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 39.430 9.340 39.730 ;
+        RECT 4.330 44.935 9.340 45.235 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 13.670 34.880 ;
-      RECT 0.000 0.000 4.330 256.530 ;
-      RECT 9.340 0.000 13.670 256.530 ;
-      RECT 0.000 35.180 13.670 39.430 ;
-      RECT 0.000 39.730 13.670 256.530 ;
+      RECT 0.000 0.000 13.670 39.880 ;
+      RECT 0.000 0.000 4.330 276.350 ;
+      RECT 9.340 0.000 13.670 276.350 ;
+      RECT 0.000 40.180 13.670 44.935 ;
+      RECT 0.000 45.235 13.670 276.350 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 200.380 ;
-      RECT 0.000 0.000 6.325 256.530 ;
-      RECT 6.525 0.000 13.670 256.530 ;
-      RECT 0.000 203.480 13.670 256.530 ;
+      RECT 0.000 0.000 13.670 216.495 ;
+      RECT 0.000 0.000 6.325 276.350 ;
+      RECT 6.525 0.000 13.670 276.350 ;
+      RECT 0.000 219.795 13.670 276.350 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 13.670 20.030 ;
       RECT 5.305 0.000 13.670 20.530 ;
-      RECT 0.000 20.230 6.835 39.920 ;
-      RECT 0.000 20.730 13.670 33.430 ;
-      RECT 0.000 33.630 13.670 39.920 ;
-      RECT 2.095 33.630 11.575 256.530 ;
-      RECT 0.000 40.120 13.670 45.240 ;
-      RECT 0.000 45.440 13.670 46.120 ;
-      RECT 0.000 46.320 13.670 51.440 ;
-      RECT 0.000 51.640 13.670 52.320 ;
-      RECT 0.000 52.520 13.670 57.640 ;
-      RECT 0.000 57.840 13.670 58.520 ;
-      RECT 0.000 58.720 13.670 63.840 ;
-      RECT 0.000 64.040 13.670 64.720 ;
-      RECT 0.000 64.920 13.670 70.040 ;
-      RECT 0.000 70.240 13.670 70.920 ;
-      RECT 0.000 71.120 13.670 76.240 ;
-      RECT 0.000 76.440 13.670 77.120 ;
-      RECT 0.000 77.320 13.670 82.440 ;
-      RECT 0.000 82.640 13.670 83.320 ;
-      RECT 0.000 83.520 13.670 88.640 ;
-      RECT 0.000 88.840 13.670 89.970 ;
-      RECT 0.000 90.170 13.670 95.290 ;
-      RECT 0.000 95.490 13.670 96.170 ;
-      RECT 0.000 96.370 13.670 101.490 ;
-      RECT 0.000 101.690 13.670 102.370 ;
-      RECT 0.000 102.570 13.670 107.690 ;
-      RECT 0.000 107.890 13.670 108.570 ;
-      RECT 0.000 108.770 13.670 113.890 ;
-      RECT 0.000 114.090 13.670 114.770 ;
-      RECT 0.000 114.970 13.670 120.090 ;
-      RECT 0.000 120.290 13.670 120.970 ;
-      RECT 0.000 121.170 13.670 126.290 ;
-      RECT 0.000 126.490 13.670 127.170 ;
-      RECT 0.000 127.370 13.670 132.490 ;
-      RECT 0.000 132.690 13.670 133.370 ;
-      RECT 0.000 133.570 13.670 138.690 ;
-      RECT 0.000 138.890 13.670 150.670 ;
-      RECT 0.000 150.870 13.670 155.990 ;
-      RECT 0.000 156.190 13.670 156.870 ;
-      RECT 0.000 157.070 13.670 162.190 ;
-      RECT 0.000 162.390 13.670 163.070 ;
-      RECT 0.000 163.270 13.670 168.390 ;
-      RECT 0.000 168.590 13.670 169.270 ;
-      RECT 0.000 169.470 13.670 174.590 ;
-      RECT 0.000 174.790 13.670 175.470 ;
-      RECT 0.000 175.670 13.670 180.790 ;
-      RECT 0.000 180.990 13.670 181.670 ;
-      RECT 0.000 181.870 13.670 186.990 ;
-      RECT 0.000 187.190 13.670 187.870 ;
-      RECT 0.000 188.070 13.670 193.190 ;
-      RECT 0.000 193.390 13.670 194.070 ;
-      RECT 0.000 194.270 13.670 199.390 ;
-      RECT 0.000 199.590 13.670 200.720 ;
-      RECT 0.000 200.920 13.670 206.040 ;
-      RECT 0.000 206.240 13.670 206.920 ;
-      RECT 0.000 207.120 13.670 212.240 ;
-      RECT 0.000 212.440 13.670 213.120 ;
-      RECT 0.000 213.320 13.670 218.440 ;
-      RECT 0.000 218.640 13.670 219.320 ;
-      RECT 0.000 219.520 13.670 224.640 ;
-      RECT 0.000 224.840 13.670 225.520 ;
-      RECT 0.000 225.720 13.670 230.840 ;
-      RECT 0.000 231.040 13.670 231.720 ;
-      RECT 0.000 231.920 13.670 237.040 ;
-      RECT 0.000 237.240 13.670 237.920 ;
-      RECT 0.000 238.120 13.670 243.240 ;
-      RECT 0.000 243.440 13.670 244.120 ;
-      RECT 0.000 244.320 13.670 249.440 ;
-      RECT 0.000 249.640 13.670 256.530 ;
+      RECT 0.000 20.230 6.835 45.425 ;
+      RECT 0.000 20.730 13.670 38.430 ;
+      RECT 0.000 38.630 13.670 45.425 ;
+      RECT 2.095 38.630 11.575 276.350 ;
+      RECT 0.000 45.625 13.670 51.145 ;
+      RECT 0.000 51.345 13.670 52.025 ;
+      RECT 0.000 52.225 13.670 57.745 ;
+      RECT 0.000 57.945 13.670 58.625 ;
+      RECT 0.000 58.825 13.670 64.345 ;
+      RECT 0.000 64.545 13.670 65.225 ;
+      RECT 0.000 65.425 13.670 70.945 ;
+      RECT 0.000 71.145 13.670 71.825 ;
+      RECT 0.000 72.025 13.670 77.545 ;
+      RECT 0.000 77.745 13.670 78.425 ;
+      RECT 0.000 78.625 13.670 84.145 ;
+      RECT 0.000 84.345 13.670 85.025 ;
+      RECT 0.000 85.225 13.670 90.745 ;
+      RECT 0.000 90.945 13.670 91.625 ;
+      RECT 0.000 91.825 13.670 97.345 ;
+      RECT 0.000 97.545 13.670 98.675 ;
+      RECT 0.000 98.875 13.670 104.395 ;
+      RECT 0.000 104.595 13.670 105.275 ;
+      RECT 0.000 105.475 13.670 110.995 ;
+      RECT 0.000 111.195 13.670 111.875 ;
+      RECT 0.000 112.075 13.670 117.595 ;
+      RECT 0.000 117.795 13.670 118.475 ;
+      RECT 0.000 118.675 13.670 124.195 ;
+      RECT 0.000 124.395 13.670 125.075 ;
+      RECT 0.000 125.275 13.670 130.795 ;
+      RECT 0.000 130.995 13.670 131.675 ;
+      RECT 0.000 131.875 13.670 137.395 ;
+      RECT 0.000 137.595 13.670 138.275 ;
+      RECT 0.000 138.475 13.670 143.995 ;
+      RECT 0.000 144.195 13.670 144.875 ;
+      RECT 0.000 145.075 13.670 150.595 ;
+      RECT 0.000 150.795 13.670 163.585 ;
+      RECT 0.000 163.785 13.670 169.305 ;
+      RECT 0.000 169.505 13.670 170.185 ;
+      RECT 0.000 170.385 13.670 175.905 ;
+      RECT 0.000 176.105 13.670 176.785 ;
+      RECT 0.000 176.985 13.670 182.505 ;
+      RECT 0.000 182.705 13.670 183.385 ;
+      RECT 0.000 183.585 13.670 189.105 ;
+      RECT 0.000 189.305 13.670 189.985 ;
+      RECT 0.000 190.185 13.670 195.705 ;
+      RECT 0.000 195.905 13.670 196.585 ;
+      RECT 0.000 196.785 13.670 202.305 ;
+      RECT 0.000 202.505 13.670 203.185 ;
+      RECT 0.000 203.385 13.670 208.905 ;
+      RECT 0.000 209.105 13.670 209.785 ;
+      RECT 0.000 209.985 13.670 215.505 ;
+      RECT 0.000 215.705 13.670 216.835 ;
+      RECT 0.000 217.035 13.670 222.555 ;
+      RECT 0.000 222.755 13.670 223.435 ;
+      RECT 0.000 223.635 13.670 229.155 ;
+      RECT 0.000 229.355 13.670 230.035 ;
+      RECT 0.000 230.235 13.670 235.755 ;
+      RECT 0.000 235.955 13.670 236.635 ;
+      RECT 0.000 236.835 13.670 242.355 ;
+      RECT 0.000 242.555 13.670 243.235 ;
+      RECT 0.000 243.435 13.670 248.955 ;
+      RECT 0.000 249.155 13.670 249.835 ;
+      RECT 0.000 250.035 13.670 255.555 ;
+      RECT 0.000 255.755 13.670 256.435 ;
+      RECT 0.000 256.635 13.670 262.155 ;
+      RECT 0.000 262.355 13.670 263.035 ;
+      RECT 0.000 263.235 13.670 268.755 ;
+      RECT 0.000 268.955 13.670 276.350 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 256.530 ;
+      RECT 0.000 0.000 13.670 276.350 ;
   END
 END column_lcr
 
