@@ -18,6 +18,11 @@ sta, OpenROAD-flow-scripts (`$FLOW_HOME`) and the kit under `$PDK_ROOT/ihp-sg13g
 `/opt/pdk`). The kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE` (default
 `/opt/eda/bin/python3`, the Python that has the `klayout` module).
 
+Figures the project aims at and does not yet meet are listed in one file, `reports/unmet.toml`
+(what, target, measured, the test that measures it). Every test run prints the list before
+pytest's summary line; a listed figure's test is reported xfail and fails the run once the figure
+is met (remove the row then); any other skip or xfail fails the run.
+
 ## Command line
 
 ```sh
