@@ -8,7 +8,8 @@ import pytest
 from keeperbench import ROOT, report, study
 
 CASES = ROOT / "tests" / "cases" / "study"
-SEEDS = ROOT.parent / "shared" / "seeds"
+SEEDS = ROOT / "tests" / "fixtures" / "seeds"          # copied from ../shared/seeds by command
+SHARED_SEEDS = ROOT.parent / "shared" / "seeds"
 
 
 def test_report_from_results(tmp_path, monkeypatch):
@@ -29,7 +30,15 @@ def test_fom_definition():
     assert report.fom(m) == pytest.approx(0.5 / (p_uw * 0.2 ** 2 * 100.0e-6))   # V/(uW ns2 mm2)
 
 
-@pytest.mark.skipif(not SEEDS.is_dir(), reason="the reference documents are not beside this clone")
+def test_seed_copies_equal_shared():
+    """The fixtures are the shared copies, byte for byte (where the shared folder is beside the clone;
+    on a bare clone the fixtures are what there is, and the quotes below are checked against them)."""
+    if SHARED_SEEDS.is_dir():
+        for f in sorted(SEEDS.glob("*.txt")):
+            assert f.read_bytes() == (SHARED_SEEDS / f.name).read_bytes(), f.name
+    assert sorted(f.name for f in SEEDS.glob("*.txt")) == ["000_8a57fa1ad6ad6046.txt", "001_b2d1cf82d1395356.txt"]
+
+
 def test_paper_quotes_match_seeds():
     p = tomllib.loads((ROOT / "reports" / "papers.toml").read_text())
     fa = (SEEDS / p["asyaei_rf"]["file"]).read_text().splitlines()
