@@ -6,7 +6,7 @@ MACRO column_footless
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_footless 0 0 ;
-  SIZE 13.670 BY 271.460 ;
+  SIZE 13.670 BY 275.460 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 208.990 6.525 212.290 ;
+        RECT 6.325 211.990 6.525 215.290 ;
     END
   END DIN
   PIN Q0
@@ -45,7 +45,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 32.690 2.095 32.890 ;
+        RECT 0.000 33.690 2.095 33.890 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 38.410 2.095 38.610 ;
+        RECT 0.000 39.410 2.095 39.610 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 65.690 2.095 65.890 ;
+        RECT 0.000 66.690 2.095 66.890 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 71.410 2.095 71.610 ;
+        RECT 0.000 72.410 2.095 72.610 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 72.290 2.095 72.490 ;
+        RECT 0.000 73.290 2.095 73.490 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 78.010 2.095 78.210 ;
+        RECT 0.000 79.010 2.095 79.210 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 78.890 2.095 79.090 ;
+        RECT 0.000 79.890 2.095 80.090 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 84.610 2.095 84.810 ;
+        RECT 0.000 85.610 2.095 85.810 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.860 2.095 138.060 ;
+        RECT 0.000 138.860 2.095 139.060 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 132.140 2.095 132.340 ;
+        RECT 0.000 133.140 2.095 133.340 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 131.260 2.095 131.460 ;
+        RECT 0.000 132.260 2.095 132.460 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.540 2.095 125.740 ;
+        RECT 0.000 126.540 2.095 126.740 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 39.290 2.095 39.490 ;
+        RECT 0.000 40.290 2.095 40.490 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 124.660 2.095 124.860 ;
+        RECT 0.000 125.660 2.095 125.860 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.940 2.095 119.140 ;
+        RECT 0.000 119.940 2.095 120.140 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.060 2.095 118.260 ;
+        RECT 0.000 119.060 2.095 119.260 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 112.340 2.095 112.540 ;
+        RECT 0.000 113.340 2.095 113.540 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 111.460 2.095 111.660 ;
+        RECT 0.000 112.460 2.095 112.660 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 105.740 2.095 105.940 ;
+        RECT 0.000 106.740 2.095 106.940 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 104.860 2.095 105.060 ;
+        RECT 0.000 105.860 2.095 106.060 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 99.140 2.095 99.340 ;
+        RECT 0.000 100.140 2.095 100.340 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 98.260 2.095 98.460 ;
+        RECT 0.000 99.260 2.095 99.460 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 92.540 2.095 92.740 ;
+        RECT 0.000 93.540 2.095 93.740 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 45.010 2.095 45.210 ;
+        RECT 0.000 46.010 2.095 46.210 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 91.660 2.095 91.860 ;
+        RECT 0.000 92.660 2.095 92.860 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 85.940 2.095 86.140 ;
+        RECT 0.000 86.940 2.095 87.140 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 156.080 2.095 156.280 ;
+        RECT 0.000 159.080 2.095 159.280 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 161.800 2.095 162.000 ;
+        RECT 0.000 164.800 2.095 165.000 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 162.680 2.095 162.880 ;
+        RECT 0.000 165.680 2.095 165.880 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 168.400 2.095 168.600 ;
+        RECT 0.000 171.400 2.095 171.600 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.280 2.095 169.480 ;
+        RECT 0.000 172.280 2.095 172.480 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.000 2.095 175.200 ;
+        RECT 0.000 178.000 2.095 178.200 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.880 2.095 176.080 ;
+        RECT 0.000 178.880 2.095 179.080 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 181.600 2.095 181.800 ;
+        RECT 0.000 184.600 2.095 184.800 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 45.890 2.095 46.090 ;
+        RECT 0.000 46.890 2.095 47.090 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 182.480 2.095 182.680 ;
+        RECT 0.000 185.480 2.095 185.680 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 188.200 2.095 188.400 ;
+        RECT 0.000 191.200 2.095 191.400 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 189.080 2.095 189.280 ;
+        RECT 0.000 192.080 2.095 192.280 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 194.800 2.095 195.000 ;
+        RECT 0.000 197.800 2.095 198.000 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 195.680 2.095 195.880 ;
+        RECT 0.000 198.680 2.095 198.880 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 201.400 2.095 201.600 ;
+        RECT 0.000 204.400 2.095 204.600 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 202.280 2.095 202.480 ;
+        RECT 0.000 205.280 2.095 205.480 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 208.000 2.095 208.200 ;
+        RECT 0.000 211.000 2.095 211.200 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 261.250 2.095 261.450 ;
+        RECT 0.000 264.250 2.095 264.450 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 255.530 2.095 255.730 ;
+        RECT 0.000 258.530 2.095 258.730 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 51.610 2.095 51.810 ;
+        RECT 0.000 52.610 2.095 52.810 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 254.650 2.095 254.850 ;
+        RECT 0.000 257.650 2.095 257.850 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 248.930 2.095 249.130 ;
+        RECT 0.000 251.930 2.095 252.130 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 248.050 2.095 248.250 ;
+        RECT 0.000 251.050 2.095 251.250 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 242.330 2.095 242.530 ;
+        RECT 0.000 245.330 2.095 245.530 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 241.450 2.095 241.650 ;
+        RECT 0.000 244.450 2.095 244.650 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 235.730 2.095 235.930 ;
+        RECT 0.000 238.730 2.095 238.930 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 234.850 2.095 235.050 ;
+        RECT 0.000 237.850 2.095 238.050 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 229.130 2.095 229.330 ;
+        RECT 0.000 232.130 2.095 232.330 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 228.250 2.095 228.450 ;
+        RECT 0.000 231.250 2.095 231.450 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 222.530 2.095 222.730 ;
+        RECT 0.000 225.530 2.095 225.730 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 52.490 2.095 52.690 ;
+        RECT 0.000 53.490 2.095 53.690 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 221.650 2.095 221.850 ;
+        RECT 0.000 224.650 2.095 224.850 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.930 2.095 216.130 ;
+        RECT 0.000 218.930 2.095 219.130 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.050 2.095 215.250 ;
+        RECT 0.000 218.050 2.095 218.250 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 209.330 2.095 209.530 ;
+        RECT 0.000 212.330 2.095 212.530 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 58.210 2.095 58.410 ;
+        RECT 0.000 59.210 2.095 59.410 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 59.090 2.095 59.290 ;
+        RECT 0.000 60.090 2.095 60.290 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 64.810 2.095 65.010 ;
+        RECT 0.000 65.810 2.095 66.010 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 32.690 13.670 32.890 ;
+        RECT 11.575 33.690 13.670 33.890 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 38.410 13.670 38.610 ;
+        RECT 11.575 39.410 13.670 39.610 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 65.690 13.670 65.890 ;
+        RECT 11.575 66.690 13.670 66.890 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 71.410 13.670 71.610 ;
+        RECT 11.575 72.410 13.670 72.610 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 72.290 13.670 72.490 ;
+        RECT 11.575 73.290 13.670 73.490 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 78.010 13.670 78.210 ;
+        RECT 11.575 79.010 13.670 79.210 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 78.890 13.670 79.090 ;
+        RECT 11.575 79.890 13.670 80.090 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 84.610 13.670 84.810 ;
+        RECT 11.575 85.610 13.670 85.810 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.860 13.670 138.060 ;
+        RECT 11.575 138.860 13.670 139.060 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 132.140 13.670 132.340 ;
+        RECT 11.575 133.140 13.670 133.340 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 131.260 13.670 131.460 ;
+        RECT 11.575 132.260 13.670 132.460 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.540 13.670 125.740 ;
+        RECT 11.575 126.540 13.670 126.740 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 39.290 13.670 39.490 ;
+        RECT 11.575 40.290 13.670 40.490 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 124.660 13.670 124.860 ;
+        RECT 11.575 125.660 13.670 125.860 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.940 13.670 119.140 ;
+        RECT 11.575 119.940 13.670 120.140 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.060 13.670 118.260 ;
+        RECT 11.575 119.060 13.670 119.260 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 112.340 13.670 112.540 ;
+        RECT 11.575 113.340 13.670 113.540 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 111.460 13.670 111.660 ;
+        RECT 11.575 112.460 13.670 112.660 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 105.740 13.670 105.940 ;
+        RECT 11.575 106.740 13.670 106.940 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 104.860 13.670 105.060 ;
+        RECT 11.575 105.860 13.670 106.060 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 99.140 13.670 99.340 ;
+        RECT 11.575 100.140 13.670 100.340 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 98.260 13.670 98.460 ;
+        RECT 11.575 99.260 13.670 99.460 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 92.540 13.670 92.740 ;
+        RECT 11.575 93.540 13.670 93.740 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 45.010 13.670 45.210 ;
+        RECT 11.575 46.010 13.670 46.210 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 91.660 13.670 91.860 ;
+        RECT 11.575 92.660 13.670 92.860 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 85.940 13.670 86.140 ;
+        RECT 11.575 86.940 13.670 87.140 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 156.080 13.670 156.280 ;
+        RECT 11.575 159.080 13.670 159.280 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 161.800 13.670 162.000 ;
+        RECT 11.575 164.800 13.670 165.000 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 162.680 13.670 162.880 ;
+        RECT 11.575 165.680 13.670 165.880 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 168.400 13.670 168.600 ;
+        RECT 11.575 171.400 13.670 171.600 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.280 13.670 169.480 ;
+        RECT 11.575 172.280 13.670 172.480 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.000 13.670 175.200 ;
+        RECT 11.575 178.000 13.670 178.200 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.880 13.670 176.080 ;
+        RECT 11.575 178.880 13.670 179.080 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 181.600 13.670 181.800 ;
+        RECT 11.575 184.600 13.670 184.800 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 45.890 13.670 46.090 ;
+        RECT 11.575 46.890 13.670 47.090 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 182.480 13.670 182.680 ;
+        RECT 11.575 185.480 13.670 185.680 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 188.200 13.670 188.400 ;
+        RECT 11.575 191.200 13.670 191.400 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 189.080 13.670 189.280 ;
+        RECT 11.575 192.080 13.670 192.280 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 194.800 13.670 195.000 ;
+        RECT 11.575 197.800 13.670 198.000 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 195.680 13.670 195.880 ;
+        RECT 11.575 198.680 13.670 198.880 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 201.400 13.670 201.600 ;
+        RECT 11.575 204.400 13.670 204.600 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 202.280 13.670 202.480 ;
+        RECT 11.575 205.280 13.670 205.480 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 208.000 13.670 208.200 ;
+        RECT 11.575 211.000 13.670 211.200 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 261.250 13.670 261.450 ;
+        RECT 11.575 264.250 13.670 264.450 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 255.530 13.670 255.730 ;
+        RECT 11.575 258.530 13.670 258.730 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 51.610 13.670 51.810 ;
+        RECT 11.575 52.610 13.670 52.810 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 254.650 13.670 254.850 ;
+        RECT 11.575 257.650 13.670 257.850 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 248.930 13.670 249.130 ;
+        RECT 11.575 251.930 13.670 252.130 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 248.050 13.670 248.250 ;
+        RECT 11.575 251.050 13.670 251.250 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 242.330 13.670 242.530 ;
+        RECT 11.575 245.330 13.670 245.530 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 241.450 13.670 241.650 ;
+        RECT 11.575 244.450 13.670 244.650 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 235.730 13.670 235.930 ;
+        RECT 11.575 238.730 13.670 238.930 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 234.850 13.670 235.050 ;
+        RECT 11.575 237.850 13.670 238.050 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 229.130 13.670 229.330 ;
+        RECT 11.575 232.130 13.670 232.330 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 228.250 13.670 228.450 ;
+        RECT 11.575 231.250 13.670 231.450 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 222.530 13.670 222.730 ;
+        RECT 11.575 225.530 13.670 225.730 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 52.490 13.670 52.690 ;
+        RECT 11.575 53.490 13.670 53.690 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 221.650 13.670 221.850 ;
+        RECT 11.575 224.650 13.670 224.850 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.930 13.670 216.130 ;
+        RECT 11.575 218.930 13.670 219.130 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.050 13.670 215.250 ;
+        RECT 11.575 218.050 13.670 218.250 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 209.330 13.670 209.530 ;
+        RECT 11.575 212.330 13.670 212.530 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 58.210 13.670 58.410 ;
+        RECT 11.575 59.210 13.670 59.410 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 59.090 13.670 59.290 ;
+        RECT 11.575 60.090 13.670 60.290 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_footless
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 64.810 13.670 65.010 ;
+        RECT 11.575 65.810 13.670 66.010 ;
     END
   END SEL1_9
   PIN VDD
@@ -1079,94 +1079,94 @@ MACRO column_footless
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 32.200 9.340 32.500 ;
+        RECT 4.330 33.200 9.340 33.500 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 13.670 24.530 ;
-      RECT 0.000 0.000 4.330 271.460 ;
-      RECT 9.340 0.000 13.670 271.460 ;
-      RECT 0.000 24.830 13.670 32.200 ;
-      RECT 0.000 32.500 13.670 271.460 ;
+      RECT 0.000 0.000 4.330 275.460 ;
+      RECT 9.340 0.000 13.670 275.460 ;
+      RECT 0.000 24.830 13.670 33.200 ;
+      RECT 0.000 33.500 13.670 275.460 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 208.990 ;
-      RECT 0.000 0.000 6.325 271.460 ;
-      RECT 6.525 0.000 13.670 271.460 ;
-      RECT 0.000 212.290 13.670 271.460 ;
+      RECT 0.000 0.000 13.670 211.990 ;
+      RECT 0.000 0.000 6.325 275.460 ;
+      RECT 6.525 0.000 13.670 275.460 ;
+      RECT 0.000 215.290 13.670 275.460 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 13.670 4.680 ;
       RECT 5.305 0.000 13.670 5.180 ;
-      RECT 0.000 4.880 6.835 32.690 ;
+      RECT 0.000 4.880 6.835 33.690 ;
       RECT 0.000 5.380 13.670 23.080 ;
-      RECT 0.000 23.280 13.670 32.690 ;
-      RECT 2.095 23.280 11.575 271.460 ;
-      RECT 0.000 32.890 13.670 38.410 ;
-      RECT 0.000 38.610 13.670 39.290 ;
-      RECT 0.000 39.490 13.670 45.010 ;
-      RECT 0.000 45.210 13.670 45.890 ;
-      RECT 0.000 46.090 13.670 51.610 ;
-      RECT 0.000 51.810 13.670 52.490 ;
-      RECT 0.000 52.690 13.670 58.210 ;
-      RECT 0.000 58.410 13.670 59.090 ;
-      RECT 0.000 59.290 13.670 64.810 ;
-      RECT 0.000 65.010 13.670 65.690 ;
-      RECT 0.000 65.890 13.670 71.410 ;
-      RECT 0.000 71.610 13.670 72.290 ;
-      RECT 0.000 72.490 13.670 78.010 ;
-      RECT 0.000 78.210 13.670 78.890 ;
-      RECT 0.000 79.090 13.670 84.610 ;
-      RECT 0.000 84.810 13.670 85.940 ;
-      RECT 0.000 86.140 13.670 91.660 ;
-      RECT 0.000 91.860 13.670 92.540 ;
-      RECT 0.000 92.740 13.670 98.260 ;
-      RECT 0.000 98.460 13.670 99.140 ;
-      RECT 0.000 99.340 13.670 104.860 ;
-      RECT 0.000 105.060 13.670 105.740 ;
-      RECT 0.000 105.940 13.670 111.460 ;
-      RECT 0.000 111.660 13.670 112.340 ;
-      RECT 0.000 112.540 13.670 118.060 ;
-      RECT 0.000 118.260 13.670 118.940 ;
-      RECT 0.000 119.140 13.670 124.660 ;
-      RECT 0.000 124.860 13.670 125.540 ;
-      RECT 0.000 125.740 13.670 131.260 ;
-      RECT 0.000 131.460 13.670 132.140 ;
-      RECT 0.000 132.340 13.670 137.860 ;
-      RECT 0.000 138.060 13.670 156.080 ;
-      RECT 0.000 156.280 13.670 161.800 ;
-      RECT 0.000 162.000 13.670 162.680 ;
-      RECT 0.000 162.880 13.670 168.400 ;
-      RECT 0.000 168.600 13.670 169.280 ;
-      RECT 0.000 169.480 13.670 175.000 ;
-      RECT 0.000 175.200 13.670 175.880 ;
-      RECT 0.000 176.080 13.670 181.600 ;
-      RECT 0.000 181.800 13.670 182.480 ;
-      RECT 0.000 182.680 13.670 188.200 ;
-      RECT 0.000 188.400 13.670 189.080 ;
-      RECT 0.000 189.280 13.670 194.800 ;
-      RECT 0.000 195.000 13.670 195.680 ;
-      RECT 0.000 195.880 13.670 201.400 ;
-      RECT 0.000 201.600 13.670 202.280 ;
-      RECT 0.000 202.480 13.670 208.000 ;
-      RECT 0.000 208.200 13.670 209.330 ;
-      RECT 0.000 209.530 13.670 215.050 ;
-      RECT 0.000 215.250 13.670 215.930 ;
-      RECT 0.000 216.130 13.670 221.650 ;
-      RECT 0.000 221.850 13.670 222.530 ;
-      RECT 0.000 222.730 13.670 228.250 ;
-      RECT 0.000 228.450 13.670 229.130 ;
-      RECT 0.000 229.330 13.670 234.850 ;
-      RECT 0.000 235.050 13.670 235.730 ;
-      RECT 0.000 235.930 13.670 241.450 ;
-      RECT 0.000 241.650 13.670 242.330 ;
-      RECT 0.000 242.530 13.670 248.050 ;
-      RECT 0.000 248.250 13.670 248.930 ;
-      RECT 0.000 249.130 13.670 254.650 ;
-      RECT 0.000 254.850 13.670 255.530 ;
-      RECT 0.000 255.730 13.670 261.250 ;
-      RECT 0.000 261.450 13.670 271.460 ;
+      RECT 0.000 23.280 13.670 33.690 ;
+      RECT 2.095 23.280 11.575 275.460 ;
+      RECT 0.000 33.890 13.670 39.410 ;
+      RECT 0.000 39.610 13.670 40.290 ;
+      RECT 0.000 40.490 13.670 46.010 ;
+      RECT 0.000 46.210 13.670 46.890 ;
+      RECT 0.000 47.090 13.670 52.610 ;
+      RECT 0.000 52.810 13.670 53.490 ;
+      RECT 0.000 53.690 13.670 59.210 ;
+      RECT 0.000 59.410 13.670 60.090 ;
+      RECT 0.000 60.290 13.670 65.810 ;
+      RECT 0.000 66.010 13.670 66.690 ;
+      RECT 0.000 66.890 13.670 72.410 ;
+      RECT 0.000 72.610 13.670 73.290 ;
+      RECT 0.000 73.490 13.670 79.010 ;
+      RECT 0.000 79.210 13.670 79.890 ;
+      RECT 0.000 80.090 13.670 85.610 ;
+      RECT 0.000 85.810 13.670 86.940 ;
+      RECT 0.000 87.140 13.670 92.660 ;
+      RECT 0.000 92.860 13.670 93.540 ;
+      RECT 0.000 93.740 13.670 99.260 ;
+      RECT 0.000 99.460 13.670 100.140 ;
+      RECT 0.000 100.340 13.670 105.860 ;
+      RECT 0.000 106.060 13.670 106.740 ;
+      RECT 0.000 106.940 13.670 112.460 ;
+      RECT 0.000 112.660 13.670 113.340 ;
+      RECT 0.000 113.540 13.670 119.060 ;
+      RECT 0.000 119.260 13.670 119.940 ;
+      RECT 0.000 120.140 13.670 125.660 ;
+      RECT 0.000 125.860 13.670 126.540 ;
+      RECT 0.000 126.740 13.670 132.260 ;
+      RECT 0.000 132.460 13.670 133.140 ;
+      RECT 0.000 133.340 13.670 138.860 ;
+      RECT 0.000 139.060 13.670 159.080 ;
+      RECT 0.000 159.280 13.670 164.800 ;
+      RECT 0.000 165.000 13.670 165.680 ;
+      RECT 0.000 165.880 13.670 171.400 ;
+      RECT 0.000 171.600 13.670 172.280 ;
+      RECT 0.000 172.480 13.670 178.000 ;
+      RECT 0.000 178.200 13.670 178.880 ;
+      RECT 0.000 179.080 13.670 184.600 ;
+      RECT 0.000 184.800 13.670 185.480 ;
+      RECT 0.000 185.680 13.670 191.200 ;
+      RECT 0.000 191.400 13.670 192.080 ;
+      RECT 0.000 192.280 13.670 197.800 ;
+      RECT 0.000 198.000 13.670 198.680 ;
+      RECT 0.000 198.880 13.670 204.400 ;
+      RECT 0.000 204.600 13.670 205.280 ;
+      RECT 0.000 205.480 13.670 211.000 ;
+      RECT 0.000 211.200 13.670 212.330 ;
+      RECT 0.000 212.530 13.670 218.050 ;
+      RECT 0.000 218.250 13.670 218.930 ;
+      RECT 0.000 219.130 13.670 224.650 ;
+      RECT 0.000 224.850 13.670 225.530 ;
+      RECT 0.000 225.730 13.670 231.250 ;
+      RECT 0.000 231.450 13.670 232.130 ;
+      RECT 0.000 232.330 13.670 237.850 ;
+      RECT 0.000 238.050 13.670 238.730 ;
+      RECT 0.000 238.930 13.670 244.450 ;
+      RECT 0.000 244.650 13.670 245.330 ;
+      RECT 0.000 245.530 13.670 251.050 ;
+      RECT 0.000 251.250 13.670 251.930 ;
+      RECT 0.000 252.130 13.670 257.650 ;
+      RECT 0.000 257.850 13.670 258.530 ;
+      RECT 0.000 258.730 13.670 264.250 ;
+      RECT 0.000 264.450 13.670 275.460 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 271.460 ;
+      RECT 0.000 0.000 13.670 275.460 ;
   END
 END column_footless
 

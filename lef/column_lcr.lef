@@ -6,14 +6,14 @@ MACRO column_lcr
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_lcr 0 0 ;
-  SIZE 13.670 BY 276.350 ;
+  SIZE 13.670 BY 270.650 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 20.030 5.305 20.230 ;
+        RECT 0.000 14.330 5.305 14.530 ;
     END
   END CLKIN
   PIN DIN
@@ -21,7 +21,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 216.495 6.525 219.795 ;
+        RECT 6.325 210.795 6.525 214.095 ;
     END
   END DIN
   PIN Q0
@@ -29,7 +29,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 20.530 13.670 20.730 ;
+        RECT 6.835 14.830 13.670 15.030 ;
     END
   END Q0
   PIN Q1
@@ -37,7 +37,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.835 38.430 13.670 38.630 ;
+        RECT 6.835 32.730 13.670 32.930 ;
     END
   END Q1
   PIN SEL0_0
@@ -45,7 +45,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 45.425 2.095 45.625 ;
+        RECT 0.000 39.725 2.095 39.925 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 51.145 2.095 51.345 ;
+        RECT 0.000 45.445 2.095 45.645 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 78.425 2.095 78.625 ;
+        RECT 0.000 72.725 2.095 72.925 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 84.145 2.095 84.345 ;
+        RECT 0.000 78.445 2.095 78.645 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 85.025 2.095 85.225 ;
+        RECT 0.000 79.325 2.095 79.525 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 90.745 2.095 90.945 ;
+        RECT 0.000 85.045 2.095 85.245 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 91.625 2.095 91.825 ;
+        RECT 0.000 85.925 2.095 86.125 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 97.345 2.095 97.545 ;
+        RECT 0.000 91.645 2.095 91.845 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 150.595 2.095 150.795 ;
+        RECT 0.000 144.895 2.095 145.095 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 144.875 2.095 145.075 ;
+        RECT 0.000 139.175 2.095 139.375 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 143.995 2.095 144.195 ;
+        RECT 0.000 138.295 2.095 138.495 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 138.275 2.095 138.475 ;
+        RECT 0.000 132.575 2.095 132.775 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 52.025 2.095 52.225 ;
+        RECT 0.000 46.325 2.095 46.525 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 137.395 2.095 137.595 ;
+        RECT 0.000 131.695 2.095 131.895 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 131.675 2.095 131.875 ;
+        RECT 0.000 125.975 2.095 126.175 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 130.795 2.095 130.995 ;
+        RECT 0.000 125.095 2.095 125.295 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 125.075 2.095 125.275 ;
+        RECT 0.000 119.375 2.095 119.575 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 124.195 2.095 124.395 ;
+        RECT 0.000 118.495 2.095 118.695 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 118.475 2.095 118.675 ;
+        RECT 0.000 112.775 2.095 112.975 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 117.595 2.095 117.795 ;
+        RECT 0.000 111.895 2.095 112.095 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 111.875 2.095 112.075 ;
+        RECT 0.000 106.175 2.095 106.375 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 110.995 2.095 111.195 ;
+        RECT 0.000 105.295 2.095 105.495 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 105.275 2.095 105.475 ;
+        RECT 0.000 99.575 2.095 99.775 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 57.745 2.095 57.945 ;
+        RECT 0.000 52.045 2.095 52.245 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 104.395 2.095 104.595 ;
+        RECT 0.000 98.695 2.095 98.895 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 98.675 2.095 98.875 ;
+        RECT 0.000 92.975 2.095 93.175 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 163.585 2.095 163.785 ;
+        RECT 0.000 157.885 2.095 158.085 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.305 2.095 169.505 ;
+        RECT 0.000 163.605 2.095 163.805 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 170.185 2.095 170.385 ;
+        RECT 0.000 164.485 2.095 164.685 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.905 2.095 176.105 ;
+        RECT 0.000 170.205 2.095 170.405 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 176.785 2.095 176.985 ;
+        RECT 0.000 171.085 2.095 171.285 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 182.505 2.095 182.705 ;
+        RECT 0.000 176.805 2.095 177.005 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 183.385 2.095 183.585 ;
+        RECT 0.000 177.685 2.095 177.885 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 189.105 2.095 189.305 ;
+        RECT 0.000 183.405 2.095 183.605 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 58.625 2.095 58.825 ;
+        RECT 0.000 52.925 2.095 53.125 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 189.985 2.095 190.185 ;
+        RECT 0.000 184.285 2.095 184.485 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 195.705 2.095 195.905 ;
+        RECT 0.000 190.005 2.095 190.205 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 196.585 2.095 196.785 ;
+        RECT 0.000 190.885 2.095 191.085 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 202.305 2.095 202.505 ;
+        RECT 0.000 196.605 2.095 196.805 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 203.185 2.095 203.385 ;
+        RECT 0.000 197.485 2.095 197.685 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 208.905 2.095 209.105 ;
+        RECT 0.000 203.205 2.095 203.405 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 209.785 2.095 209.985 ;
+        RECT 0.000 204.085 2.095 204.285 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.505 2.095 215.705 ;
+        RECT 0.000 209.805 2.095 210.005 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 268.755 2.095 268.955 ;
+        RECT 0.000 263.055 2.095 263.255 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 263.035 2.095 263.235 ;
+        RECT 0.000 257.335 2.095 257.535 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 64.345 2.095 64.545 ;
+        RECT 0.000 58.645 2.095 58.845 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 262.155 2.095 262.355 ;
+        RECT 0.000 256.455 2.095 256.655 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 256.435 2.095 256.635 ;
+        RECT 0.000 250.735 2.095 250.935 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 255.555 2.095 255.755 ;
+        RECT 0.000 249.855 2.095 250.055 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 249.835 2.095 250.035 ;
+        RECT 0.000 244.135 2.095 244.335 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 248.955 2.095 249.155 ;
+        RECT 0.000 243.255 2.095 243.455 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 243.235 2.095 243.435 ;
+        RECT 0.000 237.535 2.095 237.735 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 242.355 2.095 242.555 ;
+        RECT 0.000 236.655 2.095 236.855 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 236.635 2.095 236.835 ;
+        RECT 0.000 230.935 2.095 231.135 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 235.755 2.095 235.955 ;
+        RECT 0.000 230.055 2.095 230.255 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 230.035 2.095 230.235 ;
+        RECT 0.000 224.335 2.095 224.535 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 65.225 2.095 65.425 ;
+        RECT 0.000 59.525 2.095 59.725 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 229.155 2.095 229.355 ;
+        RECT 0.000 223.455 2.095 223.655 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 223.435 2.095 223.635 ;
+        RECT 0.000 217.735 2.095 217.935 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 222.555 2.095 222.755 ;
+        RECT 0.000 216.855 2.095 217.055 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 216.835 2.095 217.035 ;
+        RECT 0.000 211.135 2.095 211.335 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 70.945 2.095 71.145 ;
+        RECT 0.000 65.245 2.095 65.445 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 71.825 2.095 72.025 ;
+        RECT 0.000 66.125 2.095 66.325 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 77.545 2.095 77.745 ;
+        RECT 0.000 71.845 2.095 72.045 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 45.425 13.670 45.625 ;
+        RECT 11.575 39.725 13.670 39.925 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 51.145 13.670 51.345 ;
+        RECT 11.575 45.445 13.670 45.645 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 78.425 13.670 78.625 ;
+        RECT 11.575 72.725 13.670 72.925 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 84.145 13.670 84.345 ;
+        RECT 11.575 78.445 13.670 78.645 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 85.025 13.670 85.225 ;
+        RECT 11.575 79.325 13.670 79.525 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 90.745 13.670 90.945 ;
+        RECT 11.575 85.045 13.670 85.245 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 91.625 13.670 91.825 ;
+        RECT 11.575 85.925 13.670 86.125 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 97.345 13.670 97.545 ;
+        RECT 11.575 91.645 13.670 91.845 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 150.595 13.670 150.795 ;
+        RECT 11.575 144.895 13.670 145.095 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 144.875 13.670 145.075 ;
+        RECT 11.575 139.175 13.670 139.375 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 143.995 13.670 144.195 ;
+        RECT 11.575 138.295 13.670 138.495 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 138.275 13.670 138.475 ;
+        RECT 11.575 132.575 13.670 132.775 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 52.025 13.670 52.225 ;
+        RECT 11.575 46.325 13.670 46.525 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 137.395 13.670 137.595 ;
+        RECT 11.575 131.695 13.670 131.895 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 131.675 13.670 131.875 ;
+        RECT 11.575 125.975 13.670 126.175 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 130.795 13.670 130.995 ;
+        RECT 11.575 125.095 13.670 125.295 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 125.075 13.670 125.275 ;
+        RECT 11.575 119.375 13.670 119.575 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 124.195 13.670 124.395 ;
+        RECT 11.575 118.495 13.670 118.695 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 118.475 13.670 118.675 ;
+        RECT 11.575 112.775 13.670 112.975 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 117.595 13.670 117.795 ;
+        RECT 11.575 111.895 13.670 112.095 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 111.875 13.670 112.075 ;
+        RECT 11.575 106.175 13.670 106.375 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 110.995 13.670 111.195 ;
+        RECT 11.575 105.295 13.670 105.495 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 105.275 13.670 105.475 ;
+        RECT 11.575 99.575 13.670 99.775 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 57.745 13.670 57.945 ;
+        RECT 11.575 52.045 13.670 52.245 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 104.395 13.670 104.595 ;
+        RECT 11.575 98.695 13.670 98.895 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 98.675 13.670 98.875 ;
+        RECT 11.575 92.975 13.670 93.175 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 163.585 13.670 163.785 ;
+        RECT 11.575 157.885 13.670 158.085 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.305 13.670 169.505 ;
+        RECT 11.575 163.605 13.670 163.805 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 170.185 13.670 170.385 ;
+        RECT 11.575 164.485 13.670 164.685 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.905 13.670 176.105 ;
+        RECT 11.575 170.205 13.670 170.405 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 176.785 13.670 176.985 ;
+        RECT 11.575 171.085 13.670 171.285 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 182.505 13.670 182.705 ;
+        RECT 11.575 176.805 13.670 177.005 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 183.385 13.670 183.585 ;
+        RECT 11.575 177.685 13.670 177.885 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 189.105 13.670 189.305 ;
+        RECT 11.575 183.405 13.670 183.605 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 58.625 13.670 58.825 ;
+        RECT 11.575 52.925 13.670 53.125 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 189.985 13.670 190.185 ;
+        RECT 11.575 184.285 13.670 184.485 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 195.705 13.670 195.905 ;
+        RECT 11.575 190.005 13.670 190.205 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 196.585 13.670 196.785 ;
+        RECT 11.575 190.885 13.670 191.085 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 202.305 13.670 202.505 ;
+        RECT 11.575 196.605 13.670 196.805 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 203.185 13.670 203.385 ;
+        RECT 11.575 197.485 13.670 197.685 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 208.905 13.670 209.105 ;
+        RECT 11.575 203.205 13.670 203.405 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 209.785 13.670 209.985 ;
+        RECT 11.575 204.085 13.670 204.285 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.505 13.670 215.705 ;
+        RECT 11.575 209.805 13.670 210.005 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 268.755 13.670 268.955 ;
+        RECT 11.575 263.055 13.670 263.255 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 263.035 13.670 263.235 ;
+        RECT 11.575 257.335 13.670 257.535 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 64.345 13.670 64.545 ;
+        RECT 11.575 58.645 13.670 58.845 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 262.155 13.670 262.355 ;
+        RECT 11.575 256.455 13.670 256.655 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 256.435 13.670 256.635 ;
+        RECT 11.575 250.735 13.670 250.935 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 255.555 13.670 255.755 ;
+        RECT 11.575 249.855 13.670 250.055 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 249.835 13.670 250.035 ;
+        RECT 11.575 244.135 13.670 244.335 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 248.955 13.670 249.155 ;
+        RECT 11.575 243.255 13.670 243.455 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 243.235 13.670 243.435 ;
+        RECT 11.575 237.535 13.670 237.735 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 242.355 13.670 242.555 ;
+        RECT 11.575 236.655 13.670 236.855 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 236.635 13.670 236.835 ;
+        RECT 11.575 230.935 13.670 231.135 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 235.755 13.670 235.955 ;
+        RECT 11.575 230.055 13.670 230.255 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 230.035 13.670 230.235 ;
+        RECT 11.575 224.335 13.670 224.535 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 65.225 13.670 65.425 ;
+        RECT 11.575 59.525 13.670 59.725 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 229.155 13.670 229.355 ;
+        RECT 11.575 223.455 13.670 223.655 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 223.435 13.670 223.635 ;
+        RECT 11.575 217.735 13.670 217.935 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 222.555 13.670 222.755 ;
+        RECT 11.575 216.855 13.670 217.055 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 216.835 13.670 217.035 ;
+        RECT 11.575 211.135 13.670 211.335 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 70.945 13.670 71.145 ;
+        RECT 11.575 65.245 13.670 65.445 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 71.825 13.670 72.025 ;
+        RECT 11.575 66.125 13.670 66.325 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_lcr
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 77.545 13.670 77.745 ;
+        RECT 11.575 71.845 13.670 72.045 ;
     END
   END SEL1_9
   PIN VDD
@@ -1070,7 +1070,7 @@ MACRO column_lcr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 39.880 9.340 40.180 ;
+        RECT 4.330 34.180 9.340 34.480 ;
     END
   END VDD
   PIN VSS
@@ -1079,94 +1079,94 @@ MACRO column_lcr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 44.935 9.340 45.235 ;
+        RECT 4.330 39.235 9.340 39.535 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 13.670 39.880 ;
-      RECT 0.000 0.000 4.330 276.350 ;
-      RECT 9.340 0.000 13.670 276.350 ;
-      RECT 0.000 40.180 13.670 44.935 ;
-      RECT 0.000 45.235 13.670 276.350 ;
+      RECT 0.000 0.000 13.670 34.180 ;
+      RECT 0.000 0.000 4.330 270.650 ;
+      RECT 9.340 0.000 13.670 270.650 ;
+      RECT 0.000 34.480 13.670 39.235 ;
+      RECT 0.000 39.535 13.670 270.650 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 216.495 ;
-      RECT 0.000 0.000 6.325 276.350 ;
-      RECT 6.525 0.000 13.670 276.350 ;
-      RECT 0.000 219.795 13.670 276.350 ;
+      RECT 0.000 0.000 13.670 210.795 ;
+      RECT 0.000 0.000 6.325 270.650 ;
+      RECT 6.525 0.000 13.670 270.650 ;
+      RECT 0.000 214.095 13.670 270.650 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 13.670 20.030 ;
-      RECT 5.305 0.000 13.670 20.530 ;
-      RECT 0.000 20.230 6.835 45.425 ;
-      RECT 0.000 20.730 13.670 38.430 ;
-      RECT 0.000 38.630 13.670 45.425 ;
-      RECT 2.095 38.630 11.575 276.350 ;
-      RECT 0.000 45.625 13.670 51.145 ;
-      RECT 0.000 51.345 13.670 52.025 ;
-      RECT 0.000 52.225 13.670 57.745 ;
-      RECT 0.000 57.945 13.670 58.625 ;
-      RECT 0.000 58.825 13.670 64.345 ;
-      RECT 0.000 64.545 13.670 65.225 ;
-      RECT 0.000 65.425 13.670 70.945 ;
-      RECT 0.000 71.145 13.670 71.825 ;
-      RECT 0.000 72.025 13.670 77.545 ;
-      RECT 0.000 77.745 13.670 78.425 ;
-      RECT 0.000 78.625 13.670 84.145 ;
-      RECT 0.000 84.345 13.670 85.025 ;
-      RECT 0.000 85.225 13.670 90.745 ;
-      RECT 0.000 90.945 13.670 91.625 ;
-      RECT 0.000 91.825 13.670 97.345 ;
-      RECT 0.000 97.545 13.670 98.675 ;
-      RECT 0.000 98.875 13.670 104.395 ;
-      RECT 0.000 104.595 13.670 105.275 ;
-      RECT 0.000 105.475 13.670 110.995 ;
-      RECT 0.000 111.195 13.670 111.875 ;
-      RECT 0.000 112.075 13.670 117.595 ;
-      RECT 0.000 117.795 13.670 118.475 ;
-      RECT 0.000 118.675 13.670 124.195 ;
-      RECT 0.000 124.395 13.670 125.075 ;
-      RECT 0.000 125.275 13.670 130.795 ;
-      RECT 0.000 130.995 13.670 131.675 ;
-      RECT 0.000 131.875 13.670 137.395 ;
-      RECT 0.000 137.595 13.670 138.275 ;
-      RECT 0.000 138.475 13.670 143.995 ;
-      RECT 0.000 144.195 13.670 144.875 ;
-      RECT 0.000 145.075 13.670 150.595 ;
-      RECT 0.000 150.795 13.670 163.585 ;
-      RECT 0.000 163.785 13.670 169.305 ;
-      RECT 0.000 169.505 13.670 170.185 ;
-      RECT 0.000 170.385 13.670 175.905 ;
-      RECT 0.000 176.105 13.670 176.785 ;
-      RECT 0.000 176.985 13.670 182.505 ;
-      RECT 0.000 182.705 13.670 183.385 ;
-      RECT 0.000 183.585 13.670 189.105 ;
-      RECT 0.000 189.305 13.670 189.985 ;
-      RECT 0.000 190.185 13.670 195.705 ;
-      RECT 0.000 195.905 13.670 196.585 ;
-      RECT 0.000 196.785 13.670 202.305 ;
-      RECT 0.000 202.505 13.670 203.185 ;
-      RECT 0.000 203.385 13.670 208.905 ;
-      RECT 0.000 209.105 13.670 209.785 ;
-      RECT 0.000 209.985 13.670 215.505 ;
-      RECT 0.000 215.705 13.670 216.835 ;
-      RECT 0.000 217.035 13.670 222.555 ;
-      RECT 0.000 222.755 13.670 223.435 ;
-      RECT 0.000 223.635 13.670 229.155 ;
-      RECT 0.000 229.355 13.670 230.035 ;
-      RECT 0.000 230.235 13.670 235.755 ;
-      RECT 0.000 235.955 13.670 236.635 ;
-      RECT 0.000 236.835 13.670 242.355 ;
-      RECT 0.000 242.555 13.670 243.235 ;
-      RECT 0.000 243.435 13.670 248.955 ;
-      RECT 0.000 249.155 13.670 249.835 ;
-      RECT 0.000 250.035 13.670 255.555 ;
-      RECT 0.000 255.755 13.670 256.435 ;
-      RECT 0.000 256.635 13.670 262.155 ;
-      RECT 0.000 262.355 13.670 263.035 ;
-      RECT 0.000 263.235 13.670 268.755 ;
-      RECT 0.000 268.955 13.670 276.350 ;
+      RECT 0.000 0.000 13.670 14.330 ;
+      RECT 5.305 0.000 13.670 14.830 ;
+      RECT 0.000 14.530 6.835 39.725 ;
+      RECT 0.000 15.030 13.670 32.730 ;
+      RECT 0.000 32.930 13.670 39.725 ;
+      RECT 2.095 32.930 11.575 270.650 ;
+      RECT 0.000 39.925 13.670 45.445 ;
+      RECT 0.000 45.645 13.670 46.325 ;
+      RECT 0.000 46.525 13.670 52.045 ;
+      RECT 0.000 52.245 13.670 52.925 ;
+      RECT 0.000 53.125 13.670 58.645 ;
+      RECT 0.000 58.845 13.670 59.525 ;
+      RECT 0.000 59.725 13.670 65.245 ;
+      RECT 0.000 65.445 13.670 66.125 ;
+      RECT 0.000 66.325 13.670 71.845 ;
+      RECT 0.000 72.045 13.670 72.725 ;
+      RECT 0.000 72.925 13.670 78.445 ;
+      RECT 0.000 78.645 13.670 79.325 ;
+      RECT 0.000 79.525 13.670 85.045 ;
+      RECT 0.000 85.245 13.670 85.925 ;
+      RECT 0.000 86.125 13.670 91.645 ;
+      RECT 0.000 91.845 13.670 92.975 ;
+      RECT 0.000 93.175 13.670 98.695 ;
+      RECT 0.000 98.895 13.670 99.575 ;
+      RECT 0.000 99.775 13.670 105.295 ;
+      RECT 0.000 105.495 13.670 106.175 ;
+      RECT 0.000 106.375 13.670 111.895 ;
+      RECT 0.000 112.095 13.670 112.775 ;
+      RECT 0.000 112.975 13.670 118.495 ;
+      RECT 0.000 118.695 13.670 119.375 ;
+      RECT 0.000 119.575 13.670 125.095 ;
+      RECT 0.000 125.295 13.670 125.975 ;
+      RECT 0.000 126.175 13.670 131.695 ;
+      RECT 0.000 131.895 13.670 132.575 ;
+      RECT 0.000 132.775 13.670 138.295 ;
+      RECT 0.000 138.495 13.670 139.175 ;
+      RECT 0.000 139.375 13.670 144.895 ;
+      RECT 0.000 145.095 13.670 157.885 ;
+      RECT 0.000 158.085 13.670 163.605 ;
+      RECT 0.000 163.805 13.670 164.485 ;
+      RECT 0.000 164.685 13.670 170.205 ;
+      RECT 0.000 170.405 13.670 171.085 ;
+      RECT 0.000 171.285 13.670 176.805 ;
+      RECT 0.000 177.005 13.670 177.685 ;
+      RECT 0.000 177.885 13.670 183.405 ;
+      RECT 0.000 183.605 13.670 184.285 ;
+      RECT 0.000 184.485 13.670 190.005 ;
+      RECT 0.000 190.205 13.670 190.885 ;
+      RECT 0.000 191.085 13.670 196.605 ;
+      RECT 0.000 196.805 13.670 197.485 ;
+      RECT 0.000 197.685 13.670 203.205 ;
+      RECT 0.000 203.405 13.670 204.085 ;
+      RECT 0.000 204.285 13.670 209.805 ;
+      RECT 0.000 210.005 13.670 211.135 ;
+      RECT 0.000 211.335 13.670 216.855 ;
+      RECT 0.000 217.055 13.670 217.735 ;
+      RECT 0.000 217.935 13.670 223.455 ;
+      RECT 0.000 223.655 13.670 224.335 ;
+      RECT 0.000 224.535 13.670 230.055 ;
+      RECT 0.000 230.255 13.670 230.935 ;
+      RECT 0.000 231.135 13.670 236.655 ;
+      RECT 0.000 236.855 13.670 237.535 ;
+      RECT 0.000 237.735 13.670 243.255 ;
+      RECT 0.000 243.455 13.670 244.135 ;
+      RECT 0.000 244.335 13.670 249.855 ;
+      RECT 0.000 250.055 13.670 250.735 ;
+      RECT 0.000 250.935 13.670 256.455 ;
+      RECT 0.000 256.655 13.670 257.335 ;
+      RECT 0.000 257.535 13.670 263.055 ;
+      RECT 0.000 263.255 13.670 270.650 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 276.350 ;
+      RECT 0.000 0.000 13.670 270.650 ;
   END
 END column_lcr
 

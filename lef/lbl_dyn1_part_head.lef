@@ -6,7 +6,7 @@ MACRO lbl_dyn1_part_head
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lbl_dyn1_part_head 0 0 ;
-  SIZE 5.010 BY 8.350 ;
+  SIZE 5.010 BY 7.350 ;
   SYMMETRY X Y ;
   PIN DYN0
     DIRECTION INOUT ;
@@ -39,7 +39,7 @@ MACRO lbl_dyn1_part_head
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 8.200 5.010 8.500 ;
+        RECT 0.000 7.200 5.010 7.500 ;
     END
   END VSS
   OBS
@@ -90,36 +90,36 @@ MACRO lbl_dyn1_part_head
       RECT 3.655 3.800 3.815 4.770 ;
       RECT 4.115 3.800 4.375 3.960 ;
       RECT 1.195 4.610 3.815 4.770 ;
-      RECT 2.425 4.610 2.585 8.200 ;
+      RECT 2.425 4.610 2.585 7.200 ;
       RECT 0.520 4.925 0.810 5.135 ;
       RECT 4.200 4.925 4.490 5.135 ;
       RECT 0.465 4.950 1.405 5.110 ;
       RECT 3.605 4.950 4.545 5.110 ;
-      RECT 0.125 5.320 0.385 7.680 ;
-      RECT 0.175 5.320 0.335 8.020 ;
-      RECT 0.805 5.320 1.065 7.680 ;
-      RECT 1.485 5.320 1.745 7.680 ;
-      RECT 1.535 5.320 1.695 8.020 ;
-      RECT 3.265 5.320 3.525 7.680 ;
-      RECT 3.315 5.320 3.475 8.020 ;
-      RECT 3.945 5.320 4.205 7.680 ;
-      RECT 4.625 5.320 4.885 7.680 ;
-      RECT 4.675 5.320 4.835 8.020 ;
-      RECT 0.660 6.355 1.065 6.645 ;
-      RECT 3.945 6.355 4.350 6.645 ;
-      RECT 0.175 7.860 1.695 8.020 ;
-      RECT 3.315 7.860 4.835 8.020 ;
+      RECT 0.125 5.320 0.385 6.680 ;
+      RECT 0.175 5.320 0.335 7.020 ;
+      RECT 0.805 5.320 1.065 6.680 ;
+      RECT 1.485 5.320 1.745 6.680 ;
+      RECT 1.535 5.320 1.695 7.020 ;
+      RECT 3.265 5.320 3.525 6.680 ;
+      RECT 3.315 5.320 3.475 7.020 ;
+      RECT 3.945 5.320 4.205 6.680 ;
+      RECT 4.625 5.320 4.885 6.680 ;
+      RECT 4.675 5.320 4.835 7.020 ;
+      RECT 0.660 5.855 1.065 6.145 ;
+      RECT 3.945 5.855 4.350 6.145 ;
+      RECT 0.175 6.860 1.695 7.020 ;
+      RECT 3.315 6.860 4.835 7.020 ;
     LAYER Metal2 ;
-      RECT 1.075 -0.145 1.275 8.350 ;
+      RECT 1.075 -0.145 1.275 7.350 ;
       RECT 0.565 -0.100 0.765 0.000 ;
       RECT 4.245 -0.100 4.445 0.000 ;
-      RECT 3.730 0.000 3.930 8.495 ;
+      RECT 3.730 0.000 3.930 7.495 ;
       RECT 0.565 0.200 0.765 5.175 ;
       RECT 4.245 0.200 4.445 5.175 ;
-      RECT 0.155 1.165 0.355 8.450 ;
-      RECT 4.655 1.165 4.855 8.450 ;
-      RECT 0.665 4.930 0.865 6.645 ;
-      RECT 4.145 4.930 4.345 6.645 ;
+      RECT 0.155 1.165 0.355 7.450 ;
+      RECT 4.655 1.165 4.855 7.450 ;
+      RECT 0.665 4.930 0.865 6.145 ;
+      RECT 4.145 4.930 4.345 6.145 ;
   END
 END lbl_dyn1_part_head
 
