@@ -15,6 +15,7 @@
 * largest stage of the read (238 of 893 ps at tt in column_footless). The band is shared by every
 * NMOS of the cell, so the storage pull-downs and write pass devices widen together (same ratios).
 .SUBCKT bitcell LBL0 LBL1 DIN RS0 RS1 WWL VDD VSS
+*.PININFO LBL0:B LBL1:B DIN:I RS0:I RS1:I WWL:I VDD:B VSS:B
 MP1 Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN1 Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MP2 QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

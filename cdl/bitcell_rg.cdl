@@ -9,6 +9,7 @@
 * diode-connected NMOS beside a clocked evaluate switch) joins them to VSS. The read devices'
 * bulk stays on VSS (substrate). The storage inverters and the write devices keep VSS.
 .SUBCKT bitcell_rg LBL0 LBL1 DIN RS0 RS1 WWL RGND0 RGND1 VDD VSS
+*.PININFO LBL0:B LBL1:B DIN:I RS0:I RS1:I WWL:I RGND0:B RGND1:B VDD:B VSS:B
 MP1 Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN1 Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MP2 QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

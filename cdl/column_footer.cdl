@@ -13,6 +13,21 @@
 .SUBCKT column_footer CLKIN Q0 Q1 DIN VDD VSS
 + SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7 SEL0_8 SEL0_9 SEL0_10 SEL0_11 SEL0_12 SEL0_13 SEL0_14 SEL0_15 SEL0_16 SEL0_17 SEL0_18 SEL0_19 SEL0_20 SEL0_21 SEL0_22 SEL0_23 SEL0_24 SEL0_25 SEL0_26 SEL0_27 SEL0_28 SEL0_29 SEL0_30 SEL0_31 SEL0_32 SEL0_33 SEL0_34 SEL0_35 SEL0_36 SEL0_37 SEL0_38 SEL0_39 SEL0_40 SEL0_41 SEL0_42 SEL0_43 SEL0_44 SEL0_45 SEL0_46 SEL0_47 SEL0_48 SEL0_49 SEL0_50 SEL0_51 SEL0_52 SEL0_53 SEL0_54 SEL0_55 SEL0_56 SEL0_57 SEL0_58 SEL0_59 SEL0_60 SEL0_61 SEL0_62 SEL0_63
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7 SEL1_8 SEL1_9 SEL1_10 SEL1_11 SEL1_12 SEL1_13 SEL1_14 SEL1_15 SEL1_16 SEL1_17 SEL1_18 SEL1_19 SEL1_20 SEL1_21 SEL1_22 SEL1_23 SEL1_24 SEL1_25 SEL1_26 SEL1_27 SEL1_28 SEL1_29 SEL1_30 SEL1_31 SEL1_32 SEL1_33 SEL1_34 SEL1_35 SEL1_36 SEL1_37 SEL1_38 SEL1_39 SEL1_40 SEL1_41 SEL1_42 SEL1_43 SEL1_44 SEL1_45 SEL1_46 SEL1_47 SEL1_48 SEL1_49 SEL1_50 SEL1_51 SEL1_52 SEL1_53 SEL1_54 SEL1_55 SEL1_56 SEL1_57 SEL1_58 SEL1_59 SEL1_60 SEL1_61 SEL1_62 SEL1_63
+*.PININFO CLKIN:I Q0:O Q1:O DIN:I VDD:B VSS:B SEL0_0:I SEL0_1:I SEL0_2:I SEL0_3:I SEL0_4:I SEL0_5:I
+*+ SEL0_6:I SEL0_7:I SEL0_8:I SEL0_9:I SEL0_10:I SEL0_11:I SEL0_12:I SEL0_13:I SEL0_14:I SEL0_15:I
+*+ SEL0_16:I SEL0_17:I SEL0_18:I SEL0_19:I SEL0_20:I SEL0_21:I SEL0_22:I SEL0_23:I SEL0_24:I
+*+ SEL0_25:I SEL0_26:I SEL0_27:I SEL0_28:I SEL0_29:I SEL0_30:I SEL0_31:I SEL0_32:I SEL0_33:I
+*+ SEL0_34:I SEL0_35:I SEL0_36:I SEL0_37:I SEL0_38:I SEL0_39:I SEL0_40:I SEL0_41:I SEL0_42:I
+*+ SEL0_43:I SEL0_44:I SEL0_45:I SEL0_46:I SEL0_47:I SEL0_48:I SEL0_49:I SEL0_50:I SEL0_51:I
+*+ SEL0_52:I SEL0_53:I SEL0_54:I SEL0_55:I SEL0_56:I SEL0_57:I SEL0_58:I SEL0_59:I SEL0_60:I
+*+ SEL0_61:I SEL0_62:I SEL0_63:I SEL1_0:I SEL1_1:I SEL1_2:I SEL1_3:I SEL1_4:I SEL1_5:I SEL1_6:I
+*+ SEL1_7:I SEL1_8:I SEL1_9:I SEL1_10:I SEL1_11:I SEL1_12:I SEL1_13:I SEL1_14:I SEL1_15:I SEL1_16:I
+*+ SEL1_17:I SEL1_18:I SEL1_19:I SEL1_20:I SEL1_21:I SEL1_22:I SEL1_23:I SEL1_24:I SEL1_25:I
+*+ SEL1_26:I SEL1_27:I SEL1_28:I SEL1_29:I SEL1_30:I SEL1_31:I SEL1_32:I SEL1_33:I SEL1_34:I
+*+ SEL1_35:I SEL1_36:I SEL1_37:I SEL1_38:I SEL1_39:I SEL1_40:I SEL1_41:I SEL1_42:I SEL1_43:I
+*+ SEL1_44:I SEL1_45:I SEL1_46:I SEL1_47:I SEL1_48:I SEL1_49:I SEL1_50:I SEL1_51:I SEL1_52:I
+*+ SEL1_53:I SEL1_54:I SEL1_55:I SEL1_56:I SEL1_57:I SEL1_58:I SEL1_59:I SEL1_60:I SEL1_61:I
+*+ SEL1_62:I SEL1_63:I
 XB0 CLK GBL0_0 GBL1_0 DIN RS0_0 RS0_1 RS0_2 RS0_3 RS0_4 RS0_5 RS0_6 RS0_7 RS0_8 RS0_9 RS0_10 RS0_11 RS0_12 RS0_13 RS0_14 RS0_15
 + RS1_0 RS1_1 RS1_2 RS1_3 RS1_4 RS1_5 RS1_6 RS1_7 RS1_8 RS1_9 RS1_10 RS1_11 RS1_12 RS1_13 RS1_14 RS1_15
 + WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 WWL_10 WWL_11 WWL_12 WWL_13 WWL_14 WWL_15 VDD VSS lbl_footer

@@ -39,6 +39,7 @@
 *      each, over the column's 15 % area budget); M1/MEVAL 0.60 -> 1.50 um (+16 ps tt, +27 ps ss:
 *      more load on OUT and Dyn-0).
 .SUBCKT dyn0_stage DYN CLK BIAS OUT VDD VSS
+*.PININFO DYN:B CLK:I BIAS:I OUT:O VDD:B VSS:B
 MPRE DYN CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MP1 KP BIAS VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MP2 DYN OUT KP VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1

@@ -13,6 +13,7 @@
 * (both ports' Metal4 tracks would then need a mirrored merge; see reports/study.md).
 * A 64-word column (4 local blocks of 16) uses IN0..IN3 and ties IN4..IN7 to VSS.
 .SUBCKT gbl_merge IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 CLK OUT VDD VSS
+*.PININFO IN0:I IN1:I IN2:I IN3:I IN4:I IN5:I IN6:I IN7:I CLK:I OUT:O VDD:B VSS:B
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_K X OUT VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_PD0 X IN0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1

@@ -9,6 +9,7 @@
 *   MP_INV / MN_INV  output inverter, high-skew (OUT rises on a read): OUT = IN0 | ... | IN3
 * The 4-input instance: what a 64-word column strictly needs (compare with gbl_merge).
 .SUBCKT gbl_merge4 IN0 IN1 IN2 IN3 CLK OUT VDD VSS
+*.PININFO IN0:I IN1:I IN2:I IN3:I CLK:I OUT:O VDD:B VSS:B
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MP_K X OUT VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_PD0 X IN0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1

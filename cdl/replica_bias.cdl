@@ -14,6 +14,7 @@
 * BIAS leaves on the Metal3 bias track (head.bias_y); CLK only passes through the slice (a
 * feed-through so that the mirror can sit in a row of heads), so it has no device here.
 .SUBCKT replica_bias BIAS CLK VDD VSS
+*.PININFO BIAS:O CLK:I VDD:B VSS:B
 MRP BIAS BIAS VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MRN BIAS VSS VSS VSS sg13_lv_nmos w=9.60u l=0.13u ng=4 m=1
 MCB VDD BIAS VDD VDD sg13_lv_pmos w=2.00u l=2.00u ng=1 m=1

@@ -18,6 +18,7 @@
 * Output inverter: 4 x 0.90 um PMOS fingers (3.6 um) for the RS line, 2 x 0.50 um NMOS fingers
 * (1.0 um) to reset it in precharge. Written per finger as drawn.
 .SUBCKT rs_driver CLK SEL RS VDD VSS
+*.PININFO CLK:I SEL:I RS:O VDD:B VSS:B
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MP_K X RS VDD VDD sg13_lv_pmos w=0.50u l=0.30u ng=1 m=1
 MN_S X SEL MID VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1

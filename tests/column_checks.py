@@ -1,14 +1,14 @@
 """The checks of one 64 x 1 column, imported by each tests/test_7x_column_*.py (one file a
 column, so that pytest-xdist spreads the columns over the workers): rebuilt from source, DRC 0
 (kit deck), LVS against the hand-written hierarchical CDL, extracted; a steady-state read at tt
-and ss completes inside evaluate and an idle cycle keeps Q low; the same vectors through the
-Verilog model agree at both corners; the LEF and Verilog regenerate equal to the committed ones
-and the LEF's pins lie on the drawn shapes. The module that imports this sets CELL."""
-import json
-
+and ss completes inside evaluate and an idle cycle keeps Q low; UNA reaches 0.3 VDD at tt, ss and
+ff; the same vectors through the Verilog model agree at both corners; the LEF and Verilog
+regenerate equal to the committed ones and the LEF's pins lie on the drawn shapes. Each figure is
+a flow target (mk/flow.mk) that `make checks` made once. The module that imports this sets CELL."""
 import pytest
+from conftest import ROOT, assert_recorded_figures, cell_target
 
-from keeperbench import colbench as cb, drc, pincheck, views
+from keeperbench import colbench as cb, pincheck
 from keeperbench.cells import get
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
@@ -20,32 +20,21 @@ def cell(request):
 
 
 @pytest.fixture(scope="module")
-def col(build_root, cell):
-    f = CellFlow(cell, build=build_root)
-    f.build()
-    return f
+def col(cell):
+    return CellFlow(cell)
 
 
-def test_drc(col, cell):
-    assert drc.run(col.gds, cell, col.dir / "drc") == {}      # no --mp: one KLayout is faster
+def test_drc(cell):
+    assert cell_target(cell, "drc.json")["counts"] == {}       # kit deck, --no_density, no --mp
 
 
-def test_lvs(col):
-    assert col.lvs()
-
-
-@pytest.fixture(scope="module")
-def bench(col, cell):
-    return cb.load(col.extract(), cell, getattr(get(cell), "BENCH_EXTRA", None))
+def test_lvs(cell):
+    assert cell_target(cell, "lvs.json")["match"]
 
 
 @pytest.fixture(scope="module")
-def reads(bench, col):
-    """tt and ss read benches, run as parallel ngspice processes."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(2) as ex:
-        fut = {cn: ex.submit(cb.run_read, bench, corner(cn), col.dir / f"sim_{cn}") for cn in ("tt", "ss")}
-        return {cn: f.result() for cn, f in fut.items()}
+def reads(cell):
+    return {cn: cell_target(cell, f"read_{cn}.json") for cn in ("tt", "ss")}
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
@@ -69,21 +58,26 @@ def test_core_area_budget(col, cell, unmet):
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
-def test_una_reaches_target(bench, col, cn):
+def test_una_reaches_target(cell, cn):
     """The column (blocks, merge, drivers) attenuates noise of 0.3 VDD on all 128 inputs of a port
     at once: the users' margin, recomputed from the corner's supply."""
-    c = corner(cn)
-    assert cb.una_excess_at(bench, c, col.dir / f"una_{cn}", 0.3 * c.vdd) < 0
+    u = cell_target(cell, f"unacheck_{cn}.json")
+    assert u["amplitude_v"] == pytest.approx(0.3 * corner(cn).vdd)
+    assert u["excess_v"] < 0
 
 
-def test_views(reads, col, cell, build_root):
-    """LEF and Verilog (its delay from this tt read, as the study's) equal the committed ones;
-    the LEF's pins on the drawn shapes; the read vectors through the model agree at tt and ss."""
-    (col.dir / "measure_tt.json").write_text(json.dumps({"cell": cell, "corner": "tt",
-                                                         "netlist": col.pex.name, **reads["tt"]}))
-    assert views.compare_committed(cell, build=build_root) == {"lef": True, "verilog": True}
-    res = pincheck.check(cell, gds=col.gds, run_dir=col.dir / "pincheck")
+def test_views(reads, col, cell):
+    """LEF and Verilog (its delay from the tt read) equal the committed ones; the LEF's pins on
+    the drawn shapes; the read vectors through the model agree at tt and ss."""
+    assert cell_target(cell, "views.json") == {"lef": True, "verilog": True}
+    res = pincheck.check(cell, gds=cell_target(cell, f"{cell}.gds"), lef=ROOT / "lef" / f"{cell}.lef",
+                         run_dir=col.dir / "pincheck")
     assert res.ok, res.problems
-    model = build_root / cell / f"{cell}.v"
+    model = ROOT / "verilog" / f"{cell}.v"
     for cn in ("tt", "ss"):
         assert cb.verilog_check(model, cell, reads[cn], corner(cn).vdd, col.dir / f"vec_{cn}") == [], cn
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_recorded_figures(cell, cn):
+    assert_recorded_figures(cell, cn)

@@ -14,6 +14,46 @@ from keeperbench import BUILD  # noqa: E402
 from keeperbench.corners import CORNERS  # noqa: E402
 
 
+# --- the flow's targets (mk/flow.mk): made once, asserted on by the tests ---------------------
+import fcntl  # noqa: E402
+import json  # noqa: E402
+import subprocess  # noqa: E402
+
+KB = f"PYTHONPATH={ROOT / 'src'} {sys.executable} -m keeperbench"
+
+
+def make(*targets: str) -> None:
+    """Bring flow targets up to date (`make -f mk/flow.mk`); one make at a time, so that two test
+    workers never make one target side by side. After `make checks` (what `make test` runs first)
+    every call finds its targets current."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / ".make.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        p = subprocess.run(["make", "--no-print-directory", "-f", "mk/flow.mk", f"KB={KB}", *targets],
+                           cwd=ROOT, capture_output=True, text=True)
+    if p.returncode:
+        pytest.fail(f"make {' '.join(targets)} failed:\n{(p.stdout + p.stderr)[-3000:]}", pytrace=False)
+
+
+def target(path: str):
+    """A flow target, made when missing or stale: a .json's content, else its Path."""
+    make(path)
+    p = ROOT / path
+    return json.loads(p.read_text()) if p.suffix == ".json" else p
+
+
+def cell_target(cell: str, name: str):
+    return target(f"build/{cell}/{name}")
+
+
+def assert_recorded_figures(cell: str, cn: str) -> None:
+    """Every figure the study reports for the cell at the corner equals its record
+    (reports/figures.toml) within the tolerance of its kind (keeperbench.record)."""
+    r = cell_target(cell, f"figures_{cn}.json")
+    bad = {k: v for k, v in r.items() if not v["ok"]}
+    assert not bad, f"{cell} at {cn} moved from reports/figures.toml: {bad}"
+
+
 @pytest.fixture(scope="module")
 def build_root(request) -> Path:
     p = BUILD / "tests" / Path(request.module.__file__).stem

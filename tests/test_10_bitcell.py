@@ -5,28 +5,26 @@ import pytest
 from keeperbench import ROOT, damage, drc, lvs, magic
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
+from conftest import cell_target
 
 
 @pytest.fixture(scope="module")
-def bc(build_root):
-    f = CellFlow("bitcell", build=build_root)
-    f.build()
-    return f
+def bc():
+    return CellFlow("bitcell")
 
 
-def test_drc_cell(bc):
-    assert bc.drc() == {}
+def test_drc_cell():
+    assert cell_target("bitcell", "drc.json")["counts"] == {}
 
 
-def test_drc_mirrored_array(build_root):
-    f = CellFlow("bitcell_array", build=build_root)
-    f.build()
+def test_drc_mirrored_array():
+    f = CellFlow("bitcell_array")
     assert f.layout().width >= 4 * CellFlow("bitcell").layout().width
-    assert f.drc() == {}
+    assert cell_target("bitcell_array", "drc.json")["counts"] == {}
 
 
-def test_lvs(bc):
-    assert bc.lvs()
+def test_lvs():
+    assert cell_target("bitcell", "lvs.json")["match"]
 
 
 def test_area_reported(bc):
@@ -34,14 +32,10 @@ def test_area_reported(bc):
     assert 0 < a < 20.0
 
 
-@pytest.fixture(scope="module")
-def extracted(bc):
-    return bc.extract()
-
-
 @pytest.mark.parametrize("cn", ["tt", "ss"])
-def test_benches_extracted(bc, extracted, cn):
-    m = bc.measure(cn)
+def test_benches_extracted(cn):
+    m = cell_target("bitcell", f"measure_{cn}.json")
+    assert m["netlist"] == "bitcell.pex.spice"
     v = corner(cn).vdd
     # writes complete within the 1 ns word-line pulse and leave full levels
     assert 0 < m["write1_s"] < 1e-9 and 0 < m["write0_s"] < 1e-9
@@ -56,12 +50,9 @@ def test_benches_extracted(bc, extracted, cn):
     assert m["snm_hold_v"] > 0.2 * v and m["snm_read_v"] > 0.2 * v
 
 
-def test_verilog_committed_equals_regenerated(bc, extracted, build_root):
-    """The committed model carries the tt write delays of this module's own tt measurement."""
-    from keeperbench import ROOT, views
-    if not views.load_measure("bitcell", build=build_root):
-        bc.measure("tt")
-    assert views.verilog_text("bitcell", build=build_root) == (ROOT / "verilog" / "bitcell.v").read_text()
+def test_verilog_committed_equals_regenerated():
+    """The committed model carries the tt write delays of the cell's tt measurement."""
+    assert cell_target("bitcell", "views.json") == {"lef": True, "verilog": True}
 
 
 def _storage_contact(bc):
@@ -91,3 +82,17 @@ def test_damaged_m1_spacing_fails_drc(bc, build_root):
     g = magic.draw(bad, out)
     counts = drc.run(g, bad.name, out / "drc")
     assert counts.get("M1.b", 0) >= 1
+
+
+def test_damaged_cell_in_the_drc_group_is_caught_alone(bc, build_root):
+    """The small cells' DRC runs as one group (keeperbench.drc.run_group): a damaged copy placed
+    among good cells gets its errors, and the good cells none."""
+    c = bc.layout()
+    q = next(r for n, l, r in c.labels if n == "Q")
+    bad = damage.m1_spacing_cut(c, q.cx, q.cy)
+    g = magic.draw(bad, build_root / f"grp_{bad.name}")
+    res = drc.run_group([("bitcell", cell_target("bitcell", "bitcell.gds")), (bad.name, g),
+                         ("bitcell_array", cell_target("bitcell_array", "bitcell_array.gds"))],
+                        build_root / "drc_group")
+    assert res[bad.name].get("M1.b", 0) >= 1
+    assert not res["bitcell"] and not res["bitcell_array"] and "?" not in res

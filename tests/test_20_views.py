@@ -7,12 +7,13 @@ import pytest
 
 from keeperbench import ROOT, pincheck, views
 from keeperbench.flow import CellFlow
+from conftest import cell_target
 
 
 @pytest.fixture(scope="module")
-def bc(build_root):
-    f = CellFlow("bitcell", build=build_root)
-    f.build()
+def bc():
+    f = CellFlow("bitcell")
+    cell_target("bitcell", "bitcell.gds")          # the flow's draw target
     return f
 
 

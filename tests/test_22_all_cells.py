@@ -3,20 +3,19 @@ Activ, GatPoly and Metal1 against all of sg13g2_stdcell), and every committed LE
 on the drawn shapes of the same net (pin check against the GDS)."""
 import pytest
 
-from keeperbench import ROOT, kitxor, magic, pincheck
-from keeperbench.cells import get, names
+from conftest import make
+
+from keeperbench import ROOT, kitxor, pincheck
+from keeperbench.cells import names
 
 CELLS = [n for n in names() if not n.startswith("column_")]    # columns: tests/test_70_*
 
 
 @pytest.fixture(scope="module")
-def built(build_root):
-    from keeperbench import rules
-    r = rules.load()
-    out = {}
-    for n in CELLS:
-        out[n] = magic.draw(get(n).create_layout(r), build_root / n)
-    return out
+def built():
+    """Every cell's GDS (the flow's draw targets, made once for every test that needs them)."""
+    make(*(f"build/{n}/{n}.gds" for n in CELLS))
+    return {n: ROOT / "build" / n / f"{n}.gds" for n in CELLS}
 
 
 def test_no_cell_equals_a_kit_cell(built, build_root):

@@ -6,40 +6,37 @@ import pytest
 from keeperbench import ROOT, damage, lblbench as lb, lvs, magic
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
+from conftest import assert_recorded_figures, cell_target
 
 CELL = "lbl_footless"
 
 
 @pytest.fixture(scope="module")
-def blk(build_root):
-    f = CellFlow(CELL, build=build_root)
-    f.build()
-    return f
+def blk():
+    return CellFlow(CELL)
 
 
-def test_drc_head_slice(build_root):
-    f = CellFlow(f"{CELL}_head", build=build_root)
-    f.build()
-    assert f.drc() == {}
+def test_drc_head_slice():
+    assert cell_target(f"{CELL}_head", "drc.json")["counts"] == {}
 
 
-def test_drc_block(blk):
-    assert blk.drc() == {}
+def test_drc_block():
+    assert cell_target(CELL, "drc.json")["counts"] == {}
 
 
-def test_lvs(blk):
-    assert blk.lvs()
+def test_lvs():
+    assert cell_target(CELL, "lvs.json")["match"]
 
 
 @pytest.fixture(scope="module")
-def bench(blk):
-    return lb.load(blk.extract(), CELL)
+def bench():
+    return lb.load(cell_target(CELL, f"{CELL}.pex.spice"), CELL)
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
-def test_read_and_hold(bench, blk, cn):
+def test_read_and_hold(cn):
     c = corner(cn)
-    r = lb.run_read(bench, c, blk.dir / f"t_{cn}")
+    r = cell_target(CELL, f"read_{cn}.json")        # the read bench and an evaluate hold at 125 C
     v = c.vdd
     # a read discharges the bit line within the evaluate phase: the output is high before the
     # select falls, low again in precharge, and the delay is a fraction of the evaluate phase
@@ -49,26 +46,27 @@ def test_read_and_hold(bench, blk, cn):
     # an idle cycle keeps the node high and the output low
     assert r["idle_lbl_min_v"] > 0.8 * v and r["idle_out_max_v"] < 0.1 * v
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
-    h = lb.run_hold(bench, c, blk.dir / f"t_{cn}", temp=125.0)
-    assert h["hold_out_max_v"] < 0.1 * v and h["hold_lbl_min_v"] > 0.8 * v
+    assert r["hold_temp_c"] == 125.0
+    assert r["hold_out_max_v"] < 0.1 * v and r["hold_lbl_min_v"] > 0.8 * v
 
 
-def test_hold_ff_125(bench, blk):
+def test_hold_ff_125():
     """Evaluate hold with every input low at the leakiest corner: the keeper holds the node."""
     c = corner("ff")
-    h = lb.run_hold(bench, c, blk.dir / "t_ff", temp=125.0)
+    h = cell_target(CELL, "hold_ff.json")
+    assert h["hold_temp_c"] == 125.0
     assert h["hold_out_max_v"] < 0.1 * c.vdd and h["hold_lbl_min_v"] > 0.8 * c.vdd
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
-def test_una_reaches_target(bench, blk, cn):
-    c = corner(cn)
-    target = 0.3 * c.vdd                      # recomputed from the corner's supply
-    assert lb.una_excess_at(bench, c, blk.dir / f"u_{cn}", target) < 0
+def test_una_reaches_target(cn):
+    u = cell_target(CELL, f"unacheck_{cn}.json")
+    assert u["amplitude_v"] == pytest.approx(0.3 * corner(cn).vdd)    # recomputed from the corner's supply
+    assert u["excess_v"] < 0
 
 
-def test_leakage_counts_inputs(bench, blk):
-    r = lb.run_leak(bench, corner("tt"), blk.dir / "leak")
+def test_leakage_counts_inputs():
+    r = cell_target(CELL, "leak_tt.json")
     for st in ("pre", "eval"):
         assert r[f"leak_{st}_125_w"] > r[f"leak_{st}_25_w"] > 0
         assert r[f"leak_{st}_25_inputs_a"] > 0
@@ -104,16 +102,39 @@ def test_planted_fault_keeper_drain_contact(blk, build_root):
     assert not (h["hold_out_max_v"] < 0.1 * c.vdd and h["hold_lbl_min_v"] > 0.8 * c.vdd)
 
 
-def test_views_and_vectors(blk, bench, build_root):
-    """LEF and Verilog regenerate equal to the committed ones; the same vectors through ngspice
-    (extracted) and the Verilog model agree at tt and ss."""
-    from keeperbench import views, vectors as vc
-    blk.measure("tt", only=("read",))       # the model's delays come from this measurement
-    same = views.compare_committed(CELL, build=build_root)
-    assert same == {"lef": True, "verilog": True}, same
-    model = build_root / CELL / f"{CELL}.v"
-    cyc = vc.default_vectors()
-    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc)
+def test_views_and_vectors(blk, bench):
+    """LEF and Verilog regenerate equal to the committed ones (the model's delays from the tt
+    read); the same vectors through ngspice (extracted) and the Verilog model agree at tt and ss."""
+    from keeperbench import vectors as vc
+    assert cell_target(CELL, "views.json") == {"lef": True, "verilog": True}
+    model = ROOT / "verilog" / f"{CELL}.v"
+    init, cyc = vc.checkerboard_vectors()          # every word, both ports, both values
+    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc, init=init)
     for cn in ("tt", "ss"):
-        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc)
+        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc, init=init)
         assert vc.compare(s_out, v_out) == [], cn
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_recorded_figures(cn):
+    assert_recorded_figures(CELL, cn)
+
+
+def test_damaged_select_swap_is_caught_by_the_vectors(blk, build_root):
+    """Two read selects of port 1 swapped between words holding the same value at the start (4 and
+    6, both 1 in the checkerboard): the extracted block with its subcircuit's RS1_4 and RS1_6 pins
+    exchanged reads a wrong word in the checkerboard vectors at tt."""
+    import re
+
+    from keeperbench import vectors as vc
+    net = cell_target(CELL, f"{CELL}.pex.spice")
+    text = net.read_text()
+    head = re.search(rf"^\.subckt {CELL} .*?(?=^[^+])", text, re.M | re.S | re.I)
+    swapped = re.sub(r"\bRS1_(4|6)\b", lambda m: "RS1_" + ("6" if m.group(1) == "4" else "4"), head.group())
+    bad = build_root / "swap" / f"{CELL}.pex.spice"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text[:head.start()] + swapped + text[head.end():])
+    init, cyc = vc.checkerboard_vectors()
+    v_out = vc.verilog_outputs(ROOT / "verilog" / f"{CELL}.v", CELL, build_root / "swap" / "vec_v", cyc, init=init)
+    s_out = vc.spice_outputs(lb.load(bad, CELL), corner("tt"), build_root / "swap" / "vec_tt", cyc, init=init)
+    assert vc.compare(s_out, v_out) != []

@@ -13,48 +13,42 @@ from keeperbench.cells import lbl_footer as lf
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
 from keeperbench.tech import rule
+from conftest import assert_recorded_figures, cell_target
 
 CELL = "lbl_footer"
 
 
-def test_drc_and_lvs_bitcell_rg(build_root):
-    f = CellFlow("bitcell_rg", build=build_root)
-    f.build()
-    assert f.drc() == {}
-    assert f.lvs()
+def test_drc_and_lvs_bitcell_rg():
+    assert cell_target("bitcell_rg", "drc.json")["counts"] == {}
+    assert cell_target("bitcell_rg", "lvs.json")["match"]
 
 
-def test_drc_bitcell_rg_mirrored_array(build_root):
-    f = CellFlow("bitcell_rg_array", build=build_root)
-    f.build()
+def test_drc_bitcell_rg_mirrored_array():
+    f = CellFlow("bitcell_rg_array")
     assert f.layout().width == pytest.approx(4 * f.rules["slice_rg"]["pitch_x"])
-    assert f.drc() == {}
+    assert cell_target("bitcell_rg_array", "drc.json")["counts"] == {}
 
 
-def test_drc_head_slice(build_root):
-    f = CellFlow(f"{CELL}_head", build=build_root)
-    f.build()
-    assert f.drc() == {}
-
-
-@pytest.fixture(scope="module")
-def blk(build_root):
-    f = CellFlow(CELL, build=build_root)
-    f.build()
-    return f
-
-
-def test_drc_block(blk):
-    assert blk.drc() == {}
-
-
-def test_lvs(blk):
-    assert blk.lvs()
+def test_drc_head_slice():
+    assert cell_target(f"{CELL}_head", "drc.json")["counts"] == {}
 
 
 @pytest.fixture(scope="module")
-def net(blk):
-    return blk.extract()
+def blk():
+    return CellFlow(CELL)
+
+
+def test_drc_block():
+    assert cell_target(CELL, "drc.json")["counts"] == {}
+
+
+def test_lvs():
+    assert cell_target(CELL, "lvs.json")["match"]
+
+
+@pytest.fixture(scope="module")
+def net():
+    return cell_target(CELL, f"{CELL}.pex.spice")
 
 
 @pytest.fixture(scope="module")
@@ -63,17 +57,17 @@ def bench(net):
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
-def test_read_and_hold(bench, blk, net, cn):
+def test_read_and_hold(blk, net, cn):
     c = corner(cn)
     v = c.vdd
-    r = lb.run_read(bench, c, blk.dir / f"t_{cn}")
+    r = cell_target(CELL, f"read_{cn}.json")        # the read bench and an evaluate hold at 125 C
     assert r["out_high_in_evaluate_v"] > 0.9 * v
     assert r["out_low_in_precharge_v"] < 0.1 * v
     assert 0 < r["read_delay_s"] < lb.TCLK / 2 - lb.TRS - lb.TR
     assert r["idle_lbl_min_v"] > 0.8 * v and r["idle_out_max_v"] < 0.1 * v
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
-    h = lb.run_hold(bench, c, blk.dir / f"t_{cn}", temp=125.0)
-    assert h["hold_out_max_v"] < 0.1 * v and h["hold_lbl_min_v"] > 0.8 * v
+    assert r["hold_temp_c"] == 125.0
+    assert r["hold_out_max_v"] < 0.1 * v and r["hold_lbl_min_v"] > 0.8 * v
     # the evaluate switch leaves no charge on the foot: every evaluate starts near ground and
     # the bit line is pulled fully down (a plain diode leaves 0.3-0.4 V and stalls the line)
     f = lf.foot_trace(net, c, blk.dir / f"f_{cn}")
@@ -82,30 +76,29 @@ def test_read_and_hold(bench, blk, net, cn):
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
-def test_una_reaches_target(bench, blk, cn):
-    c = corner(cn)
-    target = 0.3 * c.vdd                      # recomputed from the corner's supply
-    assert lb.una_excess_at(bench, c, blk.dir / f"u_{cn}", target) < 0
+def test_una_reaches_target(cn):
+    u = cell_target(CELL, f"unacheck_{cn}.json")
+    assert u["amplitude_v"] == pytest.approx(0.3 * corner(cn).vdd)    # recomputed from the corner's supply
+    assert u["excess_v"] < 0
 
 
-def test_hold_ff_125(bench, blk):
+def test_hold_ff_125():
     """The sized head (weakest keeper, narrow inverter NMOS) holds the node at ff and 125 C,
     where the network leaks most (sizing.holds: the criterion of keeper sizing)."""
     from keeperbench import sizing
     c = corner("ff")
-    h = lb.run_hold(bench, c, blk.dir / "h_ff", temp=125.0)
+    h = cell_target(CELL, "hold_ff.json")
+    assert h["hold_temp_c"] == 125.0
     assert sizing.holds(h, c.vdd), h
 
 
-def test_leakage_saving_against_footless(bench, blk, build_root):
+def test_leakage_saving_against_footless():
     """Precharge hold (CLK low, the switch off): the network's leakage lifts the foot and the
     stacks leak less than footless domino's, at 25 C and 125 C. Evaluate hold (the switch on)
     is reported, not asserted: there the footer cannot stack."""
-    ref = CellFlow("lbl_footless", build=build_root / "ref")
-    ref.build()
     c = corner("tt")
-    mine = lb.run_leak(bench, c, blk.dir / "leak")
-    theirs = lb.run_leak(lb.load(ref.extract(), "lbl_footless"), c, ref.dir / "leak")
+    mine = cell_target(CELL, "leak_tt.json")
+    theirs = cell_target("lbl_footless", "leak_tt.json")
     for t in ("25", "125"):
         assert 0 < mine[f"leak_pre_{t}_w"] < theirs[f"leak_pre_{t}_w"]
         assert mine[f"leak_pre_{t}_inputs_a"] > 0
@@ -155,20 +148,19 @@ def test_planted_fault_diode_tie_cut(blk, build_root):
     assert not lvs.run(g, _cdl_copy(bad.name, out), bad.name, out / "lvs").match
 
 
-def test_views_and_vectors(blk, bench, build_root):
+def test_views_and_vectors(blk, bench):
     """LEF (block, head, bit cell) and Verilog regenerate equal to the committed ones; the same
     vectors through ngspice (extracted) and the Verilog model agree at tt and ss."""
-    from keeperbench import views, vectors as vc
-    blk.measure("tt", only=("read",))       # the model's delay comes from this measurement
+    from keeperbench import vectors as vc
     for name, want in ((CELL, {"lef": True, "verilog": True}), (f"{CELL}_head", {"lef": True}),
                        ("bitcell_rg", {"lef": True, "verilog": True})):
-        same = views.compare_committed(name, build=build_root)
+        same = cell_target(name, "views.json")
         assert same == want, (name, same)
-    model = build_root / CELL / f"{CELL}.v"
-    cyc = vc.default_vectors()
-    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc)
+    model = ROOT / "verilog" / f"{CELL}.v"
+    init, cyc = vc.checkerboard_vectors()          # every word, both ports, both values
+    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc, init=init)
     for cn in ("tt", "ss"):
-        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc)
+        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc, init=init)
         assert vc.compare(s_out, v_out) == [], cn
 
 
@@ -195,3 +187,8 @@ def test_slice_rg_section_validated(tmp_path, edits, msg):
     p.write_text(src[:sec] + tail)
     with pytest.raises(FlowError, match=msg):
         rules.load(p)
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_recorded_figures(cn):
+    assert_recorded_figures(CELL, cn)

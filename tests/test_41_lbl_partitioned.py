@@ -12,54 +12,49 @@ from keeperbench import ROOT, damage, lblbench as lb, lvs, magic, pincheck, view
 from keeperbench.cells import lbl_partitioned as lp
 from keeperbench.corners import corner
 from keeperbench.flow import CellFlow
+from conftest import assert_recorded_figures, cell_target
 
 CELL, HEAD, MIRROR = "lbl_partitioned", "lbl_partitioned_head", "replica_bias"
 
 
 @pytest.fixture(scope="module")
-def blk(build_root):
-    f = CellFlow(CELL, build=build_root)
-    f.build()
-    return f
+def blk():
+    return CellFlow(CELL)
 
 
 @pytest.fixture(scope="module")
-def mirror(build_root):
-    f = CellFlow(MIRROR, build=build_root)
-    f.build()
-    return f
+def mirror():
+    return CellFlow(MIRROR)
 
 
-def test_drc_head_slice(build_root):
-    f = CellFlow(HEAD, build=build_root)
-    f.build()
-    assert f.drc() == {}
+def test_drc_head_slice():
+    assert cell_target(HEAD, "drc.json")["counts"] == {}
 
 
-def test_drc_block(blk):
-    assert blk.drc() == {}
+def test_drc_block():
+    assert cell_target(CELL, "drc.json")["counts"] == {}
 
 
-def test_drc_mirror(mirror):
-    assert mirror.drc() == {}
+def test_drc_mirror():
+    assert cell_target(MIRROR, "drc.json")["counts"] == {}
 
 
-def test_lvs(blk, mirror):
-    assert blk.lvs()
-    assert mirror.lvs()
+def test_lvs():
+    assert cell_target(CELL, "lvs.json")["match"]
+    assert cell_target(MIRROR, "lvs.json")["match"]
 
 
 @pytest.fixture(scope="module")
-def rep_net(mirror):
-    return mirror.extract()
+def rep_net():
+    return cell_target(MIRROR, f"{MIRROR}.pex.spice")
 
 
 @pytest.fixture(scope="module")
-def bench(blk, rep_net):
-    return lp.bench_block(blk.extract(), replica=rep_net)
+def bench(rep_net):
+    return lp.bench_block(cell_target(CELL, f"{CELL}.pex.spice"), replica=rep_net)
 
 
-def test_bias_comes_from_the_drawn_mirror(bench, rep_net, mirror, build_root):
+def test_bias_comes_from_the_drawn_mirror(bench, rep_net):
     """The keepers' bias is the extracted replica_bias instance, not a source; the mirror's
     own DC test (no logic): BIAS sits a PMOS gate drive below VDD at tt and ss."""
     src = bench.extra["bias_src"]
@@ -68,17 +63,17 @@ def test_bias_comes_from_the_drawn_mirror(bench, rep_net, mirror, build_root):
     assert bench.extra["replica"] == str(rep_net)
     for cn in ("tt", "ss"):
         c = corner(cn)
-        m = mirror.mod.measure(mirror, rep_net, c, build_root / f"mirror_{cn}")
+        m = cell_target(MIRROR, f"measure_{cn}.json")
         for t in ("25", "125"):
             assert c.vdd - 0.6 < m[f"bias_{t}_v"] < c.vdd - 0.02, m
             assert 0 < m[f"i_mirror_{t}_a"] < 1e-6, m
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
-def test_read_and_hold(bench, blk, cn):
+def test_read_and_hold(cn):
     c = corner(cn)
     v = c.vdd
-    r = lb.run_read(bench, c, blk.dir / f"t_{cn}")
+    r = cell_target(CELL, f"read_{cn}.json")        # the read bench and an evaluate hold at 125 C
     # a read completes inside the evaluate phase in steady state; precharge resets the output
     assert r["out_high_in_evaluate_v"] > 0.9 * v
     assert r["out_low_in_precharge_v"] < 0.1 * v
@@ -88,27 +83,28 @@ def test_read_and_hold(bench, blk, cn):
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
     # evaluate hold at 125 C, every word storing 1, selects low: the replica keeper holds Dyn-0
     # (the assist M_1 stays off: N1 is low while LBL is high)
-    h = lb.run_hold(bench, c, blk.dir / f"t_{cn}", temp=125.0)
-    assert lp.holds(h, v), h
+    assert r["hold_temp_c"] == 125.0
+    assert lp.holds(r, v), r
 
 
-def test_hold_ff_125(bench, blk):
+def test_hold_ff_125():
     """Evaluate hold at ff and 125 C (issue 12's hold corner): Dyn-0 stays high, OUT low."""
     c = corner("ff")
-    h = lb.run_hold(bench, c, blk.dir / "t_ff", temp=125.0)
+    h = cell_target(CELL, "hold_ff.json")
+    assert h["hold_temp_c"] == 125.0
     assert lp.holds(h, c.vdd), h
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
-def test_una_reaches_target(bench, blk, cn):
-    c = corner(cn)
-    target = 0.3 * c.vdd                      # recomputed from the corner's supply
-    assert lb.una_excess_at(bench, c, blk.dir / f"u_{cn}", target) < 0
+def test_una_reaches_target(cn):
+    u = cell_target(CELL, f"unacheck_{cn}.json")
+    assert u["amplitude_v"] == pytest.approx(0.3 * corner(cn).vdd)    # recomputed from the corner's supply
+    assert u["excess_v"] < 0
 
 
-def test_leakage_counts_inputs_and_holds(bench, blk):
+def test_leakage_counts_inputs_and_holds():
     c = corner("ss")
-    r = lb.run_leak(bench, c, blk.dir / "leak")
+    r = cell_target(CELL, "leak_ss.json")
     for st in ("pre", "eval"):
         assert r[f"leak_{st}_125_w"] > r[f"leak_{st}_25_w"] > 0
         assert r[f"leak_{st}_25_inputs_a"] > 0
@@ -121,24 +117,23 @@ def test_diode_vtn_from_the_extracted_device(bench, blk):
     device's constant-current Vth at that Vsb: the same physics, so they agree."""
     c = corner("tt")
     op = lp.diode_operating_point(bench, c, blk.dir / "vtn")
-    vt = lp.diode_vth(blk.pex, c, blk.dir / "vtn", op["lbl_precharge_v"])
+    vt = lp.diode_vth(cell_target(CELL, f"{CELL}.pex.spice"), c, blk.dir / "vtn", op["lbl_precharge_v"])
     assert 0.25 < op["vtn_diode_v"] < 0.65
     assert abs(op["vtn_diode_v"] - vt["vtn_diode_ccvth_v"]) < 0.06
     assert vt["vtn_diode_vsb_v"] > 0.5          # body effect: the source sits at VDD - Vtn
 
 
-def test_views_and_vectors(blk, bench, build_root):
+def test_views_and_vectors(blk, bench):
     """LEF and Verilog regenerate equal to the committed ones (block and mirror); the same
     vectors through ngspice (extracted block + mirror) and the Verilog model agree at tt, ss."""
     from keeperbench import vectors as vc
-    blk.measure("tt", only=("read",))       # the model's delays come from this measurement
-    assert views.compare_committed(CELL, build=build_root) == {"lef": True, "verilog": True}
-    assert views.compare_committed(MIRROR, build=build_root) == {"lef": True, "verilog": True}
-    model = build_root / CELL / f"{CELL}.v"
-    cyc = vc.default_vectors()
-    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc, extra_inputs=("BIAS",))
+    assert cell_target(CELL, "views.json") == {"lef": True, "verilog": True}
+    assert cell_target(MIRROR, "views.json") == {"lef": True, "verilog": True}
+    model = ROOT / "verilog" / f"{CELL}.v"
+    init, cyc = vc.checkerboard_vectors()          # every word, both ports, both values
+    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc, extra_inputs=("BIAS",), init=init)
     for cn in ("tt", "ss"):
-        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc)
+        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc, init=init)
         assert vc.compare(s_out, v_out) == [], cn
 
 
@@ -177,10 +172,16 @@ def test_planted_fault_diode_tie_cut(blk, bench, rep_net, build_root):
 
 def test_planted_fault_bias_pin_moved(mirror, build_root):
     lef = views.write_lef(mirror.layout(), build_root / MIRROR / f"{MIRROR}.lef")
-    ok = pincheck.check(MIRROR, gds=mirror.gds, lef=lef, run_dir=build_root / "pc_ok")
+    gds = cell_target(MIRROR, f"{MIRROR}.gds")
+    ok = pincheck.check(MIRROR, gds=gds, lef=lef, run_dir=build_root / "pc_ok")
     assert ok.ok, ok.problems
     bad = build_root / "bad_bias.lef"
     bad.write_text(pincheck.move_pin_rect(lef.read_text(), "BIAS", 0.0, 0.5))   # off the Metal3 track
-    r = pincheck.check(MIRROR, gds=mirror.gds, lef=bad, run_dir=build_root / "pc_bias")
+    r = pincheck.check(MIRROR, gds=gds, lef=bad, run_dir=build_root / "pc_bias")
     assert not r.ok
     assert all("pin BIAS " in m for m in r.problems), r.problems
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_recorded_figures(cn):
+    assert_recorded_figures(CELL, cn)

@@ -6,7 +6,6 @@ netlists, views; the planted fault (CLK and SEL swapped on the driver's evaluate
 Bounds are set from what the function needs (an edge inside its half cycle, full swing, no false
 select), with the measured values in the comments (extracted, tcyc 2 ns)."""
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -15,6 +14,7 @@ from keeperbench.cells import gbl_merge, rs_driver
 from keeperbench.corners import corner
 from keeperbench.errors import FlowError
 from keeperbench.flow import CellFlow
+from conftest import cell_target
 
 CELLS = ["rs_driver", "gbl_merge", "gbl_merge4"]
 ARRAYS = ["rs_driver_stack", "rs_driver_row", "gbl_merge_pair"]
@@ -22,23 +22,15 @@ HALF = 1e-9          # half of the benches' 2 ns cycle: every edge must land ins
 
 
 @pytest.fixture(scope="module")
-def flows(build_root):
-    fl = {n: CellFlow(n, build=build_root) for n in CELLS + ARRAYS}
-    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        list(pool.map(lambda f: f.build(), fl.values()))
-    return fl
-
-
-@pytest.fixture(scope="module")
-def drc_counts(flows):
-    """The kit's DRC on every cell and abutment array, run side by side."""
-    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        return dict(zip(flows, pool.map(lambda f: f.drc(), flows.values())))
+def flows():
+    return {n: CellFlow(n) for n in CELLS + ARRAYS}
 
 
 @pytest.mark.parametrize("name", CELLS + ARRAYS)
-def test_drc_zero(drc_counts, name):
-    assert drc_counts[name] == {}, drc.summary(drc_counts[name])
+def test_drc_zero(name):
+    """The kit's DRC on every cell and abutment array (flow targets)."""
+    d = cell_target(name, "drc.json")
+    assert d["counts"] == {}, d
 
 
 def test_abutment_arrays_are_what_they_claim(flows):
@@ -51,8 +43,8 @@ def test_abutment_arrays_are_what_they_claim(flows):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs(flows, name):
-    assert flows[name].lvs()
+def test_lvs(name):
+    assert cell_target(name, "lvs.json")["match"]
 
 
 def test_driver_pitch_matched(flows):
@@ -86,18 +78,13 @@ def test_merge_at_slice_pitch_and_fan_in_typed(flows):
 
 
 @pytest.fixture(scope="module")
-def extracted(flows):
-    return {n: flows[n].extract() for n in CELLS}
+def drv_meas():
+    return {cn: cell_target("rs_driver", f"measure_{cn}.json") for cn in ("tt", "ss")}
 
 
 @pytest.fixture(scope="module")
-def drv_meas(flows, extracted):
-    return {cn: flows["rs_driver"].measure(cn) for cn in ("tt", "ss")}
-
-
-@pytest.fixture(scope="module")
-def gbl_meas(flows, extracted):
-    return {cn: flows["gbl_merge"].measure(cn) for cn in ("tt", "ss")}
+def gbl_meas():
+    return {cn: cell_target("gbl_merge", f"measure_{cn}.json") for cn in ("tt", "ss")}
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
@@ -197,15 +184,14 @@ def test_lef_regenerated_equals_committed_and_pins_on_shapes(flows, build_root, 
     assert (ROOT / "lef" / f"{name}.lef").read_bytes() == lef.read_bytes()
     pins = views.read_lef_pins(lef)
     assert set(pins) == {p.name for p in flows[name].layout().ports}
-    r = pincheck.check(name, gds=flows[name].gds, lef=lef, run_dir=build_root / name / "pc")
+    r = pincheck.check(name, gds=cell_target(name, f"{name}.gds"), lef=lef, run_dir=build_root / name / "pc")
     assert r.ok, r.problems
 
 
 @pytest.mark.parametrize("name", ["rs_driver", "gbl_merge"])
-def test_verilog_committed_equals_regenerated(drv_meas, gbl_meas, build_root, name):
-    """The model's delays come from this module's own tt measurement (build_root/NAME/)."""
-    assert views.load_measure(name, build=build_root), "no tt measurement under build_root"
-    assert views.verilog_text(name, build=build_root) == (ROOT / "verilog" / f"{name}.v").read_text()
+def test_verilog_committed_equals_regenerated(name):
+    """The model's delays come from the cell's tt measurement (the flow's measure_tt.json)."""
+    assert cell_target(name, "views.json") == {"lef": True, "verilog": True}
 
 
 TB = {

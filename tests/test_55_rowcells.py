@@ -28,36 +28,31 @@ from keeperbench import characterise as ch
 from keeperbench.cells import get
 from keeperbench.cells import rowcell as rc
 from keeperbench.flow import CellFlow
+from conftest import cell_target, target
 
 CELLS = rc.ROW_CELLS
 pytestmark = pytest.mark.xdist_group("rowcells")
 
 
 @pytest.fixture(scope="module")
-def flows(build_root):
-    fl = {n: CellFlow(n, build=build_root) for n in (*CELLS, "okb_row_array")}
-    for f in fl.values():
-        f.build()
-    return fl
+def flows():
+    return {n: CellFlow(n) for n in (*CELLS, "okb_row_array")}
 
 
 @pytest.fixture(scope="module")
 def drc_counts(flows):
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip(flows, pool.map(lambda f: f.drc(), flows.values())))
+    return {n: cell_target(n, "drc.json")["counts"] for n in flows}
 
 
 @pytest.fixture(scope="module")
-def pex(flows):
-    return {n: flows[n].extract() for n in CELLS}
+def pex():
+    return {n: cell_target(n, f"{n}.pex.spice") for n in CELLS}
 
 
 @pytest.fixture(scope="module")
-def libs(pex, build_root):
-    """Every corner regenerated from the extracted netlists."""
-    return {cn: rc.write_liberty(cn, build_root / f"{rc.lib_name(cn)}.lib", pex,
-                                 run_dir=build_root / f"char_{cn}")
-            for cn in rc.CORNERS}
+def libs():
+    """Every corner regenerated from the extracted netlists (the flow's Liberty targets)."""
+    return {cn: target(f"build/liberty/{rc.lib_name(cn)}.lib") for cn in rc.CORNERS}
 
 
 # ------------------------------------------------------------------ layout checks
@@ -76,8 +71,8 @@ def test_array_abuts_every_cell_both_ways(flows):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_match(flows, name):
-    assert flows[name].lvs()
+def test_lvs_match(name):
+    assert cell_target(name, "lvs.json")["match"]
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -105,8 +100,8 @@ def test_extracted_has_devices_and_parasitics(pex):
         assert re.search(r"^C\d+ ", t, re.M), n          # coupling / ground capacitors
 
 
-def test_not_a_kit_cell(flows, build_root):
-    res = kitxor.check([(n, flows[n].gds) for n in CELLS], run_dir=build_root / "xor")
+def test_not_a_kit_cell(build_root):
+    res = kitxor.check([(n, cell_target(n, f"{n}.gds")) for n in CELLS], run_dir=build_root / "xor")
     for r in res:
         assert r.ok, (r.cell, r.equal)
 
@@ -114,8 +109,8 @@ def test_not_a_kit_cell(flows, build_root):
 # ------------------------------------------------------------------ views
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lef_and_verilog_equal_committed(flows, name, build_root):
-    same = views.compare_committed(name, build=build_root)
+def test_lef_and_verilog_equal_committed(name, build_root):
+    same = cell_target(name, "views.json")
     assert same == {"lef": True, "verilog": True}, same
     t = (ROOT / "lef" / f"{name}.lef").read_text()
     assert f"SITE {rc.SITE} ;" in t and "CLASS CORE ;" in t
@@ -124,7 +119,7 @@ def test_lef_and_verilog_equal_committed(flows, name, build_root):
     for pin in sorted(ch.parse_function(expr)[1]):        # every input: its gate area
         assert re.search(rf"PIN {pin}\n(?:.*\n){{2}}    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA \d", t), pin
     assert re.search(rf"PIN {out}\n(?:.*\n){{2}}    ANTENNADIFFAREA \d", t)
-    r = pincheck.check(name, gds=flows[name].gds, lef=ROOT / "lef" / f"{name}.lef",
+    r = pincheck.check(name, gds=cell_target(name, f"{name}.gds"), lef=ROOT / "lef" / f"{name}.lef",
                        run_dir=build_root / f"pc_{name}")
     assert r.ok, r.problems
 
@@ -289,3 +284,41 @@ def test_comparison_report_is_current(tmp_path):
     t = out.read_text()
     for n in CELLS:
         assert t.count(f"| {n} | {rc.kit_counterpart(n)} |") == 2, n        # tt and ss
+
+
+# ------------------------------------------------------------------ Liberty meaning (not only bytes)
+
+@pytest.mark.parametrize("cn", rc.CORNERS)
+def test_liberty_tables_resimulate(cn):
+    """Every table of every cell at the grid's corners and middle, every arc and edge (delay,
+    transition, internal power), each pin's capacitance within its range and every leakage state,
+    re-simulated and equal to the committed file within numerical noise (rowcell.CHECK_TOL)."""
+    r = target(f"build/liberty/check_{cn}.json")
+    assert r["problems"] == [], r["problems"][:10]
+
+
+def _edit_first(text: str, cell: str, pattern: str, fn) -> str:
+    start = text.index(f"cell ({cell})")
+    m = re.compile(pattern).search(text, start)
+    assert m, pattern
+    return text[:m.start(1)] + fn(m.group(1)) + text[m.end(1):]
+
+
+@pytest.mark.parametrize("what, cell, pattern, fn", [
+    ("a leakage state doubled", "okb_nand2_1", r"leakage_power \(\) \{\s*value : ([0-9.eE+-]+)",
+     lambda v: ch.liberty.num(2 * float(v))),
+    ("a load index off the template", "okb_inv_4", r"rise_transition \(\w+\) \{\s*index_1 \(\"[^\"]*\"\);\s*"
+     r"index_2 \(\"([^\"]*)\"\)", lambda v: v.replace(v.split(", ")[-1], str(float(v.split(", ")[-1]) * 1.5))),
+    ("an internal power table halved", "okb_clkbuf_2", r"rise_power \(\w+\) \{\s*index_1 \(\"[^\"]*\"\);\s*"
+     r"index_2 \(\"[^\"]*\"\);\s*values \(([^;]*)\);",
+     lambda v: re.sub(r"\d+\.\d+(?:[eE][-+]?\d+)?", lambda m: ch.liberty.num(float(m.group()) / 2), v)),
+    ("a pin capacitance range moved", "okb_nor2_1", r"rise_capacitance_range \(([^)]*)\)",
+     lambda v: ", ".join(ch.liberty.num(3 * float(x)) for x in v.split(","))),
+])
+def test_damaged_liberty_meaning_is_caught(tmp_path, what, cell, pattern, fn):
+    r = target("build/liberty/check_tt.json")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_edit_first(rc.committed_lib("tt").read_text(), cell, pattern, fn))
+    assert bad.read_text() != rc.committed_lib("tt").read_text(), what
+    probs = rc.check_lib(bad, [ROOT / f for f in r["fresh"]])
+    assert probs and all(cell in p for p in probs), (what, probs[:5])

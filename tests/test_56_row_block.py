@@ -3,20 +3,18 @@ placed and routed by OpenROAD-flow-scripts on the kit's rows; the merged GDS pas
 (--no_density, --mp) and LVS (deep, against write_cdl -include_fillers with the kit CDL and our
 hand CDL); OpenSTA times it at tt and ss with the kit's and our Liberty.
 
-One test on purpose: the build runs once (xdist_group keeps it on one worker, as static_ref).
-Everything goes to build/row_block/. About 2-3 min on 2 cores.
+The build is a flow target (build/row_block/build.json), made once by `make checks` beside the
+other steps. Everything goes to build/row_block/.
 """
 from __future__ import annotations
 
-import pytest
+from conftest import target
 
-from keeperbench import row_block
 from keeperbench.cells.rowcell import ROW_CELLS
 
 
-@pytest.mark.xdist_group("row_block")
 def test_row_block_routed_drc_and_lvs():
-    b = row_block.build()
+    b = target("build/row_block/build.json")
 
     # every instance of row_block.v routed as written, every row cell among them, beside kit cells
     assert b["instances_as_written"] is True

@@ -2,29 +2,25 @@
 
 The column has what the domino column has: 64 kit latches (storage, written through din/wwl),
 one sg13g2_buf_4 select driver per word, and the users' read logic on nand4/nor4/or4.
-One test on purpose: the build (synthesis, equivalence, ORFS, DRC, LVS, extraction) runs once
-and both corners are measured from it, so pytest-xdist can hand this file to a single worker
-alongside the other tests (xdist_group keeps it whole under --dist loadgroup as well).
-Everything it writes goes to build/static_ref/. About 10-12 min on 2 cores.
+The build (synthesis, equivalence, ORFS, DRC, LVS, extraction) and the measurement at each corner
+are flow targets (build/static_ref/build.json, study_tt.json, study_ss.json), made once by
+`make checks` beside the other steps. Everything goes to build/static_ref/.
 """
 from __future__ import annotations
 
-import json
 import math
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
+from conftest import target
 
-from keeperbench import spice, static_ref
+from keeperbench import static_ref
 
 
 def _positive(x) -> bool:
     return isinstance(x, float) and math.isfinite(x) and x > 0
 
 
-@pytest.mark.xdist_group("static_ref")
 def test_static_ref_build_signoff_and_measure():
-    b = static_ref.build()
+    b = target("build/static_ref/build.json")
 
     # Only the allowed cells, before and after place and route: the read logic on the users'
     # three cells, one latch and one select driver per word; proven equal to the RTL.
@@ -50,15 +46,11 @@ def test_static_ref_build_signoff_and_measure():
     assert a["cell_area_without_storage_um2"] == pytest.approx(
         a["cell_area_um2"] - a["cell_area_split_um2"]["storage"], rel=1e-6)
 
-    # both corners side by side, sharing the workers (two heavy processes on 2 cores)
-    procs = max(1, spice.workers() // 2)
-    with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(("tt", "ss"), pool.map(lambda cn: static_ref.measure(cn, procs), ("tt", "ss"))))
+    # both corners: the flow's targets (static_ref.measure)
+    results = {cn: target(f"build/static_ref/study_{cn}.json") for cn in ("tt", "ss")}
 
     for name, r in results.items():
         vdd = r["vdd_V"]
-        assert (static_ref.OUT / f"measure_{name}.json").exists()
-        json.dumps(r)                                       # JSON-able
         for k in ("delay_sel_to_q_rise_s", "delay_sel_to_q_fall_s", "delay_driver_rise_s",
                   "delay_drvout_to_q_rise_s", "energy_per_read_J", "leakage_25C_W", "leakage_125C_W",
                   "leakage_hold1_25C_W", "leakage_hold1_125C_W"):

@@ -56,3 +56,19 @@ def test_paper_quotes_match_seeds():
         assert f"{k}\t{pw:g}\t{dl:g}" in block
     claims = fd[p["daimary_claims"]["line"] - 1]
     assert "20% and 15%" in claims
+
+
+def test_release_refused_while_unmet_rows(tmp_path, monkeypatch):
+    """`make release` refuses, naming the rows, while the unmet list holds one; with none it
+    writes the bundle of views and reports."""
+    from keeperbench import release
+    rows = release.unmet_rows()
+    if rows:
+        with pytest.raises(SystemExit, match="release refused: .*" + rows[0]):
+            release.bundle(tmp_path)
+    monkeypatch.setattr(release, "unmet_rows", lambda: [])
+    p = release.bundle(tmp_path)
+    import tarfile
+    names = tarfile.open(p).getnames()
+    assert any(n.endswith("/lef/bitcell.lef") for n in names) and any(n.endswith("/reports/study.md") for n in names)
+    assert any("/liberty/" in n for n in names) and any("/cdl/" in n for n in names) and any("/verilog/" in n for n in names)

@@ -94,7 +94,11 @@ TMAX_LOAD = 3.0
 # Each job gets its own folder: spice.run rewrites .spiceinit in the job's folder, so jobs
 # sharing a folder race on that file (an empty .spiceinit loses the model path).
 SETTLE_C = 10e-15
-SETTLE_N = 10
+# Time constants of the (generous) SETTLE_R allowed after each edge. 4 against 10: every table of
+# sg13g2_inv_1 and buf_4 against the kit's tt Liberty moves <= 0.03 % in its mean and worst
+# difference (internal power's worst 40.80 -> 40.81 %) for a third less CPU; every deck still
+# checks that the output settled (SETTLED_TOL).
+SETTLE_N = 4
 SETTLED_TOL = 0.01          # output within 1 % of the rail at the end of each window
 
 # The kit cells `compare` runs by default, with the functions we give the characteriser.

@@ -25,10 +25,15 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("cells", nargs="+")
         if cmd == "extract":
             p.add_argument("--resistance", action="store_true")
-    p = sub.add_parser("study", help="build, check, size and measure every variant; write the report")
-    p.add_argument("--no-size", action="store_true", help="skip keeper sizing (use the drawn keepers)")
-    p.add_argument("--only", nargs="+", help="only these variants (and/or static_ref)")
+    p = sub.add_parser("study", help="make the study's flow targets (mk/flow.mk) and write the report")
+    p.add_argument("--only", nargs="+", help="only these units (local blocks, columns, static_ref)")
+    p.add_argument("--jobs", type=int, help="parallel steps (default: KEEPERBENCH_JOBS or the cores)")
     sub.add_parser("report", help="rewrite reports/study.md from the study's JSON results")
+    p = sub.add_parser("record", help="reports/figures.toml from the flow's targets (after make study)")
+    p.add_argument("--write", action="store_true", help="rewrite the record (else print it as it would be)")
+    p = sub.add_parser("step", help="make one flow target under build/ (the recipe of mk/flow.mk)")
+    p.add_argument("targets", nargs="+")
+    sub.add_parser("deps", help="print build/deps.mk: every flow target and its prerequisites")
     p = sub.add_parser("size", help="keeper sizing of a local block (UNA and hold), or the speed sweep "
                                     "of a column, on drawn and extracted layout; JSON out")
     p.add_argument("cell")
@@ -57,7 +62,29 @@ def _run(a) -> int:
         return 0
     if a.cmd == "study":
         from keeperbench import study
-        return study.main(size=not a.no_size, only=a.only)
+        rc = study.main(only=a.only, jobs=a.jobs)
+        if rc == 0:
+            from keeperbench import report
+            print(report.write())
+        return rc
+    if a.cmd == "record":
+        from keeperbench import record
+        if a.write:
+            print(f"wrote {record.write()}")
+        else:
+            for u in record.units():
+                for cn in record.CORNERS:
+                    print(u, cn, json.dumps(record.current(u, cn)))
+        return 0
+    if a.cmd == "step":
+        from keeperbench import steps
+        for t in a.targets:
+            steps.main(t)
+        return 0
+    if a.cmd == "deps":
+        from keeperbench import deps
+        sys.stdout.write(deps.makefile())
+        return 0
     if a.cmd == "report":
         from keeperbench import report
         print(report.write())

@@ -163,20 +163,27 @@ def run_hold(b: lb.Block, c: Corner, run_dir: Path, temp: float = 125.0) -> dict
     return {"hold_q1_max_v": r["q1_max_hold"], "hold_temp_c": temp}
 
 
-def _noise_job(b: lb.Block, c: Corner, run_dir: Path, amp: float, name: str) -> spice.Job:
+NOISE_CYCLES = 1     # the noise lands in the evaluate phase of this cycle (1: the first, after the
+                     # DC precharged state), and the run stops at the end of the averaging window;
+                     # against the evaluate of cycle 2 run to its end the excess agrees within
+                     # numerical noise (keeperbench.bench prints the comparison) at a third of the time
+
+
+def _noise_job(b: lb.Block, c: Corner, run_dir: Path, amp: float, name: str,
+               cycles: int = NOISE_CYCLES) -> spice.Job:
     """Noise on all 128 inputs of port 1 at once: every RS1 line (forced over its driver) and every
-    storage gate Q, in the second evaluate phase; Q1 is the output."""
+    storage gate Q, in the evaluate phase of cycle `cycles`; Q1 is the output."""
     v, T = c.vdd, TCLK
-    clk = lb._clock(v, 2, T)
-    t0 = T + T / 2 + lb.NOISE_START
+    clk = lb._clock(v, cycles, T)
+    t0 = (cycles - 1) * T + T / 2 + lb.NOISE_START
     pts = [(0, 0.0), (t0, 0.0), (t0 + lb.NOISE_RISE, amp), (t0 + lb.NOISE_RISE + lb.NOISE_FLAT, amp),
            (t0 + lb.NOISE_RISE + lb.NOISE_FLAT + lb.NOISE_FALL, 0.0)]
     t_end = t0 + lb.NOISE_WINDOW
     forced = {i: pts for i in range(WORDS)}
     meas = "\n".join([f".meas tran out_avg avg v(q1) from={t0:.6g} to={t_end:.6g}",
                       f".meas tran in_avg avg v(rs1_0) from={t0:.6g} to={t_end:.6g}",
-                      f".meas tran out_pk max v(q1) from={t0:.6g} to={2 * T:.6g}"])
-    body = _body(b, v, _sources(b, v, clk, {}, rs_force=forced, q_force=forced), "", meas, 2 * T, TSTEP)
+                      f".meas tran out_pk max v(q1) from={t0:.6g} to={t_end:.6g}"])
+    body = _body(b, v, _sources(b, v, clk, {}, rs_force=forced, q_force=forced), "", meas, t_end, TSTEP)
     return spice.Job(name, body, c, run_dir, cell=b.name, options=OPTIONS, expect=("out_avg", "in_avg", "out_pk"))
 
 

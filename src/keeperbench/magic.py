@@ -35,14 +35,19 @@ def run(script: str, run_dir: Path, name: str, cell: str, step: str, timeout: fl
 
 def draw(cell: Cell, out_dir: Path) -> Path:
     """Write OUT/NAME.tcl, run Magic, leave OUT/NAME.gds (replaced only when Magic succeeds)."""
+    return draw_tcl(cell.tcl(), cell.name, out_dir)
+
+
+def draw_tcl(tcl: str, name: str, out_dir: Path) -> Path:
+    """Run a cell's drawing Tcl (Cell.tcl()) in Magic; OUT/NAME.gds is replaced only on success.
+    The script Magic runs is OUT/NAME.draw.tcl (OUT/NAME.tcl may be make's target: the layout)."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{cell.name}.gds"
-    tmp = out_dir / f".{cell.name}.{os.getpid()}.gds.tmp"
-    script = cell.tcl() + f"gds write {tmp.name}\n"
-    run(script, out_dir, cell.name, cell.name, "draw")
+    gds = out_dir / f"{name}.gds"
+    tmp = out_dir / f".{name}.{os.getpid()}.gds.tmp"
+    run(tcl + f"gds write {tmp.name}\n", out_dir, f"{name}.draw", name, "draw")
     if not tmp.exists():
-        raise FlowError("magic wrote no GDS", cell=cell.name, step="draw",
-                        log=str(out_dir / f"{cell.name}.magic.log"))
+        raise FlowError("magic wrote no GDS", cell=name, step="draw",
+                        log=str(out_dir / f"{name}.draw.magic.log"))
     os.replace(tmp, gds)
     return gds
 

@@ -199,17 +199,19 @@ def sweep_table(res: dict) -> list[str]:
         if not sw:
             continue
         rows += [f"### Speed sweep of {n} (drawn and extracted; {sw.get('rule', '')})", "",
-                 "| point | core um2 | RS->Q tt ps | RS->Q ss ps | energy tt fJ | UNA tt V | chosen |",
+                 "| point | core um2 | RS->Q tt ps | RS->Q ss ps | energy tt fJ | noise excess at 0.3 VDD, tt mV "
+                 "(< 0: UNA above it) | chosen |",
                  "|---|---|---|---|---|---|---|"]
         for x in sorted(sw["points"], key=lambda x: x["read_delay_ss_s"]):
             pt = ", ".join(f"{k}={v}" for k, v in x["point"].items())
             rows.append("| " + " | ".join([pt, _f(x["area_core_um2"]), _f(x["read_delay_tt_s"], 1e12),
                                            _f(x["read_delay_ss_s"], 1e12), _f(x["energy_read_tt_j"], 1e15),
-                                           _f(x.get("una_tt_v")), "yes" if x["point"] == sw.get("best") else ""])
+                                           _f(x.get("una_tt_excess_v"), 1e3), "yes" if x["point"] == sw.get("best") else ""])
                         + " |")
         rows.append("")
         best = [x for x in sw["points"] if x["point"] == sw.get("best")]
-        if best and best[0].get("una_tt_v") is not None:
+        una = r.get("measure_tt", {}).get("una_avg_v")
+        if best and una is not None:
             b, ref = best[0], sw.get("ref_area_core_um2")
             faster = [x for x in sw["points"] if x["read_delay_ss_s"] < b["read_delay_ss_s"]]
             why = []
@@ -218,12 +220,12 @@ def sweep_table(res: dict) -> list[str]:
                 if ref and x["area_core_um2"] > 1.15 * ref:
                     why.append(f"{pt}: core {x['area_core_um2']:.0f} um2, over the 15 % budget "
                                f"({1.15 * ref:.0f} um2)")
-                elif x.get("una_tt_v", 1e9) < x.get("una_tt_target_v", 0):
-                    why.append(f"{pt}: UNA {x['una_tt_v']:.3f} V below the target")
+                elif x.get("una_tt_excess_v", -1) >= 0:
+                    why.append(f"{pt}: UNA below the target (noise excess {x['una_tt_excess_v'] * 1e3:.0f} mV at it)")
                 else:
                     why.append(f"{pt}: does not read, or reset Q in precharge, at both corners")
-            binds = b["una_tt_v"] < 1.2 * b["una_tt_target_v"]
-            rows += [f"- Chosen point: UNA {b['una_tt_v']:.3f} V at tt against the target "
+            binds = una < 1.2 * b["una_tt_target_v"]
+            rows += [f"- Chosen point (the drawn column): UNA {una:.3f} V at tt against the target "
                      f"{b['una_tt_target_v']:.3f} V: the noise target "
                      + ("binds." if binds else "does not bind; speed is limited by the other constraints.")
                      + (" Faster points were ruled out: " + "; ".join(why) + "." if why else

@@ -27,6 +27,7 @@ from keeperbench import drc as kdrc
 from keeperbench.cells import get
 from keeperbench.cells.rowcell import ROW_CELLS
 from keeperbench.errors import FlowError
+from keeperbench.flow import progress
 from keeperbench.static_ref import PHYSICAL, _flow_home, _run
 
 CELL = "okb_row_block"            # top module / top cell
@@ -191,8 +192,10 @@ def build(clean: bool = True, mp: int | None = None) -> dict:
     t: dict[str, float] = {}
     t0 = time.time()
     summary: dict = {"cell": CELL}
+    progress(CELL, "draw our row cells (Magic)")
     gds_dir = draw_cells()
     t["draw_s"] = time.time() - t0
+    progress(CELL, "synthesis, place and route (OpenROAD-flow-scripts; about 2-5 minutes)")
     t1 = time.time()
     res = place_and_route(gds_dir, clean)
     t["orfs_s"] = time.time() - t1
@@ -208,6 +211,7 @@ def build(clean: bool = True, mp: int | None = None) -> dict:
     summary["row_cells_used"] = sorted({m for m in got.values() if m in ROW_CELLS})
     t2 = time.time()
     gds = res / "6_final.gds"
+    progress(CELL, f"routed in {t['orfs_s']:.0f} s; DRC and LVS of the merged GDS (kit decks)")
     workers = max(1, spice.workers())
     mp = mp or max(2, workers)
     with ThreadPoolExecutor(2) as pool:
@@ -217,6 +221,8 @@ def build(clean: bool = True, mp: int | None = None) -> dict:
         summary["drc_errors"] = sum(summary["drc"].values())
         summary["lvs_match"] = f_lvs.result()
     t["drc_lvs_s"] = time.time() - t2
+    progress(CELL, f"DRC {summary['drc_errors']} errors, LVS {'match' if summary['lvs_match'] else 'MISMATCH'}; "
+                   "OpenSTA at tt and ss")
     summary["timing"] = {cn: timing(res, cn) for cn in TIMING_CORNERS}
     t["total_s"] = time.time() - t0
     summary["runtime_s"] = {k: round(v, 1) for k, v in t.items()}

@@ -61,25 +61,25 @@ def evaluate_size(mod, r, sizes, out: Path) -> dict:
     return res
 
 
-def size_keeper(mod, rule_file=None, full_table: bool = True) -> dict:
-    """Run the ladder (all of it when full_table, for the UNA-against-keeper table)."""
+def ladder_row(mod, lk: float, rule_file=None) -> dict:
+    """One step of the keeper ladder: the block drawn with keeper length lk, extracted, its UNA at
+    tt and ff and its hold at ss and ff, 125 C."""
     r = rules.load(rule_file)
     mu = mobility_ratio("tt")["mu_p_over_mu_n"]
-    table, chosen = [], None
-    base = mod.Sizes()
-    for lk in mod.KEEPER_LADDER:
-        s = replace(base, keeper_l=lk)
-        out = BUILD / mod.NAME / "sizing" / f"lk{lk:.3f}"
-        progress(mod.NAME, f"keeper L = {lk} um")
-        row = {"keeper_w_um": mod.keeper_w(s), "keeper_l_um": lk,
-               "K": (mod.keeper_k(s, lk, mu) if hasattr(mod, "keeper_k")      # variant's own K
-                     else k_ratio(mod.keeper_w(s), lk, *mod.PDN_WL, mu)),
-               **evaluate_size(mod, r, s, out)}
-        table.append(row)
-        if chosen is None and row["meets_una"] and row["holds"]:
-            chosen = row
-            if not full_table:
-                break
+    s = replace(mod.Sizes(), keeper_l=lk)
+    out = BUILD / mod.NAME / "sizing" / f"lk{lk:.3f}"
+    progress(mod.NAME, f"keeper L = {lk} um")
+    return {"keeper_w_um": mod.keeper_w(s), "keeper_l_um": lk,
+            "K": (mod.keeper_k(s, lk, mu) if hasattr(mod, "keeper_k")      # variant's own K
+                  else k_ratio(mod.keeper_w(s), lk, *mod.PDN_WL, mu)),
+            **evaluate_size(mod, r, s, out)}
+
+
+def ladder_result(mod, table: list[dict]) -> dict:
+    """The choice over the ladder's rows (weakest first): the first that reaches the UNA target and
+    holds; build/NAME/sizing.json."""
+    mu = mobility_ratio("tt")["mu_p_over_mu_n"]
+    chosen = next((row for row in table if row["meets_una"] and row["holds"]), None)
     weakest = table[0]
     res = {"cell": mod.NAME, "mu_p_over_mu_n": mu, "pdn_w_over_l": list(mod.PDN_WL),
            "ladder": table, "chosen": chosen,
@@ -87,6 +87,18 @@ def size_keeper(mod, rule_file=None, full_table: bool = True) -> dict:
            "note": ("the weakest keeper already reaches 0.3 VDD: the UNA target does not bind; the "
                     "keeper is the weakest that holds the node through an evaluate phase at ss/ff 125 C")
            if weakest["meets_una"] else "the UNA target binds: first keeper reaching 0.3 VDD"}
+    return res
+
+
+def size_keeper(mod, rule_file=None, full_table: bool = True) -> dict:
+    """Run the ladder (all of it when full_table, for the UNA-against-keeper table)."""
+    table = []
+    for lk in mod.KEEPER_LADDER:
+        row = ladder_row(mod, lk, rule_file)
+        table.append(row)
+        if not full_table and row["meets_una"] and row["holds"]:
+            break
+    res = ladder_result(mod, table)
     write_json(BUILD / mod.NAME / "sizing.json", res)
     return res
 
@@ -112,7 +124,9 @@ def _tag(p: dict) -> str:
 
 def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
     """Re-draw, re-extract and re-measure one point: read at tt and ss (delay, energy, stages),
-    the core area (without the drivers), UNA at tt (bisection)."""
+    the core area (without the drivers), and the noise margin at tt: output minus input noise at
+    0.3 VDD (negative: UNA >= the target; the constraint the choice needs is one run, where a UNA
+    search is ten; the chosen design's UNA is the study's)."""
     from keeperbench import colbench as cb
     from concurrent.futures import ThreadPoolExecutor
     rp, kw = mod.sweep_point(r, p)
@@ -122,9 +136,10 @@ def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
     b = cb.load(net, lay.name)
     with ThreadPoolExecutor(3) as ex:
         fut = {cn: ex.submit(cb.run_read, b, corner(cn), out / f"sim_{cn}") for cn in ("tt", "ss")}
-        fu = ex.submit(cb.una, b, corner("tt"), out / "una_tt") if una else None
+        fu = (ex.submit(cb.una_excess_at, b, corner("tt"), out / "una_tt", corner("tt").una_target)
+              if una else None)
         reads = {cn: f.result() for cn, f in fut.items()}
-        u = fu.result() if fu else {}
+        u = fu.result() if fu else None
     res = {"point": {k: list(v) if isinstance(v, tuple) else v for k, v in p.items()},
            "area_core_um2": round(lay.height * (lay.width - 2 * mod.driver_width(rp)), 3),
            "area_column_um2": lay.area}
@@ -135,8 +150,8 @@ def sweep_one(mod, r, p: dict, out: Path, una: bool = True) -> dict:
         res[f"q_low_{cn}_v"] = rd["q_low_in_precharge_v"]      # Q reset by the end of precharge
         res[f"idle_q_max_{cn}_v"] = rd["idle_q_max_v"]
         res[f"stages_{cn}_s"] = rd["stages_s"]
-    if u:
-        res["una_tt_v"], res["una_tt_target_v"] = u["una_avg_v"], u["una_target_v"]
+    if u is not None:
+        res["una_tt_excess_v"], res["una_tt_target_v"] = u, corner("tt").una_target
     return res
 
 
@@ -173,7 +188,7 @@ def choose(mod, res: list[dict], una: bool = True) -> dict:
     ok = [x for x in res
           if all(x[f"q_high_{cn}_v"] > 0.9 * corner(cn).vdd and x.get(f"q_low_{cn}_v", 0) < 0.1 * corner(cn).vdd
                  and x.get(f"idle_q_max_{cn}_v", 0) < 0.1 * corner(cn).vdd for cn in ("tt", "ss"))
-          and (not una or x["una_tt_v"] >= x["una_tt_target_v"])
+          and (not una or x["una_tt_excess_v"] < 0)
           and (ref is None or x["area_core_um2"] <= 1.15 * ref)]
     best = min(ok, key=lambda x: x["read_delay_ss_s"]) if ok else None
     return {"cell": mod.NAME, "points": res, "base": mod.SWEEP_BASE and dict(

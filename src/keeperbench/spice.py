@@ -128,10 +128,25 @@ def workers() -> int:
     return int(os.environ.get("KEEPERBENCH_JOBS") or max(1, len(os.sched_getaffinity(0))))
 
 
-def run_many(jobs: list[Job], procs: int | None = None) -> list[dict]:
-    """Run decks as parallel ngspice processes; results in the order of jobs."""
+def run_many(jobs: list[Job], procs: int | None = None, label: str = "") -> list[dict]:
+    """Run decks as parallel ngspice processes; results in the order of jobs. A long batch prints
+    its progress (decks done of all, elapsed) about every tenth."""
+    import sys
+    import threading
+    import time
+    n, done, t0, lock = len(jobs), [0], time.time(), threading.Lock()
+    step = max(1, n // 10)
+
+    def one(j: Job) -> dict:
+        r = run(j)
+        with lock:
+            done[0] += 1
+            if n >= 20 and (done[0] % step == 0 or done[0] == n):
+                print(f"[{time.strftime('%H:%M:%S')}] {label or (j.cell or 'ngspice')}: {done[0]}/{n} decks, "
+                      f"{time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+        return r
     with ThreadPoolExecutor(max_workers=procs or workers()) as pool:
-        return list(pool.map(run, jobs))
+        return list(pool.map(one, jobs))
 
 
 def mos_to_subckt(netlist: str) -> str:

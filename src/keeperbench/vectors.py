@@ -39,6 +39,24 @@ def default_vectors(words: int = 16, n: int = 14, seed: int = 7) -> list[Cycle]:
     return cyc
 
 
+def checkerboard_vectors(words: int = 16) -> tuple[list[int], list[Cycle]]:
+    """Every word read through each port with both data values while both its neighbours hold the
+    opposite value, and every word written once, in 2 x words + 1 cycles: from a checkerboard
+    (even words 1, odd 0, the initial state) each cycle reads one word through both ports; then
+    cycle k inverts word k and reads word k - 1 through both ports (its neighbours inverted by
+    then too). Any two words' selects swapped read a wrong value somewhere: words of opposite
+    parity differ in the first half; in the second, word a is read while every word above a + 1
+    still holds its first value. Returns the initial storage and the cycles."""
+    init = [1 - (i % 2) for i in range(words)]
+    cyc = [Cycle(rs0=w, rs1=w) for w in range(words)]
+    for k in range(words + 1):
+        c = Cycle(write=k, din=1 - init[k]) if k < words else Cycle()
+        if k >= 1:
+            c.rs0 = c.rs1 = k - 1
+        cyc.append(c)
+    return init, cyc
+
+
 def _stim(cycles: list[Cycle], v: float, words: int):
     """Per-signal PWL points."""
     sig: dict[str, list[tuple[float, float]]] = {"clk": lb._clock(v, len(cycles))}
@@ -60,7 +78,8 @@ def _stim(cycles: list[Cycle], v: float, words: int):
     return sig
 
 
-def spice_outputs(b: lb.Block, c: Corner, run_dir: Path, cycles: list[Cycle], words: int = 16) -> list[dict]:
+def spice_outputs(b: lb.Block, c: Corner, run_dir: Path, cycles: list[Cycle], words: int = 16,
+                  init: list[int] | None = None) -> list[dict]:
     v = c.vdd
     sig = _stim(cycles, v, words)
     lines = [f"Vclk clk 0 {lb._pwl(sig['clk'])}", f"Vdin din 0 {lb._pwl(sig['din'])}"]
@@ -73,7 +92,8 @@ def spice_outputs(b: lb.Block, c: Corner, run_dir: Path, cycles: list[Cycle], wo
     for k in range(len(cycles)):
         for p in (0, 1):
             meas.append(f".meas tran o{p}_{k} find v(out{p}) at={k * T + STROBE:.6g}")
-    ic = ".ic " + " ".join(f"v(q_{i})=0" for i in range(words))
+    init = init or [0] * words
+    ic = ".ic " + " ".join(f"v(q_{i})={v * init[i]:.6g}" for i in range(words))
     body = spice.bench("lbl_cycle", netlist=b.text, inst=b.inst(lb._conn(b)), sources="\n".join(lines),
                        ic=ic, meas="\n".join(meas), tstop=f"{len(cycles) * T:.6g}", tstep=lb.TSTEP_NOISE,
                        cload=lb.CLOAD)
@@ -85,7 +105,7 @@ def spice_outputs(b: lb.Block, c: Corner, run_dir: Path, cycles: list[Cycle], wo
 
 
 def verilog_outputs(model: Path, name: str, run_dir: Path, cycles: list[Cycle], words: int = 16,
-                    extra_inputs=()) -> list[dict]:
+                    extra_inputs=(), init: list[int] | None = None) -> list[dict]:
     """Drive the model with the same edges (ns timescale) and strobe at the same times."""
     run_dir.mkdir(parents=True, exist_ok=True)
     sig = _stim(cycles, 1.0, words)
@@ -104,7 +124,8 @@ def verilog_outputs(model: Path, name: str, run_dir: Path, cycles: list[Cycle], 
     tb += [f"  reg {r} = 0;" for r in regs] + [f"  reg {x} = 1;" for x in extra_inputs]
     tb += ["  wire OUT0, OUT1;", "  wire VDD = 1'b1, VSS = 1'b0;"]
     conns = ", ".join(f".{p}({p})" for p in ["CLK", "OUT0", "OUT1", "DIN"] + regs[2:] + list(extra_inputs) + ["VDD", "VSS"])
-    tb += [f"  {name} dut({conns});"] + timed_initial(f"dut.q = {words}'b0;", ev)
+    bits = "".join(str(x) for x in reversed(init or [0] * words))      # MSB first
+    tb += [f"  {name} dut({conns});"] + timed_initial(f"dut.q = {words}'b{bits};", ev)
     out = []
     for ln in run_icarus(tb, model, name, run_dir).splitlines():
         f = ln.split()

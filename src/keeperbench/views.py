@@ -355,8 +355,13 @@ def write_verilog(name: str, ports: list[tuple[str, str]], body: str | list[str]
 
 
 def load_measure(name: str, corner: str = "tt", build: Path | None = None) -> dict:
-    p = (build or BUILD) / name / f"measure_{corner}.json"
-    return json.loads(p.read_text()) if p.exists() else {}
+    """The measurement the model's delays come from: the read bench (read_CN.json, made by the
+    flow for blocks and columns) or else the cell's own benches (measure_CN.json)."""
+    d = (build or BUILD) / name
+    for p in (d / f"read_{corner}.json", d / f"measure_{corner}.json"):
+        if p.exists():
+            return json.loads(p.read_text())
+    return {}
 
 
 def _ns(seconds: float) -> float:

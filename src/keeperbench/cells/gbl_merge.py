@@ -32,6 +32,7 @@ from keeperbench.tech import rule
 
 NAME = "gbl_merge"
 CDL = "gbl_merge.cdl"
+BENCH_CELLS = ("gbl_merge4",)    # extracted netlists its benches read (make builds them first)
 FAN_IN = 8
 USED = 4                 # inputs a 64-word column uses (4 local blocks of 16)
 COMPANIONS = {"gbl_merge4": {"layout": "create_four", "cdl": "gbl_merge4.cdl"},

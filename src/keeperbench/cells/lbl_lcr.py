@@ -48,6 +48,7 @@ from keeperbench.tech import rule
 
 NAME = "lbl_lcr"
 CDL = "lbl_lcr.cdl"
+BENCH_CELLS = ("replica_bias",)    # extracted netlists its benches read (make builds them first)
 HEAD = "lbl_lcr_head"
 COMPANIONS = {HEAD: {"layout": "create_head", "cdl": None}}
 MIRROR = "replica_bias"

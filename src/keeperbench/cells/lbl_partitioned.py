@@ -54,6 +54,7 @@ from keeperbench.tech import rule
 
 NAME = "lbl_partitioned"
 CDL = "lbl_partitioned.cdl"
+BENCH_CELLS = ("replica_bias", "lbl_footless")    # extracted netlists its benches read (make builds them first)
 HEAD = "lbl_partitioned_head"
 COMPANIONS = {HEAD: {"layout": "create_head", "cdl": None}}
 PROBES = ["DYN0", "DYN1", "N1_1", "VDDL1"]     # internal nets the benches read (labels drawn)

@@ -554,6 +554,83 @@ def write_liberty(corner: str, out, pex: dict, run_dir=None, procs=None, points=
     return ch.write_lib(res, corner, out, name=lib_name(corner), cell_attrs=attrs)
 
 
+# Re-simulated points of every table (four corners and the middle of the 7 x 7 grid), and the
+# tolerance of each kind: the same decks at the same points reproduce the tables to the digits the
+# Liberty file prints, so the bounds are numerical noise, not slack.
+CHECK_GRIDS = (((0, 6), (0, 6)), ((3,), (3,)))
+CHECK_TOL = {"timing": 0.005, "power": 0.01, "leakage": 0.005, "capacitance": 0.005}
+
+
+def resimulate(pex: dict, corner: str, run_dir) -> list:
+    """A fresh characterisation of every row cell at CHECK_GRIDS' points: one Liberty file per grid
+    (run_dir/gridN.lib)."""
+    from pathlib import Path
+
+    from keeperbench import characterise as ch
+    from keeperbench.cells import get
+    run_dir = Path(run_dir)
+    names = sorted(pex)
+    attrs = {n: {"area": get(n).create_layout().area, "footprint": get(n).FOOTPRINT} for n in names}
+    out = []
+    for g, (si, li) in enumerate(CHECK_GRIDS):
+        res = ch.characterise([spec(n, pex[n]) for n in names], corner, run_dir=run_dir / f"grid{g}",
+                              slew_idx=list(si), load_idx=list(li))
+        out.append(ch.write_lib(res, corner, run_dir / f"grid{g}.lib", name=lib_name(corner), cell_attrs=attrs))
+    return out
+
+
+def check_lib(lib, fresh: list, names=ROW_CELLS) -> list[str]:
+    """Every table of every cell of a row-cell Liberty file against the re-simulated points
+    (resimulate()): delay, transition and internal power of every arc at each point, each input
+    pin's capacitance inside the pin's capacitance range, every leakage state, and each table's
+    indices on the file's own template grid. The problems found (none when the file says what
+    the cells do); independent of the byte compare, so a file whose generator and content are
+    wrong together is caught."""
+    from keeperbench import characterise as ch
+    bad = []
+    for n in names:
+        have = ch.lib_tables(lib, n)
+        for f in fresh:
+            new = ch.lib_tables(f, n)
+            for key, val in new.items():
+                if key == "functions":
+                    continue
+                if key not in have and not (key[0] == "cap" and key[2].endswith(("_lo", "_hi"))):
+                    bad.append(f"{n}: no {key} in the file")
+                    continue
+                if key[0] == "leak":
+                    if abs(val - have[key]) > CHECK_TOL["leakage"] * abs(val):
+                        bad.append(f"{n} leakage {key[1] or 'default'}: {have[key]:.4g}, re-simulated {val:.4g}")
+                    continue
+                if key[0] == "cap":
+                    kind = key[2]
+                    if kind.endswith(("_lo", "_hi")):
+                        continue
+                    lo, hi = have[("cap", key[1], f"{kind}_range_lo")], have[("cap", key[1], f"{kind}_range_hi")]
+                    tol = CHECK_TOL["capacitance"]
+                    if not lo * (1 - tol) <= val <= hi * (1 + tol):
+                        bad.append(f"{n} {key[1]} {kind}: re-simulated {val:.4g} pF outside the range {lo:.4g}-{hi:.4g}")
+                    continue
+                i1n, i2n, rows_n = val
+                i1, i2, rows = have[key]
+                if len(i1) != 7 or len(i2) != 7:
+                    bad.append(f"{n} {key}: a {len(i1)} x {len(i2)} table, the template is 7 x 7")
+                    continue
+                kind = "power" if key[2] in ch.POWER_KINDS else "timing"
+                for a, x in enumerate(i1n):
+                    for b, y in enumerate(i2n):
+                        ia = next((k for k, v in enumerate(i1) if abs(v - x) <= 1e-9 * max(1.0, abs(x))), None)
+                        ib = next((k for k, v in enumerate(i2) if abs(v - y) <= 1e-9 * max(1.0, abs(y))), None)
+                        if ia is None or ib is None:
+                            bad.append(f"{n} {key}: index ({x}, {y}) is not on the file's grid")
+                            continue
+                        w, s = rows[ia][ib], rows_n[a][b]
+                        floor = 1e-5 if kind == "power" else 0.0      # pJ: the smallest internal powers
+                        if abs(w - s) > CHECK_TOL[kind] * abs(s) + floor:
+                            bad.append(f"{n} {key[0]}->{key[1]} {key[2]} at ({x}, {y}): {w:.6g}, re-simulated {s:.6g}")
+    return bad
+
+
 def check_arc(lib, name: str, pex, corner: str, run_dir=None) -> float:
     """Re-simulate one arc of a row cell (A -> output, cell_rise) on its extracted netlist:
     the worst |lib/sim - 1| over three table points (characterise.check_arc)."""

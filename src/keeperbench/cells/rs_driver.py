@@ -36,6 +36,7 @@ from keeperbench.tech import rule
 
 NAME = "rs_driver"
 CDL = "rs_driver.cdl"
+BENCH_CELLS = ("bitcell",)    # extracted netlists its benches read (make builds them first)
 COMPANIONS = {"rs_driver_stack": {"layout": "create_stack", "cdl": None},
               "rs_driver_row": {"layout": "create_row", "cdl": None}}
 PORTS = ["CLK", "SEL", "RS", "VDD", "VSS"]

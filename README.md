@@ -16,14 +16,72 @@ Both create `.venv/` and install what the project imports (pytest, pytest-xdist,
 from PyPI. The tools are used where they lie: magic, netgen, klayout, ngspice, yosys, openroad,
 sta, OpenROAD-flow-scripts (`$FLOW_HOME`) and the kit under `$PDK_ROOT/ihp-sg13g2` (default
 `/opt/pdk`). The kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE` (default
-`/opt/eda/bin/python3`, the Python that has the `klayout` module).
+`/opt/eda/bin/python3`, the Python that has the `klayout` module). Both use every core
+(`make study JOBS=4` to use fewer).
 
 Figures the project aims at and does not yet meet are listed in one file, `reports/unmet.toml`
 (what, target, measured, the test that measures it). Every test run prints the list before
 pytest's summary line; a listed figure's test is reported xfail and fails the run once the figure
 is met (remove the row then); any other skip or xfail fails the run.
 
+## What a landing must pass (beyond DRC, LVS and the reads)
+
+- **Recorded figures** (`reports/figures.toml`, `keeperbench.record`): every figure the study reports
+  per local block and column at tt and ss (read delay, energy per read and per idle cycle, leakage in
+  both holds at 25 and 125 C, UNA, area) is recorded; the suite re-measures each (flow targets
+  `build/CELL/figures_CN.json`) and compares it within the tolerance of its kind, set at numerical
+  noise (delay and energy 0.2 %, leakage 0.5 %, UNA 4 mV against the search's 2 mV resolution, area
+  1e-3 um2). UNA is re-measured without a search: the noise bench at the record less and plus
+  4 mV must attenuate and amplify. `keeperbench record --write` rewrites the record after `make
+  study`; a design change rewrites it in the same commit.
+- **Views checked for meaning**: every committed LEF's pins are its hand CDL's ports, with the
+  direction the CDL's `*.PININFO` line gives (written by hand, by function), USE POWER/GROUND on the
+  nets the CDL ties the PMOS/NMOS bulks to and USE CLOCK on the clock pins (tests/test_23). Every
+  table of the row cells' Liberty is re-simulated at its grid's corners and middle (delay,
+  transition, internal power of every arc and edge), each pin's capacitance against its range and
+  every leakage state (`rowcell.check_lib`, flow target `build/liberty/check_CN.json`), beside the
+  byte compare with the regenerated file.
+- **Vectors over every word and port**: the local blocks are read with checkerboard vectors
+  (`vectors.checkerboard_vectors`): every word through both ports with both values while its
+  neighbours hold the opposite, every word written; any two selects swapped read a wrong word.
+- **Damaged copies** of each kind are caught: a spacing cut, a contact removed, a keeper or diode
+  tie cut, two inputs swapped, a LEF pin moved, a LEF pin's USE or DIRECTION changed, a Liberty
+  delay halved, a leakage doubled, a power table halved, an index off the template, a capacitance
+  range moved, two word selects swapped.
+- **A release gate**: `make release` writes build/release/oxide-keeper-bench-VERSION.tar.gz (the
+  views: cdl/, lef/, liberty/, verilog/, and reports/) and refuses, with one line naming the rows,
+  while `reports/unmet.toml` lists a figure not yet met.
+
+## The flow as make rules
+
+Every step of every cell is a file under `build/` made by `mk/flow.mk`: `build/CELL/CELL.tcl`
+(the generator's Magic Tcl, rewritten only when its text changes), `CELL.gds` (Magic),
+`drc.json` and `lvs.json` (the kit's decks), `CELL.pex.spice` (Magic extraction), one JSON per
+bench and corner (`read_tt.json`, `unacheck_ff.json`, `leak_ss.json`, `study_tt.json`, ...), the
+keeper ladder's and the speed sweep's points, `views.json` (LEF and Verilog regenerated and
+compared), the row cells' Liberty (`build/liberty/okb_cells_CN.lib`) and the study's records
+(`build/study/UNIT.json`). Their prerequisites (the generator and every module it imports, the
+rule file, the CDL and what it includes, the bench templates, the cells whose netlists a bench
+reads) are generated into `build/deps.mk` by `keeperbench deps`; `keeperbench.steps` documents
+every target. So `make -j N` runs each step once, reuses what is current, and runs independent
+steps side by side; each step prints `[done/total] target (seconds)`.
+
+```sh
+make checks                                  # every target the tests assert on (make test runs it first)
+make -f mk/flow.mk build/lbl_footless/read_ss.json   # one step and what it needs (KB= names the Python)
+make bench                                   # the flow's cost as ratios (see keeperbench.bench)
+```
+
+`make test` first makes every check target (`make -k checks`), then runs pytest: the tests read
+those targets (tests/conftest.py `cell_target`, which calls make for a missing or stale one) and
+run the damaged copies, which stay tests of their own.
+
 ## Command line
+
+After `make install` (which `make study` and `make test` run) the command is
+`.venv/bin/keeperbench`; `source .venv/bin/activate` puts it on the PATH, as the lines below
+assume. `KEEPERBENCH_JOBS` caps the parallel ngspice processes of one command (default: the
+cores the process may use, so `taskset` works).
 
 ```sh
 keeperbench list                      # every cell and variant
@@ -35,16 +93,16 @@ keeperbench measure CELL --corner tt  # the cell's benches on the extracted netl
 keeperbench measure CELL --schematic  # the same benches on the hand CDL, for comparison
 ```
 
-(`python -m keeperbench ...` inside the venv, or `PYTHONPATH=src python3 -m keeperbench ...`.)
-
 ```sh
 keeperbench size CELL                 # keeper sizing of a local bit line on extracted layout, or
                                       # the speed sweep of a column (re-draw, re-extract, re-measure
                                       # every point; build/CELL/sweep.json)
-keeperbench views CELL... [--commit]  # LEF and Verilog (delays from the tt measurement)
+keeperbench views CELL... [--commit]  # LEF and Verilog (delays from the tt read)
 keeperbench pincheck CELL...          # LEF pins against the drawn GDS shapes
 keeperbench xor CELL...               # KLayout XOR of Activ/GatPoly/Metal1 against every kit cell
-keeperbench study [--only ...]        # the whole study; keeperbench report rewrites the report
+keeperbench study [--only UNIT...] [--jobs N]   # make's study targets, then the report
+keeperbench report                    # rewrite reports/study.md from build/study/*.json
+keeperbench step TARGET...            # make one flow target (mk/flow.mk's recipe); deps prints build/deps.mk
 python -m keeperbench.static_ref build|measure --corner tt    # the static reference column
 python -m keeperbench.row_block build                         # every row cell routed with kit cells, DRC, LVS, STA tt/ss
 python -m keeperbench.characterise compare --corner tt        # characteriser against kit Liberty (tt, ss, ff)
