@@ -43,6 +43,8 @@ def test_read(reads, cn):
     assert r["q_high_in_evaluate_v"] > 0.9 * v          # the read completes inside evaluate
     assert r["q_low_in_precharge_v"] < 0.1 * v
     assert r["idle_q_max_v"] < 0.1 * v                  # an idle cycle keeps Q1 low
+    assert r["port0_q_low_in_precharge_v"] < 0.1 * v    # port 0 (another block) reads too
+    assert r["port0_q_high_in_evaluate_v"] > 0.9 * v and 0 < r["port0_read_delay_s"] < cb.TCLK / 2
     assert 0 < r["clk_to_q_s"] < cb.TCLK / 2
     assert r["energy_read_j"] > r["energy_idle_j"] > 0
 

@@ -17,6 +17,7 @@ from keeperbench.corners import Corner
 
 WORDS = 64
 READ_WORD = 63
+PORT0_WORD = 0          # the port-0 read of the read bench: another block (B0), storing 0
 # The column's clock: the whole read (clock buffer, read-select driver, local block, global bit
 # line, merge) must complete inside the evaluate half at ss; 3 ns (the blocks' period) does not
 # even at tt (CLK -> Q1 is 1.5 ns). One period for every column and the static reference.
@@ -48,11 +49,12 @@ def _inputs() -> list[str]:
 
 
 def _sources(b: lb.Block, v: float, clk, sel1: dict, rs_force: dict | None = None,
-             q_force: dict | None = None) -> str:
+             q_force: dict | None = None, sel0: dict | None = None) -> str:
     out = [f"Vclkin clkin 0 {lb._pwl(clk)}", "Vdin din 0 0"]
+    sel0 = sel0 or {}
     for i in range(WORDS):
         out.append(f"Vsel1_{i} sel1_{i} 0 {lb._pwl(sel1[i]) if i in sel1 else 0}")
-        out.append(f"Vsel0_{i} sel0_{i} 0 0")
+        out.append(f"Vsel0_{i} sel0_{i} 0 {lb._pwl(sel0[i]) if i in sel0 else 0}")
         out.append(f"Vwwl_{i} wwl_{i} 0 0")
         if rs_force and i in rs_force:
             out.append(f"Vrsf_{i} rs1_{i} 0 {lb._pwl(rs_force[i])}")
@@ -69,12 +71,16 @@ def _body(b: lb.Block, v: float, sources: str, ic: str, meas: str, tstop: float,
 
 
 def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
-    """Two identical reads of word w (the second is measured: steady state), then an idle cycle."""
+    """Two identical reads of word w through port 1 (the second is measured: steady state), an idle
+    cycle, then a read of word PORT0_WORD (another block, storing 0) through port 0, which reads
+    the complement: Q0 rises."""
     v, T = c.vdd, TCLK
     w = READ_WORD
-    clk = lb._clock(v, 3, T)
+    clk = lb._clock(v, 4, T)
     sel = {w: [(0, 0.0), (0.2e-9, 0.0), (0.2e-9 + lb.TR, v), (2 * T + 0.2e-9, v), (2 * T + 0.2e-9 + lb.TR, 0.0)]}
-    t1, t2, t3 = T, 2 * T, 3 * T
+    w0 = PORT0_WORD
+    sel0 = {w0: [(0, 0.0), (3 * T + 0.2e-9, 0.0), (3 * T + 0.2e-9 + lb.TR, v)]}
+    t1, t2, t3, t4 = T, 2 * T, 3 * T, 4 * T
     meas = "\n".join([
         f".meas tran t_read trig v(rs1_{w}) val={v / 2:.6g} rise=2 targ v(q1) val={v / 2:.6g} rise=2",
         f".meas tran t_read1 trig v(rs1_{w}) val={v / 2:.6g} rise=1 targ v(q1) val={v / 2:.6g} rise=1",
@@ -84,9 +90,12 @@ def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
         f".meas tran q_low_pre find v(q1) at={t1 + T / 2 - 10e-12:.6g}",
         f".meas tran q_high_eval find v(q1) at={t2 - 10e-12:.6g}",
         f".meas tran q_max_idle max v(q1) from={t2 + T / 2:.6g} to={t3:.6g}",
+        f".meas tran t_read0 trig v(rs0_{w0}) val={v / 2:.6g} rise=1 targ v(q0) val={v / 2:.6g} rise=1",
+        f".meas tran q0_low_pre find v(q0) at={t3 + T / 2 - 10e-12:.6g}",
+        f".meas tran q0_high_eval find v(q0) at={t4 - 10e-12:.6g}",
     ]) + _energy(t1, t2, "read") + _energy(t2, t3, "idle")
     ic = ".ic " + " ".join(f"v(q_{i})={v if i == w else 0}" for i in range(WORDS))
-    body = _body(b, v, _sources(b, v, clk, sel), ic, meas, t3, TSTEP)
+    body = _body(b, v, _sources(b, v, clk, sel, sel0=sel0), ic, meas, t4, TSTEP)
     r = spice.run(spice.Job("col_read", body, c, run_dir, cell=b.name, options=OPTIONS,
                             expect=("t_read", "q_high_eval", "e_sup_read", "q_in_read", "e_sup_idle")))
     return {"read_delay_s": r["t_read"], "read_delay_first_cycle_s": r.get("t_read1"),
@@ -95,6 +104,8 @@ def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
             "idle_q_max_v": r["q_max_idle"],
             "energy_read_j": r["e_sup_read"] + v * r["q_in_read"], "energy_read_supply_j": r["e_sup_read"],
             "energy_idle_j": r["e_sup_idle"] + v * r["q_in_idle"], "tclk_s": T, "read_word": w,
+            "port0_word": w0, "port0_read_delay_s": r.get("t_read0"),
+            "port0_q_low_in_precharge_v": r.get("q0_low_pre"), "port0_q_high_in_evaluate_v": r.get("q0_high_eval"),
             "stages_s": {k[2:]: r[k] for k in r if k.startswith("s_")}}
 
 
@@ -220,19 +231,21 @@ def una(b: lb.Block, c: Corner, run_dir: Path, points: int | None = None) -> dic
 
 def verilog_check(model: Path, name: str, read: dict, v: float, run_dir: Path) -> list[str]:
     """The read bench's vectors through the column's Verilog model (Icarus): word READ_WORD
-    stores 1 and SEL1 of it is high for two cycles, then an idle cycle. Q1 is strobed where
-    run_read strobes it (end of precharge, end of evaluate, over the idle cycle); a SPICE level
-    above 0.9 VDD reads 1, below 0.1 VDD 0, between reads X and is a mismatch."""
+    stores 1 and SEL1 of it is high for two cycles, then an idle cycle, then SEL0 of PORT0_WORD
+    (storing 0; port 0 reads the complement). Q1 and Q0 are strobed where run_read strobes them;
+    a SPICE level above 0.9 VDD reads 1, below 0.1 VDD 0, between reads X and is a mismatch."""
     from keeperbench import vectors as vc
-    T, w = TCLK, READ_WORD
+    T, w, w0 = TCLK, READ_WORD, PORT0_WORD
     lvl = lambda x: 1 if x > 0.9 * v else 0 if x < 0.1 * v else "x"   # noqa: E731
-    want = [("precharge", T + T / 2 - 10e-12, lvl(read["q_low_in_precharge_v"])),
-            ("evaluate", 2 * T - 10e-12, lvl(read["q_high_in_evaluate_v"])),
-            ("idle", 3 * T - 10e-12, lvl(read["idle_q_max_v"]))]
-    ev = [(0.2e-9, f"SEL1_{w} = 1;"), (2 * T + 0.2e-9, f"SEL1_{w} = 0;")]
-    for c in range(3):
+    want = [("precharge", "Q1", T + T / 2 - 10e-12, lvl(read["q_low_in_precharge_v"])),
+            ("evaluate", "Q1", 2 * T - 10e-12, lvl(read["q_high_in_evaluate_v"])),
+            ("idle", "Q1", 3 * T - 10e-12, lvl(read["idle_q_max_v"])),
+            ("port0_precharge", "Q0", 3 * T + T / 2 - 10e-12, lvl(read["port0_q_low_in_precharge_v"])),
+            ("port0_evaluate", "Q0", 4 * T - 10e-12, lvl(read["port0_q_high_in_evaluate_v"]))]
+    ev = [(0.2e-9, f"SEL1_{w} = 1;"), (2 * T + 0.2e-9, f"SEL1_{w} = 0;"), (3 * T + 0.2e-9, f"SEL0_{w0} = 1;")]
+    for c in range(4):
         ev += [(c * T + T / 2, "CLKIN = 1;"), ((c + 1) * T, "CLKIN = 0;")]
-    ev += [(t, f'$display("S {tag} %b", Q1);') for tag, t, _ in want]
+    ev += [(t, f'$display("S {tag} %b", {q});') for tag, q, t, _ in want]
     regs = ["CLKIN", "DIN"] + [f"SEL{p}_{i}" for p in (0, 1) for i in range(WORDS)]
     tb = ["`timescale 1ns/1ps", "module tb;"] + [f"  reg {r} = 0;" for r in regs]
     tb += ["  wire Q0, Q1;", "  wire VDD = 1'b1, VSS = 1'b0;",
@@ -241,7 +254,7 @@ def verilog_check(model: Path, name: str, read: dict, v: float, run_dir: Path) -
     stdout = vc.run_icarus(tb, model, name, run_dir)
     got = {f[1]: f[2] for f in (ln.split() for ln in stdout.splitlines()) if len(f) == 3 and f[0] == "S"}
     bad = []
-    for tag, _, s in want:
+    for tag, _, _, s in want:
         g = got.get(tag)
         if s == "x" or g != str(s):
             bad.append(f"{tag}: spice {s}, verilog {g}")

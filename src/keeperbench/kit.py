@@ -94,6 +94,10 @@ def tool(name: str) -> str:
 def env() -> dict[str, str]:
     """Environment for tool subprocesses: PDK set as the kit's own scripts expect."""
     e = dict(os.environ)
+    # a step run by make (mk/flow.mk) must not hand make's flags, jobserver and command-line
+    # variables to the tools: OpenROAD-flow-scripts' own make then misreads its rules
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKE_TERMOUT", "MAKE_TERMERR"):
+        e.pop(k, None)
     e["PDK_ROOT"] = str(pdk_root())
     e["PDK"] = KIT_NAME
     e.setdefault("TMPDIR", "/tmp")
