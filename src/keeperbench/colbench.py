@@ -95,7 +95,8 @@ def run_read(b: lb.Block, c: Corner, run_dir: Path) -> dict:
         f".meas tran q0_high_eval find v(q0) at={t4 - 10e-12:.6g}",
     ]) + _energy(t1, t2, "read") + _energy(t2, t3, "idle")
     ic = ".ic " + " ".join(f"v(q_{i})={v if i == w else 0}" for i in range(WORDS))
-    body = _body(b, v, _sources(b, v, clk, sel, sel0=sel0), ic, meas, t4, TSTEP)
+    # stop just short of cycle 4's end: the clock's edge there lands on the last time point
+    body = _body(b, v, _sources(b, v, clk, sel, sel0=sel0), ic, meas, t4 - 5e-12, TSTEP)
     r = spice.run(spice.Job("col_read", body, c, run_dir, cell=b.name, options=OPTIONS,
                             expect=("t_read", "q_high_eval", "e_sup_read", "q_in_read", "e_sup_idle")))
     return {"read_delay_s": r["t_read"], "read_delay_first_cycle_s": r.get("t_read1"),

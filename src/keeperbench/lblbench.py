@@ -254,13 +254,17 @@ def run_leak(b: Block, c: Corner, run_dir: Path) -> dict:
     return out
 
 
-def _noise_job(b: Block, c: Corner, run_dir: Path, kind: str, amp: float, name: str) -> spice.Job:
+NOISE_CYCLES = 1     # the noise lands in the evaluate phase of this cycle (1: the first, after the DC
+                     # precharged state); against cycle 2 the UNA agrees within its 2 mV resolution
+                     # (README, "The study") at about half the time
+
+
+def _noise_job(b: Block, c: Corner, run_dir: Path, kind: str, amp: float, name: str,
+               cycles: int = NOISE_CYCLES) -> spice.Job:
     v = c.vdd
-    ncyc = 2
-    clk = _clock(v, ncyc) if kind != "dc" else [(0, 0.0), (TCLK / 2, 0.0), (TCLK / 2 + TR, v),
-                                                 (TCLK, v), (TCLK + TR, 0.0), (1.5 * TCLK, 0.0),
-                                                 (1.5 * TCLK + TR, v)]
-    t0 = TCLK + TCLK / 2 + NOISE_START            # second evaluate phase
+    ev = (cycles - 1) * TCLK + TCLK / 2             # start of the noise's evaluate phase
+    clk = _clock(v, cycles) if kind != "dc" else (_clock(v, cycles - 1) + [(ev, 0.0), (ev + TR, v)])
+    t0 = ev + NOISE_START
     if kind == "dc":
         pts = [(0, 0.0), (t0, 0.0), (t0 + TR, amp)]
         t_end = t0 + DC_EVAL

@@ -140,10 +140,18 @@ their Verilog model times CLKIN -> Q from the tt read of the extracted column.
 `make study` sizes every keeper on extracted layout, measures every block and column at tt and
 ss (read delay RS -> output in steady state, energy per read and per idle cycle counting every
 source, leakage in both hold states at 25 C and 125 C, UNA average/peak/DC, area), the same
-benches on the hand CDL, the static reference, and writes `reports/study.md` (generated, tables
-first). Clock: 3 ns for the local blocks, 6 ns for the columns and the static reference (the
-whole column read, from the clock buffer through the driver and merge, must fit the evaluate
-half at ss). It takes a few hours on 8 cores; results are JSON under `build/study/`.
+benches on the hand CDL, the speed sweep of every column, the static reference, and writes
+`reports/study.md` (generated, tables first). Clock: 3 ns for the local blocks, 6 ns for the
+columns and the static reference (the whole column read, from the clock buffer through the
+driver and merge, must fit the evaluate half at ss). Every unit is a set of make targets
+(`build/study/UNIT.json` collects them), so the keeper ladder's steps, the sweep's points and the
+corners run side by side on all cores, and a second `make study` with nothing changed only
+rewrites the report. UNA is found by bisection of the noise amplitude (2 mV); a column's noise
+bench starts from the precharged state and stops at the end of its averaging window (against the
+second evaluate phase run to its end: the same excess within 0.3 mV at 0.3, 0.6 and 0.8 VDD at tt
+and ff on column_footless, 3.4 mV at 0.6 VDD at tt where the output is switching, half the CPU).
+A sweep point checks the noise margin with one run at 0.3 VDD (the choice needs only that), the
+chosen column's UNA is the study's search.
 
 ### Sized for speed at the users' noise margin
 
