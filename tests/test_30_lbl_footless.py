@@ -122,18 +122,20 @@ def test_recorded_figures(cn):
 
 def test_damaged_select_swap_is_caught_by_the_vectors(blk, build_root):
     """Two read selects of port 1 swapped between words holding the same value at the start (4 and
-    6, both 1 in the checkerboard): the extracted block with its subcircuit's RS1_4 and RS1_6 pins
-    exchanged reads a wrong word in the checkerboard vectors at tt."""
+    6, both 1 in the checkerboard): the extracted block with the nets of its RS1_4 and RS1_6 pins
+    exchanged inside the subcircuit (the pins keep their names) reads a wrong word in the
+    checkerboard vectors at tt."""
     import re
 
     from keeperbench import vectors as vc
     net = cell_target(CELL, f"{CELL}.pex.spice")
     text = net.read_text()
     head = re.search(rf"^\.subckt {CELL} .*?(?=^[^+])", text, re.M | re.S | re.I)
-    swapped = re.sub(r"\bRS1_(4|6)\b", lambda m: "RS1_" + ("6" if m.group(1) == "4" else "4"), head.group())
+    body = re.sub(r"\bRS1_(4|6)\b", lambda m: "RS1_" + ("6" if m.group(1) == "4" else "4"), text[head.end():])
+    assert body != text[head.end():]
     bad = build_root / "swap" / f"{CELL}.pex.spice"
     bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(text[:head.start()] + swapped + text[head.end():])
+    bad.write_text(text[:head.end()] + body)
     init, cyc = vc.checkerboard_vectors()
     v_out = vc.verilog_outputs(ROOT / "verilog" / f"{CELL}.v", CELL, build_root / "swap" / "vec_v", cyc, init=init)
     s_out = vc.spice_outputs(lb.load(bad, CELL), corner("tt"), build_root / "swap" / "vec_tt", cyc, init=init)

@@ -94,11 +94,11 @@ TMAX_LOAD = 3.0
 # Each job gets its own folder: spice.run rewrites .spiceinit in the job's folder, so jobs
 # sharing a folder race on that file (an empty .spiceinit loses the model path).
 SETTLE_C = 10e-15
-# Time constants of the (generous) SETTLE_R allowed after each edge. 4 against 10: every table of
-# sg13g2_inv_1 and buf_4 against the kit's tt Liberty moves <= 0.03 % in its mean and worst
-# difference (internal power's worst 40.80 -> 40.81 %) for a third less CPU; every deck still
-# checks that the output settled (SETTLED_TOL).
-SETTLE_N = 4
+# Time constants of the (generous) SETTLE_R allowed after each edge. 4 instead of 10 saves a third
+# of the CPU and leaves the kit comparison of inv_1/buf_4 as it was (<= 0.03 %), but moves our
+# two- and three-input cells' tables (nor2_1 cell_rise 0.43 %, nand3_1 rise_power 1.4 % at ss):
+# their stack nodes are not settled when the second edge comes. Kept at 10.
+SETTLE_N = 10
 SETTLED_TOL = 0.01          # output within 1 % of the rail at the end of each window
 
 # The kit cells `compare` runs by default, with the functions we give the characteriser.
