@@ -59,25 +59,25 @@ SOLVER = "klu"
 # helpers
 # ------------------------------------------------------------------------------------------
 
-def _results() -> Path:
-    return OUT / "orfs" / "results" / "ihp-sg13g2" / NICK / "base"
+def _results(out: Path = OUT, nick: str = NICK) -> Path:
+    return out / "orfs" / "results" / "ihp-sg13g2" / nick / "base"
 
 
 def _run(cmd: list[str], step: str, log: Path, cwd: Path, env: dict | None = None,
-         timeout: float = 1800) -> str:
+         timeout: float = 1800, cell: str = CELL) -> str:
     """Run a tool; write its output to log; FlowError (one line) on failure."""
     log.parent.mkdir(parents=True, exist_ok=True)
     try:
         p = subprocess.run(cmd, cwd=cwd, env=env or kit.env(), capture_output=True, text=True,
                            timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise FlowError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s", cell=CELL,
+        raise FlowError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s", cell=cell,
                         step=step, log=str(log)) from None
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         lines = [ln for ln in (p.stdout + p.stderr).splitlines() if re.search(r"error", ln, re.I)]
         first = lines[0].strip() if lines else f"exit {p.returncode}"
-        raise FlowError(f"{Path(cmd[0]).name} failed: {first[:200]}", cell=CELL, step=step,
+        raise FlowError(f"{Path(cmd[0]).name} failed: {first[:200]}", cell=cell, step=step,
                         log=str(log))
     return p.stdout + p.stderr
 
@@ -145,22 +145,26 @@ def prove_equivalent(netlist: Path, tag: str) -> dict:
     return {"equiv_passes": equiv, "sat_miter": sat}
 
 
-def place_and_route(clean: bool = True) -> Path:
-    """ORFS with the mapped netlist (SYNTH_NETLIST_FILES); returns the results folder."""
+def place_and_route(clean: bool = True, src: Path = SRC, out: Path = OUT, nick: str = NICK,
+                    netlist: Path | None = None, cell: str = CELL, make_vars: dict | None = None) -> Path:
+    """ORFS with the mapped netlist (SYNTH_NETLIST_FILES); returns the results folder.
+    src/out/nick/netlist/cell/make_vars: another block through the same flow (keeperbench.static_tag)."""
     flow = _flow_home()
-    work = OUT / "orfs"
+    work = out / "orfs"
     if clean and work.exists():
         shutil.rmtree(work)
     env = kit.env()
     env["NUM_CORES"] = str(spice.workers())
-    cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={SRC / 'config.mk'}",
-           f"WORK_HOME={work}", f"SR_NETLIST={OUT / 'synth' / 'column_mapped.v'}", "finish"]
-    _run(cmd, "place-and-route", OUT / "orfs.log", OUT, env, timeout=3600)
-    res = _results()
+    netlist = netlist or out / "synth" / "column_mapped.v"
+    cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={src / 'config.mk'}",
+           f"WORK_HOME={work}", f"SR_NETLIST={netlist}",
+           *(f"{k}={v}" for k, v in (make_vars or {}).items()), "finish"]
+    _run(cmd, "place-and-route", out / "orfs.log", out, env, timeout=3600, cell=cell)
+    res = _results(out, nick)
     for f in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.spef"):
         if not (res / f).exists():
-            raise FlowError(f"ORFS finished without {f}", cell=CELL, step="place-and-route",
-                            log=str(OUT / "orfs.log"))
+            raise FlowError(f"ORFS finished without {f}", cell=cell, step="place-and-route",
+                            log=str(out / "orfs.log"))
     return res
 
 
@@ -180,15 +184,15 @@ puts "SRCORE [expr {{[$core dx]/$dbu}}] [expr {{[$core dy]/$dbu}}]"
 """
 
 
-def cdl_and_area(res: Path) -> dict:
+def cdl_and_area(res: Path, out: Path = OUT, cell: str = CELL) -> dict:
     """write_cdl (with fillers, kit CDL masters) and the area figures from the final odb."""
-    d = OUT / "signoff"
+    d = out / "signoff"
     d.mkdir(parents=True, exist_ok=True)
     tcl = d / "cdl_area.tcl"
     tcl.write_text(_ODB_TCL.format(odb=res / "6_final.odb", cdl=kit.stdcell("cdl"),
-                                   out_cdl=d / f"{CELL}.cdl"))
+                                   out_cdl=d / f"{cell}.cdl"))
     text = _run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], "write_cdl",
-                d / "cdl_area.log", d)
+                d / "cdl_area.log", d, cell=cell)
     logic = phys = 0.0
     split = {"storage": 0.0, "drivers": 0.0, "read_logic": 0.0}
     cells: dict[str, int] = {}
@@ -206,8 +210,8 @@ def cdl_and_area(res: Path) -> dict:
     cw, ch = map(float, re.search(r"^SRCORE (\S+) (\S+)", text, re.M).groups())
     # The LVS schematic: the kit's cell CDL, included in place, and the top from write_cdl.
     (d / "lvs_schematic.cdl").write_text(
-        f"* {CELL} LVS schematic: kit sg13g2_stdcell CDL (read in place) + OpenROAD write_cdl top\n"
-        f".INCLUDE \"{kit.stdcell('cdl')}\"\n" + (d / f"{CELL}.cdl").read_text())
+        f"* {cell} LVS schematic: kit sg13g2_stdcell CDL (read in place) + OpenROAD write_cdl top\n"
+        f".INCLUDE \"{kit.stdcell('cdl')}\"\n" + (d / f"{cell}.cdl").read_text())
     return {"cells": dict(sorted(cells.items())), "cell_count": sum(cells.values()),
             "physical_cells": dict(sorted(fill.items())),
             "cell_area_um2": round(logic, 4), "filler_decap_area_um2": round(phys, 4),
@@ -218,32 +222,32 @@ def cdl_and_area(res: Path) -> dict:
             "core_utilisation": round(logic / (cw * ch), 5)}
 
 
-def drc(gds: Path) -> int:
+def drc(gds: Path, out: Path = OUT, cell: str = CELL) -> int:
     """Kit KLayout DRC (no density), count of <item> in every .lyrdb written. One KLayout
     process (--mp=1; LVS runs beside it): two heavy processes, and faster than --mp=N here."""
-    d = OUT / "signoff" / "drc"
+    d = out / "signoff" / "drc"
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    _run([kit.klayout_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={CELL}",
-          "--no_density", "--mp=1", f"--run_dir={d}"], "drc", OUT / "signoff" / "drc.log", d)
+    _run([kit.klayout_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={cell}",
+          "--no_density", "--mp=1", f"--run_dir={d}"], "drc", out / "signoff" / "drc.log", d, cell=cell)
     dbs = list(d.glob("*.lyrdb"))
     if not dbs:
-        raise FlowError("DRC wrote no .lyrdb", cell=CELL, step="drc", log=str(OUT / "signoff" / "drc.log"))
+        raise FlowError("DRC wrote no .lyrdb", cell=cell, step="drc", log=str(out / "signoff" / "drc.log"))
     return sum(f.read_text().count("<item>") for f in dbs)
 
 
-def lvs(gds: Path) -> bool:
+def lvs(gds: Path, out: Path = OUT, cell: str = CELL) -> bool:
     """Kit KLayout LVS (deep) of the merged GDS against the write_cdl netlist."""
-    d = OUT / "signoff" / "lvs"
+    d = out / "signoff" / "lvs"
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    log = OUT / "signoff" / "lvs.log"
-    sch = OUT / "signoff" / "lvs_schematic.cdl"
+    log = out / "signoff" / "lvs.log"
+    sch = out / "signoff" / "lvs_schematic.cdl"
     try:
         _run([kit.klayout_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={sch}",
-              f"--topcell={CELL}", "--run_mode=deep", f"--run_dir={d}"], "lvs", log, d)
+              f"--topcell={cell}", "--run_mode=deep", f"--run_dir={d}"], "lvs", log, d, cell=cell)
     except FlowError:
         pass   # judged below from KLayout's own comparison log, not from the wrapper's exit code
     text = "".join(f.read_text(errors="replace") for f in d.glob("*.log"))
@@ -310,9 +314,9 @@ def _parse_spef(path: Path):
     return pins, gcap, ccap, res
 
 
-def _cdl_instances(path: Path):
+def _cdl_instances(path: Path, cell: str = CELL):
     text = re.sub(r"\n\+", " ", path.read_text())
-    ports = re.search(rf"^\.SUBCKT\s+{CELL}\s+([^\n]*)", text, re.M | re.I).group(1).split()
+    ports = re.search(rf"^\.SUBCKT\s+{cell}\s+([^\n]*)", text, re.M | re.I).group(1).split()
     insts = []
     for m in re.finditer(r"^X(\S+)\s+([^\n]*)", text, re.M):
         f = m.group(2).split()

@@ -133,6 +133,12 @@ def run_static() -> dict:
     return res
 
 
+def run_tagcmp() -> dict:
+    """The tag comparators (issue 14): keeperbench.tagstudy writes build/study/tag_*.json."""
+    from keeperbench import tagstudy
+    return tagstudy.run_all()
+
+
 def main(size: bool = True, only: list[str] | None = None) -> int:
     """Every unit in turn; the report is rewritten after each, so it always shows what ran."""
     from keeperbench import report
@@ -140,6 +146,7 @@ def main(size: bool = True, only: list[str] | None = None) -> int:
     units = [(v, lambda v=v: run_variant(v, size=size)) for v in variants()]
     units += [("static_ref", run_static)]
     units += [(col, lambda col=col: run_column(col)) for col in columns()]
+    units += [("tagcmp", run_tagcmp)]
     for name, fn in units:
         if only and name not in only:
             continue

@@ -51,6 +51,9 @@ python -m keeperbench.characterise compare --corner tt        # characteriser ag
 python -m keeperbench.characterise report                     # reports/characteriser_vs_kit.md
 python -m keeperbench.cells.rowcell lib --corner tt ss ff     # row-cell Liberty (--commit writes liberty/)
 python -m keeperbench.cells.rowcell report                    # reports/rowcells_vs_kit.md
+python -m keeperbench.tagstudy all                            # tag comparators: sizing, cells, static, fan-in, Liberty
+python -m keeperbench.static_tag build|measure --corner tt    # the static reference tag comparator (Yosys + ORFS)
+python -m keeperbench.taglib [--commit]                       # tag comparators' clocked Liberty, tt/ss/ff
 ```
 
 ## The cells
@@ -70,6 +73,7 @@ python -m keeperbench.cells.rowcell report                    # reports/rowcells
 | `lbl_dyn1_part`, `dyn0_stage` | a diode-partitioned block keeping only its Dyn-1 part, and the shared Dyn-0 stage of a port |
 | `column_<variant>` | 64 x 1 read column: 4 blocks, 2 merges, 128 drivers, the clock buffer |
 | `column_partitioned_merged` | diode-partitioned column as seed 000 draws it: the 4 blocks' partition diodes on one Dyn-0 per port (no merge) |
+| `tagcmp20`, `tagcmp20_cdl` | 20-bit tag comparator (issue 14): 20 XOR2 stages as two-high compare stacks on one dynamic match line, footless domino (the winning style) and single-rail comparison-based domino (seed 001 Fig. 16); style and fan-in are parameters of `cells/tagcmp.py`; the static reference is `static_tag/` (Yosys + ORFS onto kit xor2/xnor2/nand4/nor4/or4) |
 
 Each cell has a hand-written CDL in `cdl/`, a generator module in `src/keeperbench/cells/`, a
 committed LEF and Verilog model; the row cells also Liberty at tt, ss and ff (the kit's typ, slow
