@@ -391,6 +391,8 @@ def write(path: Path = REPORT) -> Path:
         lines += block_table(res, cn)
     lines += energy_table(res) + stage_table(res) + sweep_table(res)
     lines += static_table(res) + sizing_table(res) + schematic_table(res) + papers_section(res) + winner(res)
+    from keeperbench import tagstudy
+    lines += tagstudy.section()             # the tag comparators (issue 14), from build/study/tag_*.json
     from keeperbench import plots
     plots.write(res, STUDY)
     path.parent.mkdir(parents=True, exist_ok=True)
