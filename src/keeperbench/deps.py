@@ -173,9 +173,11 @@ def makefile() -> str:
     lines += [f"build/row_block/build.json: {' '.join(rb)} {rb_src} {rb_views} {RULE_FILE}", ""]
     checks += ["build/static_ref/build.json", "build/static_ref/study_tt.json", "build/static_ref/study_ss.json",
                "build/row_block/build.json"]
+    tag = sorted({_rel(p) for p in closure(PKG / "tagstudy.py")}
+                 | {_rel(p) for p in (ROOT / "static_tag").iterdir() if p.is_file()})
     for u in steps.study_units():
         st = (["build/static_ref/study_tt.json", "build/static_ref/study_ss.json"] if u == "static_ref"
-              else steps.study_targets(u))
+              else tag + benches if u == "tagcmp" else steps.study_targets(u))
         lines.append(f"build/study/{u}.json: {' '.join(st)}")
         study.append(f"build/study/{u}.json")
     lines += ["", f"CHECK_TARGETS := {' '.join(checks)}", f"STUDY_TARGETS := {' '.join(study)}"]

@@ -102,7 +102,7 @@ def study_units() -> list[str]:
     """Every local block and column, footless first, then the static reference."""
     blocks = sorted((n for n in names() if kind(n) == "block"), key=lambda n: (n != "lbl_footless", n))
     cols = sorted((n for n in names() if kind(n) == "column"), key=lambda n: (n != "column_footless", n))
-    return blocks + ["static_ref"] + cols
+    return blocks + ["static_ref"] + cols + ["tagcmp"]
 
 
 def ladder(name: str) -> list[str]:
@@ -411,7 +411,11 @@ def run(target: str) -> Path:
         raise FlowError(f"{target}: flow targets lie under build/", step="step") from None
     parts = rel.parts
     if parts[0] == "study" and len(parts) == 2:
-        write_json(p, _collect_static() if p.stem == "static_ref" else _collect(p.stem))
+        if p.stem == "tagcmp":                  # the tag comparators' own study (issue 14)
+            from keeperbench import tagstudy
+            write_json(p, {"units": sorted(tagstudy.run_all())})
+        else:
+            write_json(p, _collect_static() if p.stem == "static_ref" else _collect(p.stem))
         return p
     if parts[0] == "drc_group" and p.name == "group.json":
         _drc_group(p)
