@@ -6,6 +6,7 @@
 *   dynamic OR): port 0 uses IN0..IN3, port 1 uses IN7..IN4 (block 0 on IN7); the unused inputs are tied to VSS.
 *   One footed read-select driver per word and port (rs_driver): RSp_w = CLK & SELp_w.
 *   The clock buffer okb_clkbuf_4 makes CLK from CLKIN for every head, merge and driver.
+* Issue 12: the block's head is sized for speed in this column (see cdl/lbl_ccd.cdl).
 .INCLUDE lbl_ccd.cdl
 .INCLUDE gbl_merge.cdl
 .INCLUDE rs_driver.cdl

@@ -6,6 +6,8 @@
 *   dynamic OR): port 0 uses IN0..IN3, port 1 uses IN7..IN4 (block 0 on IN7); the unused inputs are tied to VSS.
 *   One footed read-select driver per word and port (rs_driver): RSp_w = CLK & SELp_w.
 *   The clock buffer okb_clkbuf_4 makes CLK from CLKIN for every head, merge and driver.
+* Issue 12: this column failed at ss (Q did not reset in precharge: 1.079 V at its end); the fix is
+* in its block's head (shorter reference, redrawn output driver, wider band B): see cdl/lbl_ckccd.cdl.
 .INCLUDE lbl_ckccd.cdl
 .INCLUDE gbl_merge.cdl
 .INCLUDE rs_driver.cdl

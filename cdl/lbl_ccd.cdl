@@ -13,8 +13,9 @@
 *             compared with (the CCD's keeper). Its length is the robustness knob
 *             (keeperbench size lbl_ccd). DYNp carries only the mirror's and the reference's
 *             drains and the first inverter's gates: the 16 bit-line drains stay on LBLp.
-*   MP_I1Ap/MP_I1Bp, MN_I1Ap/MN_I1Bp  first inverter (two fingers), DYNp -> Xp
-*   MP_I2p / MN_I2p  output inverter, Xp -> OUTp: OUTp rises on a read, as in every variant.
+*   MP_I1p / MN_I1p  the sense inverter (one finger each), DYNp -> Xp
+*   MP_I2p / MN_I2p  the output driver, Xp -> OUTp: OUTp rises on a read, as in every variant;
+*             in the column it drives the ~70 fF Metal4 global line and a merge gate.
 * While a select is high the stack, the diode and the mirror-reference pair draw a steady
 * current; lblbench.run_static reports it and the energy per read counts it.
 * Sizing on the schematic first (cdl benches, tt, earlier inverter sizes): a reference at the
@@ -38,6 +39,25 @@
 * now 1.00 um (MP_I2 and each MP_I1 finger): the ss column read ends at full swing (RS -> Q
 * 1.63 ns). The wider band needs its own NWell edge and a taller head ([head_ccd] nwell_y,
 * height in rules/slice.toml).
+* Sized for speed in the column (issue 12, `keeperbench size column_ccd`, drawn and extracted,
+* build/column_ccd/sweep.json), with the shared periphery as column_footless's sizing left it.
+* Before (output inverter 1.00 / 0.40 um, I1 two fingers of 1.00 / 0.40, band B 0.30): column read
+* RS -> Q 786 ps at tt and 1283 ps at ss, and at ss Q reset only 0.31 ns before precharge
+* ended (stage probes at ss after CLKIN fell at 12.03 ns: LBL rises 13.35, DYN falls 13.47, X
+* 13.59, the global line falls 14.16 through the 0.40 um MN_I2, Q 14.69), and the output
+* inverter's 1.0 um PMOS made LBL -> global line the slowest stage. The head was redrawn: band A
+* and NMOS row 1 are each two diffusions, the output driver (MP_I2/MN_I2, one finger each,
+* independently sized) and the sense inverter (MP_I1/MN_I1, one finger each), so that the driver
+* of the global line can be wide while DYN only carries a small sense inverter (a wide MP_I1 slows
+* DYN: 1.00 against 0.45 um, 892 against 874 ps at ss in the sweep round before, with MN_I2 0.60).
+* Chosen: the fastest at ss of the points that read and reset at tt and ss within the core-area
+* budget: band B 0.50, MP_I2 3.50 / MN_I2 0.50, MP_I1 0.45 / MN_I1 0.80, reference 0.30/1.40: RS
+* -> Q 526 ps at tt and 866 ps at ss (Q 0.04 V at the end of precharge at ss). What stops each
+* knob: the reference is the longest that fits the half-slice (the weakest: 1.00 is slower) at the
+* narrowest contacted width; the ss reset stops MN_I2 (0.40: Q 0.32 V at the end of precharge) and
+* MP_I1 (0.30: 0.11 V); the area budget stops MP_I2 (4.00: 1392.7 um2 > 1385.4), band B (0.60:
+* 1393.6 um2) and MN_I1 (0.60 is slower, wider raises the NMOS row). The head's height (8.80) and
+* NWell edge (6.02) are the least these sizes need.
 * Port 0 reads NOT Q (its stack hangs on QB), port 1 reads Q.
 .INCLUDE bitcell.cdl
 .SUBCKT lbl_ccd CLK OUT0 OUT1 DIN RS0_0 RS0_1 RS0_2 RS0_3 RS0_4 RS0_5 RS0_6 RS0_7 RS0_8 RS0_9 RS0_10 RS0_11 RS0_12 RS0_13 RS0_14 RS0_15 
@@ -59,26 +79,22 @@ XR12 LBL0 LBL1 DIN RS0_12 RS1_12 WWL_12 VDD VSS bitcell
 XR13 LBL0 LBL1 DIN RS0_13 RS1_13 WWL_13 VDD VSS bitcell
 XR14 LBL0 LBL1 DIN RS0_14 RS1_14 WWL_14 VDD VSS bitcell
 XR15 LBL0 LBL1 DIN RS0_15 RS1_15 WWL_15 VDD VSS bitcell
-MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MP_D0 LBL0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
-MP_MA0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MP_MB0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP_PRE0 LBL0 CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP_D0 LBL0 LBL0 VDD VDD sg13_lv_pmos w=0.50u l=0.34u ng=1 m=1
+MP_MA0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP_MB0 DYN0 LBL0 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MN_REF0 DYN0 VDD VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MP_I1B0 X0 DYN0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_I1A0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MN_I1B0 X0 DYN0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_I20 OUT0 X0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MP_D1 LBL1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.34u ng=1 m=1
-MP_MA1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MP_MB1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP_I10 X0 DYN0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MN_I10 X0 DYN0 VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP_I20 OUT0 X0 VDD VDD sg13_lv_pmos w=3.50u l=0.13u ng=1 m=1
+MN_I20 OUT0 X0 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_PRE1 LBL1 CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP_D1 LBL1 LBL1 VDD VDD sg13_lv_pmos w=0.50u l=0.34u ng=1 m=1
+MP_MA1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MP_MB1 DYN1 LBL1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MN_REF1 DYN1 VDD VSS VSS sg13_lv_nmos w=0.30u l=1.40u ng=1 m=1
-MP_I1A1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MP_I1B1 X1 DYN1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_I1A1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MN_I1B1 X1 DYN1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_I21 OUT1 X1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MP_I11 X1 DYN1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MN_I11 X1 DYN1 VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP_I21 OUT1 X1 VDD VDD sg13_lv_pmos w=3.50u l=0.13u ng=1 m=1
+MN_I21 OUT1 X1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ENDS lbl_ccd

@@ -6,7 +6,7 @@ MACRO column_ccd
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN column_ccd 0 0 ;
-  SIZE 13.670 BY 263.580 ;
+  SIZE 13.670 BY 275.980 ;
   SYMMETRY X Y ;
   PIN CLKIN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.325 203.080 6.525 206.380 ;
+        RECT 6.325 212.380 6.525 215.680 ;
     END
   END DIN
   PIN Q0
@@ -45,7 +45,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 30.720 2.095 30.920 ;
+        RECT 0.000 33.820 2.095 34.020 ;
     END
   END SEL0_0
   PIN SEL0_1
@@ -53,7 +53,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 36.440 2.095 36.640 ;
+        RECT 0.000 39.540 2.095 39.740 ;
     END
   END SEL0_1
   PIN SEL0_10
@@ -61,7 +61,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 63.720 2.095 63.920 ;
+        RECT 0.000 66.820 2.095 67.020 ;
     END
   END SEL0_10
   PIN SEL0_11
@@ -69,7 +69,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 69.440 2.095 69.640 ;
+        RECT 0.000 72.540 2.095 72.740 ;
     END
   END SEL0_11
   PIN SEL0_12
@@ -77,7 +77,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 70.320 2.095 70.520 ;
+        RECT 0.000 73.420 2.095 73.620 ;
     END
   END SEL0_12
   PIN SEL0_13
@@ -85,7 +85,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 76.040 2.095 76.240 ;
+        RECT 0.000 79.140 2.095 79.340 ;
     END
   END SEL0_13
   PIN SEL0_14
@@ -93,7 +93,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 76.920 2.095 77.120 ;
+        RECT 0.000 80.020 2.095 80.220 ;
     END
   END SEL0_14
   PIN SEL0_15
@@ -101,7 +101,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 82.640 2.095 82.840 ;
+        RECT 0.000 85.740 2.095 85.940 ;
     END
   END SEL0_15
   PIN SEL0_16
@@ -109,7 +109,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 135.890 2.095 136.090 ;
+        RECT 0.000 138.990 2.095 139.190 ;
     END
   END SEL0_16
   PIN SEL0_17
@@ -117,7 +117,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 130.170 2.095 130.370 ;
+        RECT 0.000 133.270 2.095 133.470 ;
     END
   END SEL0_17
   PIN SEL0_18
@@ -125,7 +125,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 129.290 2.095 129.490 ;
+        RECT 0.000 132.390 2.095 132.590 ;
     END
   END SEL0_18
   PIN SEL0_19
@@ -133,7 +133,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 123.570 2.095 123.770 ;
+        RECT 0.000 126.670 2.095 126.870 ;
     END
   END SEL0_19
   PIN SEL0_2
@@ -141,7 +141,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 37.320 2.095 37.520 ;
+        RECT 0.000 40.420 2.095 40.620 ;
     END
   END SEL0_2
   PIN SEL0_20
@@ -149,7 +149,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 122.690 2.095 122.890 ;
+        RECT 0.000 125.790 2.095 125.990 ;
     END
   END SEL0_20
   PIN SEL0_21
@@ -157,7 +157,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 116.970 2.095 117.170 ;
+        RECT 0.000 120.070 2.095 120.270 ;
     END
   END SEL0_21
   PIN SEL0_22
@@ -165,7 +165,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 116.090 2.095 116.290 ;
+        RECT 0.000 119.190 2.095 119.390 ;
     END
   END SEL0_22
   PIN SEL0_23
@@ -173,7 +173,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 110.370 2.095 110.570 ;
+        RECT 0.000 113.470 2.095 113.670 ;
     END
   END SEL0_23
   PIN SEL0_24
@@ -181,7 +181,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 109.490 2.095 109.690 ;
+        RECT 0.000 112.590 2.095 112.790 ;
     END
   END SEL0_24
   PIN SEL0_25
@@ -189,7 +189,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 103.770 2.095 103.970 ;
+        RECT 0.000 106.870 2.095 107.070 ;
     END
   END SEL0_25
   PIN SEL0_26
@@ -197,7 +197,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 102.890 2.095 103.090 ;
+        RECT 0.000 105.990 2.095 106.190 ;
     END
   END SEL0_26
   PIN SEL0_27
@@ -205,7 +205,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 97.170 2.095 97.370 ;
+        RECT 0.000 100.270 2.095 100.470 ;
     END
   END SEL0_27
   PIN SEL0_28
@@ -213,7 +213,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 96.290 2.095 96.490 ;
+        RECT 0.000 99.390 2.095 99.590 ;
     END
   END SEL0_28
   PIN SEL0_29
@@ -221,7 +221,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 90.570 2.095 90.770 ;
+        RECT 0.000 93.670 2.095 93.870 ;
     END
   END SEL0_29
   PIN SEL0_3
@@ -229,7 +229,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 43.040 2.095 43.240 ;
+        RECT 0.000 46.140 2.095 46.340 ;
     END
   END SEL0_3
   PIN SEL0_30
@@ -237,7 +237,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 89.690 2.095 89.890 ;
+        RECT 0.000 92.790 2.095 92.990 ;
     END
   END SEL0_30
   PIN SEL0_31
@@ -245,7 +245,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 83.970 2.095 84.170 ;
+        RECT 0.000 87.070 2.095 87.270 ;
     END
   END SEL0_31
   PIN SEL0_32
@@ -253,7 +253,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 150.170 2.095 150.370 ;
+        RECT 0.000 159.470 2.095 159.670 ;
     END
   END SEL0_32
   PIN SEL0_33
@@ -261,7 +261,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 155.890 2.095 156.090 ;
+        RECT 0.000 165.190 2.095 165.390 ;
     END
   END SEL0_33
   PIN SEL0_34
@@ -269,7 +269,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 156.770 2.095 156.970 ;
+        RECT 0.000 166.070 2.095 166.270 ;
     END
   END SEL0_34
   PIN SEL0_35
@@ -277,7 +277,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 162.490 2.095 162.690 ;
+        RECT 0.000 171.790 2.095 171.990 ;
     END
   END SEL0_35
   PIN SEL0_36
@@ -285,7 +285,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 163.370 2.095 163.570 ;
+        RECT 0.000 172.670 2.095 172.870 ;
     END
   END SEL0_36
   PIN SEL0_37
@@ -293,7 +293,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.090 2.095 169.290 ;
+        RECT 0.000 178.390 2.095 178.590 ;
     END
   END SEL0_37
   PIN SEL0_38
@@ -301,7 +301,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 169.970 2.095 170.170 ;
+        RECT 0.000 179.270 2.095 179.470 ;
     END
   END SEL0_38
   PIN SEL0_39
@@ -309,7 +309,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 175.690 2.095 175.890 ;
+        RECT 0.000 184.990 2.095 185.190 ;
     END
   END SEL0_39
   PIN SEL0_4
@@ -317,7 +317,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 43.920 2.095 44.120 ;
+        RECT 0.000 47.020 2.095 47.220 ;
     END
   END SEL0_4
   PIN SEL0_40
@@ -325,7 +325,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 176.570 2.095 176.770 ;
+        RECT 0.000 185.870 2.095 186.070 ;
     END
   END SEL0_40
   PIN SEL0_41
@@ -333,7 +333,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 182.290 2.095 182.490 ;
+        RECT 0.000 191.590 2.095 191.790 ;
     END
   END SEL0_41
   PIN SEL0_42
@@ -341,7 +341,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 183.170 2.095 183.370 ;
+        RECT 0.000 192.470 2.095 192.670 ;
     END
   END SEL0_42
   PIN SEL0_43
@@ -349,7 +349,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 188.890 2.095 189.090 ;
+        RECT 0.000 198.190 2.095 198.390 ;
     END
   END SEL0_43
   PIN SEL0_44
@@ -357,7 +357,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 189.770 2.095 189.970 ;
+        RECT 0.000 199.070 2.095 199.270 ;
     END
   END SEL0_44
   PIN SEL0_45
@@ -365,7 +365,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 195.490 2.095 195.690 ;
+        RECT 0.000 204.790 2.095 204.990 ;
     END
   END SEL0_45
   PIN SEL0_46
@@ -373,7 +373,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 196.370 2.095 196.570 ;
+        RECT 0.000 205.670 2.095 205.870 ;
     END
   END SEL0_46
   PIN SEL0_47
@@ -381,7 +381,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 202.090 2.095 202.290 ;
+        RECT 0.000 211.390 2.095 211.590 ;
     END
   END SEL0_47
   PIN SEL0_48
@@ -389,7 +389,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 255.340 2.095 255.540 ;
+        RECT 0.000 264.640 2.095 264.840 ;
     END
   END SEL0_48
   PIN SEL0_49
@@ -397,7 +397,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 249.620 2.095 249.820 ;
+        RECT 0.000 258.920 2.095 259.120 ;
     END
   END SEL0_49
   PIN SEL0_5
@@ -405,7 +405,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 49.640 2.095 49.840 ;
+        RECT 0.000 52.740 2.095 52.940 ;
     END
   END SEL0_5
   PIN SEL0_50
@@ -413,7 +413,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 248.740 2.095 248.940 ;
+        RECT 0.000 258.040 2.095 258.240 ;
     END
   END SEL0_50
   PIN SEL0_51
@@ -421,7 +421,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 243.020 2.095 243.220 ;
+        RECT 0.000 252.320 2.095 252.520 ;
     END
   END SEL0_51
   PIN SEL0_52
@@ -429,7 +429,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 242.140 2.095 242.340 ;
+        RECT 0.000 251.440 2.095 251.640 ;
     END
   END SEL0_52
   PIN SEL0_53
@@ -437,7 +437,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 236.420 2.095 236.620 ;
+        RECT 0.000 245.720 2.095 245.920 ;
     END
   END SEL0_53
   PIN SEL0_54
@@ -445,7 +445,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 235.540 2.095 235.740 ;
+        RECT 0.000 244.840 2.095 245.040 ;
     END
   END SEL0_54
   PIN SEL0_55
@@ -453,7 +453,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 229.820 2.095 230.020 ;
+        RECT 0.000 239.120 2.095 239.320 ;
     END
   END SEL0_55
   PIN SEL0_56
@@ -461,7 +461,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 228.940 2.095 229.140 ;
+        RECT 0.000 238.240 2.095 238.440 ;
     END
   END SEL0_56
   PIN SEL0_57
@@ -469,7 +469,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 223.220 2.095 223.420 ;
+        RECT 0.000 232.520 2.095 232.720 ;
     END
   END SEL0_57
   PIN SEL0_58
@@ -477,7 +477,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 222.340 2.095 222.540 ;
+        RECT 0.000 231.640 2.095 231.840 ;
     END
   END SEL0_58
   PIN SEL0_59
@@ -485,7 +485,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 216.620 2.095 216.820 ;
+        RECT 0.000 225.920 2.095 226.120 ;
     END
   END SEL0_59
   PIN SEL0_6
@@ -493,7 +493,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 50.520 2.095 50.720 ;
+        RECT 0.000 53.620 2.095 53.820 ;
     END
   END SEL0_6
   PIN SEL0_60
@@ -501,7 +501,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 215.740 2.095 215.940 ;
+        RECT 0.000 225.040 2.095 225.240 ;
     END
   END SEL0_60
   PIN SEL0_61
@@ -509,7 +509,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 210.020 2.095 210.220 ;
+        RECT 0.000 219.320 2.095 219.520 ;
     END
   END SEL0_61
   PIN SEL0_62
@@ -517,7 +517,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 209.140 2.095 209.340 ;
+        RECT 0.000 218.440 2.095 218.640 ;
     END
   END SEL0_62
   PIN SEL0_63
@@ -525,7 +525,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 203.420 2.095 203.620 ;
+        RECT 0.000 212.720 2.095 212.920 ;
     END
   END SEL0_63
   PIN SEL0_7
@@ -533,7 +533,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 56.240 2.095 56.440 ;
+        RECT 0.000 59.340 2.095 59.540 ;
     END
   END SEL0_7
   PIN SEL0_8
@@ -541,7 +541,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 57.120 2.095 57.320 ;
+        RECT 0.000 60.220 2.095 60.420 ;
     END
   END SEL0_8
   PIN SEL0_9
@@ -549,7 +549,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 62.840 2.095 63.040 ;
+        RECT 0.000 65.940 2.095 66.140 ;
     END
   END SEL0_9
   PIN SEL1_0
@@ -557,7 +557,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 30.720 13.670 30.920 ;
+        RECT 11.575 33.820 13.670 34.020 ;
     END
   END SEL1_0
   PIN SEL1_1
@@ -565,7 +565,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 36.440 13.670 36.640 ;
+        RECT 11.575 39.540 13.670 39.740 ;
     END
   END SEL1_1
   PIN SEL1_10
@@ -573,7 +573,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 63.720 13.670 63.920 ;
+        RECT 11.575 66.820 13.670 67.020 ;
     END
   END SEL1_10
   PIN SEL1_11
@@ -581,7 +581,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 69.440 13.670 69.640 ;
+        RECT 11.575 72.540 13.670 72.740 ;
     END
   END SEL1_11
   PIN SEL1_12
@@ -589,7 +589,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 70.320 13.670 70.520 ;
+        RECT 11.575 73.420 13.670 73.620 ;
     END
   END SEL1_12
   PIN SEL1_13
@@ -597,7 +597,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 76.040 13.670 76.240 ;
+        RECT 11.575 79.140 13.670 79.340 ;
     END
   END SEL1_13
   PIN SEL1_14
@@ -605,7 +605,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 76.920 13.670 77.120 ;
+        RECT 11.575 80.020 13.670 80.220 ;
     END
   END SEL1_14
   PIN SEL1_15
@@ -613,7 +613,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 82.640 13.670 82.840 ;
+        RECT 11.575 85.740 13.670 85.940 ;
     END
   END SEL1_15
   PIN SEL1_16
@@ -621,7 +621,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 135.890 13.670 136.090 ;
+        RECT 11.575 138.990 13.670 139.190 ;
     END
   END SEL1_16
   PIN SEL1_17
@@ -629,7 +629,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 130.170 13.670 130.370 ;
+        RECT 11.575 133.270 13.670 133.470 ;
     END
   END SEL1_17
   PIN SEL1_18
@@ -637,7 +637,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 129.290 13.670 129.490 ;
+        RECT 11.575 132.390 13.670 132.590 ;
     END
   END SEL1_18
   PIN SEL1_19
@@ -645,7 +645,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 123.570 13.670 123.770 ;
+        RECT 11.575 126.670 13.670 126.870 ;
     END
   END SEL1_19
   PIN SEL1_2
@@ -653,7 +653,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 37.320 13.670 37.520 ;
+        RECT 11.575 40.420 13.670 40.620 ;
     END
   END SEL1_2
   PIN SEL1_20
@@ -661,7 +661,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 122.690 13.670 122.890 ;
+        RECT 11.575 125.790 13.670 125.990 ;
     END
   END SEL1_20
   PIN SEL1_21
@@ -669,7 +669,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 116.970 13.670 117.170 ;
+        RECT 11.575 120.070 13.670 120.270 ;
     END
   END SEL1_21
   PIN SEL1_22
@@ -677,7 +677,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 116.090 13.670 116.290 ;
+        RECT 11.575 119.190 13.670 119.390 ;
     END
   END SEL1_22
   PIN SEL1_23
@@ -685,7 +685,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 110.370 13.670 110.570 ;
+        RECT 11.575 113.470 13.670 113.670 ;
     END
   END SEL1_23
   PIN SEL1_24
@@ -693,7 +693,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 109.490 13.670 109.690 ;
+        RECT 11.575 112.590 13.670 112.790 ;
     END
   END SEL1_24
   PIN SEL1_25
@@ -701,7 +701,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 103.770 13.670 103.970 ;
+        RECT 11.575 106.870 13.670 107.070 ;
     END
   END SEL1_25
   PIN SEL1_26
@@ -709,7 +709,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 102.890 13.670 103.090 ;
+        RECT 11.575 105.990 13.670 106.190 ;
     END
   END SEL1_26
   PIN SEL1_27
@@ -717,7 +717,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 97.170 13.670 97.370 ;
+        RECT 11.575 100.270 13.670 100.470 ;
     END
   END SEL1_27
   PIN SEL1_28
@@ -725,7 +725,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 96.290 13.670 96.490 ;
+        RECT 11.575 99.390 13.670 99.590 ;
     END
   END SEL1_28
   PIN SEL1_29
@@ -733,7 +733,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 90.570 13.670 90.770 ;
+        RECT 11.575 93.670 13.670 93.870 ;
     END
   END SEL1_29
   PIN SEL1_3
@@ -741,7 +741,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 43.040 13.670 43.240 ;
+        RECT 11.575 46.140 13.670 46.340 ;
     END
   END SEL1_3
   PIN SEL1_30
@@ -749,7 +749,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 89.690 13.670 89.890 ;
+        RECT 11.575 92.790 13.670 92.990 ;
     END
   END SEL1_30
   PIN SEL1_31
@@ -757,7 +757,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 83.970 13.670 84.170 ;
+        RECT 11.575 87.070 13.670 87.270 ;
     END
   END SEL1_31
   PIN SEL1_32
@@ -765,7 +765,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 150.170 13.670 150.370 ;
+        RECT 11.575 159.470 13.670 159.670 ;
     END
   END SEL1_32
   PIN SEL1_33
@@ -773,7 +773,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 155.890 13.670 156.090 ;
+        RECT 11.575 165.190 13.670 165.390 ;
     END
   END SEL1_33
   PIN SEL1_34
@@ -781,7 +781,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 156.770 13.670 156.970 ;
+        RECT 11.575 166.070 13.670 166.270 ;
     END
   END SEL1_34
   PIN SEL1_35
@@ -789,7 +789,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 162.490 13.670 162.690 ;
+        RECT 11.575 171.790 13.670 171.990 ;
     END
   END SEL1_35
   PIN SEL1_36
@@ -797,7 +797,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 163.370 13.670 163.570 ;
+        RECT 11.575 172.670 13.670 172.870 ;
     END
   END SEL1_36
   PIN SEL1_37
@@ -805,7 +805,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.090 13.670 169.290 ;
+        RECT 11.575 178.390 13.670 178.590 ;
     END
   END SEL1_37
   PIN SEL1_38
@@ -813,7 +813,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 169.970 13.670 170.170 ;
+        RECT 11.575 179.270 13.670 179.470 ;
     END
   END SEL1_38
   PIN SEL1_39
@@ -821,7 +821,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 175.690 13.670 175.890 ;
+        RECT 11.575 184.990 13.670 185.190 ;
     END
   END SEL1_39
   PIN SEL1_4
@@ -829,7 +829,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 43.920 13.670 44.120 ;
+        RECT 11.575 47.020 13.670 47.220 ;
     END
   END SEL1_4
   PIN SEL1_40
@@ -837,7 +837,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 176.570 13.670 176.770 ;
+        RECT 11.575 185.870 13.670 186.070 ;
     END
   END SEL1_40
   PIN SEL1_41
@@ -845,7 +845,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 182.290 13.670 182.490 ;
+        RECT 11.575 191.590 13.670 191.790 ;
     END
   END SEL1_41
   PIN SEL1_42
@@ -853,7 +853,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 183.170 13.670 183.370 ;
+        RECT 11.575 192.470 13.670 192.670 ;
     END
   END SEL1_42
   PIN SEL1_43
@@ -861,7 +861,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 188.890 13.670 189.090 ;
+        RECT 11.575 198.190 13.670 198.390 ;
     END
   END SEL1_43
   PIN SEL1_44
@@ -869,7 +869,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 189.770 13.670 189.970 ;
+        RECT 11.575 199.070 13.670 199.270 ;
     END
   END SEL1_44
   PIN SEL1_45
@@ -877,7 +877,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 195.490 13.670 195.690 ;
+        RECT 11.575 204.790 13.670 204.990 ;
     END
   END SEL1_45
   PIN SEL1_46
@@ -885,7 +885,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 196.370 13.670 196.570 ;
+        RECT 11.575 205.670 13.670 205.870 ;
     END
   END SEL1_46
   PIN SEL1_47
@@ -893,7 +893,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 202.090 13.670 202.290 ;
+        RECT 11.575 211.390 13.670 211.590 ;
     END
   END SEL1_47
   PIN SEL1_48
@@ -901,7 +901,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 255.340 13.670 255.540 ;
+        RECT 11.575 264.640 13.670 264.840 ;
     END
   END SEL1_48
   PIN SEL1_49
@@ -909,7 +909,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 249.620 13.670 249.820 ;
+        RECT 11.575 258.920 13.670 259.120 ;
     END
   END SEL1_49
   PIN SEL1_5
@@ -917,7 +917,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 49.640 13.670 49.840 ;
+        RECT 11.575 52.740 13.670 52.940 ;
     END
   END SEL1_5
   PIN SEL1_50
@@ -925,7 +925,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 248.740 13.670 248.940 ;
+        RECT 11.575 258.040 13.670 258.240 ;
     END
   END SEL1_50
   PIN SEL1_51
@@ -933,7 +933,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 243.020 13.670 243.220 ;
+        RECT 11.575 252.320 13.670 252.520 ;
     END
   END SEL1_51
   PIN SEL1_52
@@ -941,7 +941,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 242.140 13.670 242.340 ;
+        RECT 11.575 251.440 13.670 251.640 ;
     END
   END SEL1_52
   PIN SEL1_53
@@ -949,7 +949,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 236.420 13.670 236.620 ;
+        RECT 11.575 245.720 13.670 245.920 ;
     END
   END SEL1_53
   PIN SEL1_54
@@ -957,7 +957,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 235.540 13.670 235.740 ;
+        RECT 11.575 244.840 13.670 245.040 ;
     END
   END SEL1_54
   PIN SEL1_55
@@ -965,7 +965,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 229.820 13.670 230.020 ;
+        RECT 11.575 239.120 13.670 239.320 ;
     END
   END SEL1_55
   PIN SEL1_56
@@ -973,7 +973,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 228.940 13.670 229.140 ;
+        RECT 11.575 238.240 13.670 238.440 ;
     END
   END SEL1_56
   PIN SEL1_57
@@ -981,7 +981,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 223.220 13.670 223.420 ;
+        RECT 11.575 232.520 13.670 232.720 ;
     END
   END SEL1_57
   PIN SEL1_58
@@ -989,7 +989,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 222.340 13.670 222.540 ;
+        RECT 11.575 231.640 13.670 231.840 ;
     END
   END SEL1_58
   PIN SEL1_59
@@ -997,7 +997,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 216.620 13.670 216.820 ;
+        RECT 11.575 225.920 13.670 226.120 ;
     END
   END SEL1_59
   PIN SEL1_6
@@ -1005,7 +1005,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 50.520 13.670 50.720 ;
+        RECT 11.575 53.620 13.670 53.820 ;
     END
   END SEL1_6
   PIN SEL1_60
@@ -1013,7 +1013,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 215.740 13.670 215.940 ;
+        RECT 11.575 225.040 13.670 225.240 ;
     END
   END SEL1_60
   PIN SEL1_61
@@ -1021,7 +1021,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 210.020 13.670 210.220 ;
+        RECT 11.575 219.320 13.670 219.520 ;
     END
   END SEL1_61
   PIN SEL1_62
@@ -1029,7 +1029,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 209.140 13.670 209.340 ;
+        RECT 11.575 218.440 13.670 218.640 ;
     END
   END SEL1_62
   PIN SEL1_63
@@ -1037,7 +1037,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 203.420 13.670 203.620 ;
+        RECT 11.575 212.720 13.670 212.920 ;
     END
   END SEL1_63
   PIN SEL1_7
@@ -1045,7 +1045,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 56.240 13.670 56.440 ;
+        RECT 11.575 59.340 13.670 59.540 ;
     END
   END SEL1_7
   PIN SEL1_8
@@ -1053,7 +1053,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 57.120 13.670 57.320 ;
+        RECT 11.575 60.220 13.670 60.420 ;
     END
   END SEL1_8
   PIN SEL1_9
@@ -1061,7 +1061,7 @@ MACRO column_ccd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.575 62.840 13.670 63.040 ;
+        RECT 11.575 65.940 13.670 66.140 ;
     END
   END SEL1_9
   PIN VDD
@@ -1079,94 +1079,94 @@ MACRO column_ccd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.330 30.230 9.340 30.530 ;
+        RECT 4.330 33.330 9.340 33.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 13.670 24.530 ;
-      RECT 0.000 0.000 4.330 263.580 ;
-      RECT 9.340 0.000 13.670 263.580 ;
-      RECT 0.000 24.830 13.670 30.230 ;
-      RECT 0.000 30.530 13.670 263.580 ;
+      RECT 0.000 0.000 4.330 275.980 ;
+      RECT 9.340 0.000 13.670 275.980 ;
+      RECT 0.000 24.830 13.670 33.330 ;
+      RECT 0.000 33.630 13.670 275.980 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 13.670 203.080 ;
-      RECT 0.000 0.000 6.325 263.580 ;
-      RECT 6.525 0.000 13.670 263.580 ;
-      RECT 0.000 206.380 13.670 263.580 ;
+      RECT 0.000 0.000 13.670 212.380 ;
+      RECT 0.000 0.000 6.325 275.980 ;
+      RECT 6.525 0.000 13.670 275.980 ;
+      RECT 0.000 215.680 13.670 275.980 ;
     LAYER Metal3 ;
       RECT 0.000 0.000 13.670 4.680 ;
       RECT 5.305 0.000 13.670 5.180 ;
-      RECT 0.000 4.880 6.835 30.720 ;
+      RECT 0.000 4.880 6.835 33.820 ;
       RECT 0.000 5.380 13.670 23.080 ;
-      RECT 0.000 23.280 13.670 30.720 ;
-      RECT 2.095 23.280 11.575 263.580 ;
-      RECT 0.000 30.920 13.670 36.440 ;
-      RECT 0.000 36.640 13.670 37.320 ;
-      RECT 0.000 37.520 13.670 43.040 ;
-      RECT 0.000 43.240 13.670 43.920 ;
-      RECT 0.000 44.120 13.670 49.640 ;
-      RECT 0.000 49.840 13.670 50.520 ;
-      RECT 0.000 50.720 13.670 56.240 ;
-      RECT 0.000 56.440 13.670 57.120 ;
-      RECT 0.000 57.320 13.670 62.840 ;
-      RECT 0.000 63.040 13.670 63.720 ;
-      RECT 0.000 63.920 13.670 69.440 ;
-      RECT 0.000 69.640 13.670 70.320 ;
-      RECT 0.000 70.520 13.670 76.040 ;
-      RECT 0.000 76.240 13.670 76.920 ;
-      RECT 0.000 77.120 13.670 82.640 ;
-      RECT 0.000 82.840 13.670 83.970 ;
-      RECT 0.000 84.170 13.670 89.690 ;
-      RECT 0.000 89.890 13.670 90.570 ;
-      RECT 0.000 90.770 13.670 96.290 ;
-      RECT 0.000 96.490 13.670 97.170 ;
-      RECT 0.000 97.370 13.670 102.890 ;
-      RECT 0.000 103.090 13.670 103.770 ;
-      RECT 0.000 103.970 13.670 109.490 ;
-      RECT 0.000 109.690 13.670 110.370 ;
-      RECT 0.000 110.570 13.670 116.090 ;
-      RECT 0.000 116.290 13.670 116.970 ;
-      RECT 0.000 117.170 13.670 122.690 ;
-      RECT 0.000 122.890 13.670 123.570 ;
-      RECT 0.000 123.770 13.670 129.290 ;
-      RECT 0.000 129.490 13.670 130.170 ;
-      RECT 0.000 130.370 13.670 135.890 ;
-      RECT 0.000 136.090 13.670 150.170 ;
-      RECT 0.000 150.370 13.670 155.890 ;
-      RECT 0.000 156.090 13.670 156.770 ;
-      RECT 0.000 156.970 13.670 162.490 ;
-      RECT 0.000 162.690 13.670 163.370 ;
-      RECT 0.000 163.570 13.670 169.090 ;
-      RECT 0.000 169.290 13.670 169.970 ;
-      RECT 0.000 170.170 13.670 175.690 ;
-      RECT 0.000 175.890 13.670 176.570 ;
-      RECT 0.000 176.770 13.670 182.290 ;
-      RECT 0.000 182.490 13.670 183.170 ;
-      RECT 0.000 183.370 13.670 188.890 ;
-      RECT 0.000 189.090 13.670 189.770 ;
-      RECT 0.000 189.970 13.670 195.490 ;
-      RECT 0.000 195.690 13.670 196.370 ;
-      RECT 0.000 196.570 13.670 202.090 ;
-      RECT 0.000 202.290 13.670 203.420 ;
-      RECT 0.000 203.620 13.670 209.140 ;
-      RECT 0.000 209.340 13.670 210.020 ;
-      RECT 0.000 210.220 13.670 215.740 ;
-      RECT 0.000 215.940 13.670 216.620 ;
-      RECT 0.000 216.820 13.670 222.340 ;
-      RECT 0.000 222.540 13.670 223.220 ;
-      RECT 0.000 223.420 13.670 228.940 ;
-      RECT 0.000 229.140 13.670 229.820 ;
-      RECT 0.000 230.020 13.670 235.540 ;
-      RECT 0.000 235.740 13.670 236.420 ;
-      RECT 0.000 236.620 13.670 242.140 ;
-      RECT 0.000 242.340 13.670 243.020 ;
-      RECT 0.000 243.220 13.670 248.740 ;
-      RECT 0.000 248.940 13.670 249.620 ;
-      RECT 0.000 249.820 13.670 255.340 ;
-      RECT 0.000 255.540 13.670 263.580 ;
+      RECT 0.000 23.280 13.670 33.820 ;
+      RECT 2.095 23.280 11.575 275.980 ;
+      RECT 0.000 34.020 13.670 39.540 ;
+      RECT 0.000 39.740 13.670 40.420 ;
+      RECT 0.000 40.620 13.670 46.140 ;
+      RECT 0.000 46.340 13.670 47.020 ;
+      RECT 0.000 47.220 13.670 52.740 ;
+      RECT 0.000 52.940 13.670 53.620 ;
+      RECT 0.000 53.820 13.670 59.340 ;
+      RECT 0.000 59.540 13.670 60.220 ;
+      RECT 0.000 60.420 13.670 65.940 ;
+      RECT 0.000 66.140 13.670 66.820 ;
+      RECT 0.000 67.020 13.670 72.540 ;
+      RECT 0.000 72.740 13.670 73.420 ;
+      RECT 0.000 73.620 13.670 79.140 ;
+      RECT 0.000 79.340 13.670 80.020 ;
+      RECT 0.000 80.220 13.670 85.740 ;
+      RECT 0.000 85.940 13.670 87.070 ;
+      RECT 0.000 87.270 13.670 92.790 ;
+      RECT 0.000 92.990 13.670 93.670 ;
+      RECT 0.000 93.870 13.670 99.390 ;
+      RECT 0.000 99.590 13.670 100.270 ;
+      RECT 0.000 100.470 13.670 105.990 ;
+      RECT 0.000 106.190 13.670 106.870 ;
+      RECT 0.000 107.070 13.670 112.590 ;
+      RECT 0.000 112.790 13.670 113.470 ;
+      RECT 0.000 113.670 13.670 119.190 ;
+      RECT 0.000 119.390 13.670 120.070 ;
+      RECT 0.000 120.270 13.670 125.790 ;
+      RECT 0.000 125.990 13.670 126.670 ;
+      RECT 0.000 126.870 13.670 132.390 ;
+      RECT 0.000 132.590 13.670 133.270 ;
+      RECT 0.000 133.470 13.670 138.990 ;
+      RECT 0.000 139.190 13.670 159.470 ;
+      RECT 0.000 159.670 13.670 165.190 ;
+      RECT 0.000 165.390 13.670 166.070 ;
+      RECT 0.000 166.270 13.670 171.790 ;
+      RECT 0.000 171.990 13.670 172.670 ;
+      RECT 0.000 172.870 13.670 178.390 ;
+      RECT 0.000 178.590 13.670 179.270 ;
+      RECT 0.000 179.470 13.670 184.990 ;
+      RECT 0.000 185.190 13.670 185.870 ;
+      RECT 0.000 186.070 13.670 191.590 ;
+      RECT 0.000 191.790 13.670 192.470 ;
+      RECT 0.000 192.670 13.670 198.190 ;
+      RECT 0.000 198.390 13.670 199.070 ;
+      RECT 0.000 199.270 13.670 204.790 ;
+      RECT 0.000 204.990 13.670 205.670 ;
+      RECT 0.000 205.870 13.670 211.390 ;
+      RECT 0.000 211.590 13.670 212.720 ;
+      RECT 0.000 212.920 13.670 218.440 ;
+      RECT 0.000 218.640 13.670 219.320 ;
+      RECT 0.000 219.520 13.670 225.040 ;
+      RECT 0.000 225.240 13.670 225.920 ;
+      RECT 0.000 226.120 13.670 231.640 ;
+      RECT 0.000 231.840 13.670 232.520 ;
+      RECT 0.000 232.720 13.670 238.240 ;
+      RECT 0.000 238.440 13.670 239.120 ;
+      RECT 0.000 239.320 13.670 244.840 ;
+      RECT 0.000 245.040 13.670 245.720 ;
+      RECT 0.000 245.920 13.670 251.440 ;
+      RECT 0.000 251.640 13.670 252.320 ;
+      RECT 0.000 252.520 13.670 258.040 ;
+      RECT 0.000 258.240 13.670 258.920 ;
+      RECT 0.000 259.120 13.670 264.640 ;
+      RECT 0.000 264.840 13.670 275.980 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 13.670 263.580 ;
+      RECT 0.000 0.000 13.670 275.980 ;
   END
 END column_ccd
 

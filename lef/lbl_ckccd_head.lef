@@ -6,7 +6,7 @@ MACRO lbl_ckccd_head
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lbl_ckccd_head 0 0 ;
-  SIZE 5.010 BY 5.700 ;
+  SIZE 5.010 BY 8.800 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -47,97 +47,95 @@ MACRO lbl_ckccd_head
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.550 5.010 5.850 ;
+        RECT 0.000 8.650 5.010 8.950 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.150 0.335 0.710 ;
-      RECT 1.405 0.150 1.565 2.940 ;
-      RECT 2.425 0.150 2.585 2.940 ;
-      RECT 3.445 0.150 3.605 2.940 ;
-      RECT 4.675 0.150 4.835 0.710 ;
-      RECT 0.660 0.485 0.870 1.000 ;
-      RECT 4.140 0.485 4.350 1.000 ;
-      RECT 0.125 0.550 0.385 0.710 ;
-      RECT 0.635 0.550 0.895 0.710 ;
-      RECT 1.355 0.550 1.615 0.710 ;
-      RECT 1.865 0.550 2.125 0.710 ;
-      RECT 1.915 0.550 2.075 1.835 ;
-      RECT 2.375 0.550 2.635 0.710 ;
-      RECT 2.885 0.550 3.145 0.710 ;
-      RECT 2.935 0.550 3.095 1.835 ;
-      RECT 3.395 0.550 3.655 0.710 ;
-      RECT 4.115 0.550 4.375 0.710 ;
-      RECT 4.625 0.550 4.885 0.710 ;
-      RECT 0.685 0.920 1.035 1.080 ;
-      RECT 3.975 0.920 4.325 1.080 ;
-      RECT 0.585 1.350 0.745 1.860 ;
-      RECT 4.265 1.350 4.425 1.860 ;
-      RECT 2.010 1.610 2.220 1.900 ;
-      RECT 2.790 1.610 3.000 1.900 ;
-      RECT 0.520 1.650 0.810 1.860 ;
-      RECT 4.200 1.650 4.490 1.860 ;
-      RECT 1.865 1.675 2.220 1.835 ;
-      RECT 2.790 1.675 3.145 1.835 ;
-      RECT 0.175 1.830 0.335 2.380 ;
-      RECT 4.675 1.830 4.835 2.380 ;
-      RECT 0.845 2.080 1.105 2.940 ;
-      RECT 0.895 2.080 1.055 4.290 ;
-      RECT 1.355 2.080 1.615 2.940 ;
-      RECT 1.865 2.080 2.125 2.940 ;
-      RECT 1.915 2.080 2.075 4.290 ;
-      RECT 2.375 2.080 2.635 2.940 ;
-      RECT 2.885 2.080 3.145 2.940 ;
-      RECT 2.935 2.080 3.095 4.290 ;
-      RECT 3.395 2.080 3.655 2.940 ;
-      RECT 3.905 2.080 4.165 2.940 ;
-      RECT 3.955 2.080 4.115 4.290 ;
-      RECT 0.150 2.090 0.360 2.380 ;
-      RECT 4.650 2.090 4.860 2.380 ;
-      RECT 1.495 3.120 1.705 3.410 ;
-      RECT 3.305 3.120 3.515 3.410 ;
-      RECT 0.895 3.185 1.705 3.345 ;
-      RECT 3.305 3.185 4.115 3.345 ;
-      RECT 1.235 3.590 1.395 3.850 ;
-      RECT 3.615 3.590 3.775 3.850 ;
-      RECT 1.235 3.640 2.075 3.800 ;
-      RECT 2.935 3.640 3.775 3.800 ;
-      RECT 0.845 4.030 1.105 4.290 ;
-      RECT 1.355 4.030 1.615 4.290 ;
-      RECT 1.405 4.030 1.565 5.550 ;
-      RECT 1.865 4.030 2.125 4.290 ;
-      RECT 2.375 4.030 2.635 4.290 ;
-      RECT 2.425 4.030 2.585 5.550 ;
-      RECT 2.885 4.030 3.145 4.290 ;
-      RECT 3.395 4.030 3.655 4.290 ;
-      RECT 3.445 4.030 3.605 5.550 ;
-      RECT 3.905 4.030 4.165 4.290 ;
-      RECT 2.010 4.925 2.220 5.355 ;
-      RECT 2.790 4.925 3.000 5.355 ;
-      RECT 0.205 4.990 0.465 5.150 ;
-      RECT 0.255 4.990 0.415 5.550 ;
-      RECT 1.985 4.990 2.245 5.150 ;
-      RECT 2.765 4.990 3.025 5.150 ;
-      RECT 4.545 4.990 4.805 5.150 ;
-      RECT 4.595 4.990 4.755 5.550 ;
+      RECT 0.175 0.150 0.335 0.910 ;
+      RECT 1.405 0.150 1.565 5.640 ;
+      RECT 2.425 0.150 2.585 2.590 ;
+      RECT 3.445 0.150 3.605 5.640 ;
+      RECT 4.675 0.150 4.835 0.910 ;
+      RECT 0.125 0.550 0.385 0.910 ;
+      RECT 0.635 0.550 0.895 0.910 ;
+      RECT 0.660 0.550 0.870 1.200 ;
+      RECT 1.355 0.550 1.615 0.910 ;
+      RECT 1.865 0.550 2.125 0.910 ;
+      RECT 1.915 0.550 2.075 2.035 ;
+      RECT 2.375 0.550 2.635 0.910 ;
+      RECT 2.885 0.550 3.145 0.910 ;
+      RECT 2.935 0.550 3.095 2.035 ;
+      RECT 3.395 0.550 3.655 0.910 ;
+      RECT 4.115 0.550 4.375 0.910 ;
+      RECT 4.140 0.550 4.350 1.200 ;
+      RECT 4.625 0.550 4.885 0.910 ;
+      RECT 0.685 1.120 1.035 1.280 ;
+      RECT 3.975 1.120 4.325 1.280 ;
+      RECT 0.585 1.550 0.745 2.060 ;
+      RECT 4.265 1.550 4.425 2.060 ;
+      RECT 2.010 1.810 2.220 2.100 ;
+      RECT 2.790 1.810 3.000 2.100 ;
+      RECT 0.520 1.850 0.810 2.060 ;
+      RECT 4.200 1.850 4.490 2.060 ;
+      RECT 1.865 1.875 2.220 2.035 ;
+      RECT 2.790 1.875 3.145 2.035 ;
+      RECT 0.175 2.030 0.335 2.580 ;
+      RECT 4.675 2.030 4.835 2.580 ;
+      RECT 0.845 2.280 1.105 5.640 ;
+      RECT 0.895 2.280 1.055 6.990 ;
+      RECT 1.355 2.280 1.615 5.640 ;
+      RECT 1.865 2.280 2.125 2.590 ;
+      RECT 1.915 2.280 2.075 7.390 ;
+      RECT 2.375 2.280 2.635 2.590 ;
+      RECT 2.885 2.280 3.145 2.590 ;
+      RECT 2.935 2.280 3.095 7.390 ;
+      RECT 3.395 2.280 3.655 5.640 ;
+      RECT 3.905 2.280 4.165 5.640 ;
+      RECT 3.955 2.280 4.115 6.990 ;
+      RECT 0.150 2.290 0.360 2.580 ;
+      RECT 4.650 2.290 4.860 2.580 ;
+      RECT 1.495 5.820 1.705 6.110 ;
+      RECT 3.305 5.820 3.515 6.110 ;
+      RECT 0.895 5.885 1.705 6.045 ;
+      RECT 3.305 5.885 4.115 6.045 ;
+      RECT 1.235 6.290 1.395 6.550 ;
+      RECT 3.615 6.290 3.775 6.550 ;
+      RECT 1.235 6.340 2.075 6.500 ;
+      RECT 2.935 6.340 3.775 6.500 ;
+      RECT 0.845 6.730 1.105 6.990 ;
+      RECT 1.355 6.730 1.615 6.990 ;
+      RECT 1.405 6.730 1.565 8.650 ;
+      RECT 1.865 6.730 2.125 7.390 ;
+      RECT 2.375 6.730 2.635 7.390 ;
+      RECT 2.425 6.730 2.585 8.650 ;
+      RECT 2.885 6.730 3.145 7.390 ;
+      RECT 3.395 6.730 3.655 6.990 ;
+      RECT 3.445 6.730 3.605 8.650 ;
+      RECT 3.905 6.730 4.165 6.990 ;
+      RECT 2.010 8.025 2.220 8.455 ;
+      RECT 2.790 8.025 3.000 8.455 ;
+      RECT 1.355 8.090 1.615 8.250 ;
+      RECT 1.865 8.090 2.220 8.250 ;
+      RECT 2.790 8.090 3.145 8.250 ;
+      RECT 3.395 8.090 3.655 8.250 ;
     LAYER Metal2 ;
-      RECT 1.075 -0.145 1.275 5.700 ;
+      RECT 1.075 -0.145 1.275 8.800 ;
       RECT 1.500 -0.100 1.700 0.000 ;
       RECT 3.310 -0.100 3.510 0.000 ;
-      RECT 3.730 0.000 3.930 5.845 ;
-      RECT 1.500 0.200 1.700 3.410 ;
-      RECT 3.310 0.200 3.510 3.410 ;
-      RECT 0.665 0.485 0.865 0.775 ;
-      RECT 4.145 0.485 4.345 0.775 ;
-      RECT 0.155 0.530 0.865 0.730 ;
-      RECT 0.155 0.530 0.355 5.800 ;
-      RECT 4.145 0.530 4.855 0.730 ;
-      RECT 4.655 0.530 4.855 5.800 ;
-      RECT 0.565 1.515 0.765 2.240 ;
-      RECT 4.245 1.515 4.445 2.240 ;
-      RECT 2.015 1.610 2.215 5.215 ;
-      RECT 2.795 1.610 2.995 5.215 ;
+      RECT 3.730 0.000 3.930 8.945 ;
+      RECT 1.500 0.200 1.700 6.110 ;
+      RECT 3.310 0.200 3.510 6.110 ;
+      RECT 0.665 0.585 0.865 0.875 ;
+      RECT 4.145 0.585 4.345 0.875 ;
+      RECT 0.155 0.630 0.865 0.830 ;
+      RECT 0.155 0.630 0.355 8.900 ;
+      RECT 4.145 0.630 4.855 0.830 ;
+      RECT 4.655 0.630 4.855 8.900 ;
+      RECT 0.565 1.615 0.765 2.340 ;
+      RECT 4.245 1.615 4.445 2.340 ;
+      RECT 2.015 1.810 2.215 8.315 ;
+      RECT 2.795 1.810 2.995 8.315 ;
     LAYER Metal3 ;
       RECT 2.505 1.900 5.010 2.100 ;
   END

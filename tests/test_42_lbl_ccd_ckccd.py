@@ -99,16 +99,14 @@ def test_leakage_counts_inputs(bench, blk):
 
 
 def _reference_drain_contact(cell, CELL):
-    """The ndc of port 1's reference on DYN1: in the head's top NMOS row, right half, under the
-    Via1 that brings DYN up on Metal2."""
+    """The ndc of port 1's reference on DYN1: in the head's top NMOS row, right half, the contact
+    nearer the slice centre (port 1's half is port 0's mirror image: [DYN] REF [VSS])."""
     head_h = CellFlow(f"{CELL}_head").layout().height
     ndc = [r for l, r in cell.shapes if l == "ndc" and r.y2 < head_h and r.x1 > cell.width / 2]
     top = max(r.y1 for r in ndc)
-    row2 = [r for r in ndc if abs(r.y1 - top) < 1e-6]
-    v1 = [r for l, r in cell.shapes if l == "via1" and r.y2 < head_h and r.x1 > cell.width / 2]
-    hits = [p for p in row2 if any(v.x1 <= p.cx <= v.x2 and v.y1 <= p.cy <= v.y2 for v in v1)]
-    assert len(hits) == 1, hits
-    return hits[0]
+    row2 = sorted((r for r in ndc if abs(r.y1 - top) < 1e-6), key=lambda r: r.cx)
+    assert len(row2) == 2, row2
+    return row2[0]
 
 
 def test_planted_fault_reference_drain_contact(blk, build_root, CELL, cellmod):

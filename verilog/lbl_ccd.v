@@ -57,7 +57,7 @@ module lbl_ccd (CLK, OUT0, OUT1, DIN, RS0_0, RS0_1, RS0_2, RS0_3, RS0_4, RS0_5, 
   input WWL_15;
   inout VDD;
   inout VSS;
-  specparam tREAD = 0.415;
+  specparam tREAD = 0.349;
   wire [15:0] rs0 = {RS0_15, RS0_14, RS0_13, RS0_12, RS0_11, RS0_10, RS0_9, RS0_8, RS0_7, RS0_6, RS0_5, RS0_4, RS0_3, RS0_2, RS0_1, RS0_0};
   wire [15:0] rs1 = {RS1_15, RS1_14, RS1_13, RS1_12, RS1_11, RS1_10, RS1_9, RS1_8, RS1_7, RS1_6, RS1_5, RS1_4, RS1_3, RS1_2, RS1_1, RS1_0};
   wire [15:0] wwl = {WWL_15, WWL_14, WWL_13, WWL_12, WWL_11, WWL_10, WWL_9, WWL_8, WWL_7, WWL_6, WWL_5, WWL_4, WWL_3, WWL_2, WWL_1, WWL_0};

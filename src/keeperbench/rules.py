@@ -33,6 +33,7 @@ SCHEMA: dict[str, tuple[str, ...]] = {
                  "out0_x"),
     # current-comparison head (lbl_ccd): validated in _validate_head_ccd
     "head_ccd": ("height", "nwell_y"),
+    "head_ckccd": ("height", "nwell_y"),     # lbl_ckccd's head (lbl_ccd's drawing, its own sizes)
     # footless head with its sized output inverter (lbl_footless): validated like head_ccd
     "head_footless": ("height", "nwell_y"),
     # diode-footer head with its sized output inverter and footer (lbl_footer): likewise
@@ -179,6 +180,7 @@ def _validate(r: Rules) -> None:
     _validate_periphery(r)
     _validate_slice_rg(r)
     _validate_head_ccd(r)
+    _validate_head_ccd(r, "head_ckccd")
     _validate_head_ccd(r, "head_footless")
     _validate_head_ccd(r, "head_footer")
     _validate_head_ccd(r, "replica_bias")

@@ -20,11 +20,11 @@ Head half-slice (port 0; port 1 is its mirror image), VDD at the bottom, VSS at 
 
     VSS ======================================================= ptap1
          [VSS] MN_REF (L = keeper_l, gate = VDD) [DYN]            NMOS row 2 (reference)
-         [OUT] MN_I2 [VSS] MN_I1 [X] MN_I1 [VSS|                  NMOS row 1 (inverters)
+         [OUT] MN_I2 [VSS]      [X] MN_I1 [VSS|                   NMOS row 1: driver | sense
             OUT (Metal1, 0.975)   X pc -- X (Metal1)              gap: gate contacts
     ----------------------------------------------------------- NWell edge (head_ccd.nwell_y)
-         [OUT] MP_I2 [VDD] MP_I1 [X] MP_I1 [VDD|                  PMOS band A (inverters)
-                          \\__ DYN pc (poly bar) __/
+         [OUT] MP_I2 [VDD]      [X] MP_I1 [VDD|                   PMOS band A: driver | sense
+                                 DYN pc (poly bar) _/
          REF gate tie (poly down to the VDD column); CLK pc -> via stack (Metal3 head.clk_y)
                    D/M gates: LBL poly bar, tied to the LBL contact
          [VDD] MP_PRE [LBL] MP_D [VDD] MP_M [DYN] MP_M [VDD|       PMOS band B
@@ -33,12 +33,16 @@ Head half-slice (port 0; port 1 is its mirror image), VDD at the bottom, VSS at 
 LBL comes down on Metal2 (metal2.lbl0_x) and jogs onto the LBL contact of band B; OUT leaves
 on Metal2 (head.out0_x) at the bottom; DYN climbs from band B to the reference on Metal2.
 The last contact of each band ('|') sits on the slice centre, shared with the mirrored half.
-The head is taller than head.height (rule file [head_ccd]): the reference needs a row of its own
-to be long enough to draw a small current (a 0.15/0.34 um reference, all that fits beside the
-inverters, draws 45 uA at tt).
+Band A and row 1 are each two diffusions an Activ space apart (issue 12): the output driver of
+the column's Metal4 global line (MP_I2/MN_I2, wp_out/wn_out) is wide, one finger, while the
+sense inverter on DYN (MP_I1/MN_I1, wp_sense/wn_sense, one finger) stays small so that DYN
+stays light. The head's height and NWell edge are the least the sizes need (head_dims; the rule
+file's [head_ccd] holds the chosen point's): the reference needs a row of its own to be long
+enough to draw a small current, and the driver's PMOS sets band A's height.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from keeperbench import devices as dv
@@ -55,16 +59,24 @@ COMPANIONS = {"lbl_ccd_head": {"layout": "create_head", "cdl": None}}
 
 @dataclass(frozen=True)
 class Sizes:
-    """Device sizes of the head (um). The robustness knob is the reference current, set by the
-    reference's length (keeper_l, NMOS of width keeper_w, gate at VDD)."""
-    keeper_l: float = 1.40    # reference length: see `keeperbench size lbl_ccd`
+    """Device sizes of the head (um), equal to cdl/lbl_ccd.cdl. The robustness knob is the
+    reference current, set by the reference's length (keeper_l) and width (keeper_w); the speed
+    knobs (issue 12, `keeperbench size column_ccd`) are the mirror band, the sense inverter and
+    the output driver of the column's global line."""
+    keeper_l: float = 1.40    # reference length: the longest that fits the half-slice (the
+                              # weakest reference: the fastest read; 1.00 is slower)
     keeper_w: float = 0.30    # reference width (the narrowest contacted NMOS chain)
-    wp_band: float = 0.30     # band B width: precharge, diode, each of the two mirror fingers
+    wp_band: float = 0.50     # band B width: precharge, diode, each of the two mirror fingers
+                              # (0.30: slower; 0.60 puts the column past its area budget)
     pre_l: float = 0.13       # precharge length
     diode_l: float = 0.34     # diode length (band B reaches the slice centre with it)
-    wp_inv: float = 1.00      # band A width: MP_I2, each MP_I1 finger (0.60 left the column
-                              # read unfinished at ss: see cdl/lbl_ccd.cdl)
-    wn_inv: float = 0.40      # NMOS row 1 width: MN_I2, each MN_I1 finger
+    wp_out: float = 3.50      # MP_I2: the output driver's PMOS (drives the Metal4 global line;
+                              # 4.00 puts the column past its area budget)
+    wn_out: float = 0.50      # MN_I2: resets the global line in precharge (0.40: Q 0.32 V at
+                              # the end of precharge at ss)
+    wp_sense: float = 0.45    # MP_I1, the sense inverter on DYN (one finger; 0.30: Q 0.11 V at
+                              # the end of precharge at ss)
+    wn_sense: float = 0.80    # MN_I1 (0.60: slower; wider sets the NMOS row past the budget)
 
 
 KEEPER_LADDER = (1.40, 1.00, 0.70, 0.50, 0.40, 0.25, 0.18, 0.13)  # reference L, weakest first
@@ -91,23 +103,44 @@ def bench_block(netlist):
     return lb.load(netlist, NAME, probes=PROBES)
 
 
-def head_height(r: Rules) -> float:
-    return r["head_ccd"]["height"]
+SECTION = "head_ccd"          # the rule-file section of this head's height and NWell edge
 
 
-def head_nwell_y(r: Rules) -> float:
-    return r["head_ccd"]["nwell_y"]
+def head_height(r: Rules, sec: str = SECTION) -> float:
+    return r[sec]["height"]
 
 
-def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
+def head_nwell_y(r: Rules, sec: str = SECTION) -> float:
+    return r[sec]["nwell_y"]
+
+
+def _up(v: float) -> float:
+    return round(math.ceil(v / 0.005 - 1e-6) * 0.005, 4)
+
+
+def head_dims(r: Rules, s: Sizes = Sizes(), sec: str = SECTION, ref_gate: str = "VDD") -> dict:
+    """The least {sec}.nwell_y and {sec}.height these sizes need: the half drawn with room to
+    spare, once for the NWell edge (band A's top), once more on that edge for the height."""
+    from keeperbench import rules as rl
+    big = rl.override(r, {f"{sec}.height": 40.0, f"{sec}.nwell_y": 30.0})
+    nw = _up(head_half(big, s, ref_gate, sec).geometry["nwell_need"])
+    at = rl.override(r, {f"{sec}.height": 40.0, f"{sec}.nwell_y": max(nw, r["head"]["nwell_y"])})
+    return {"nwell_y": max(nw, r["head"]["nwell_y"]),
+            "height": max(_up(head_half(at, s, ref_gate, sec).geometry["height_need"]), r["head"]["height"])}
+
+
+def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD", sec: str = SECTION) -> Cell:
     """ref_gate: the reference's gate net, VDD (CCD: a fixed reference) or LBL (lbl_ckccd: the
-    reference throttled by the network it is compared with)."""
+    reference throttled by the network it is compared with). sec: the rule-file section that
+    holds this head's height and NWell edge."""
     if ref_gate not in ("VDD", "LBL"):
         raise ValueError(f"ref_gate {ref_gate!r}: VDD or LBL")
     W2 = r.pitch_x / 2
     hh = r["head"]
-    H, nwell_y = head_height(r), head_nwell_y(r)
+    H, nwell_y = head_height(r, sec), head_nwell_y(r, sec)
     c = Cell("half", W2, H)
+    geo: dict = {}
+    c.geometry = geo
     cw, enc = rule("Cnt.a"), rule("Cnt.c")
     pad = cw / 2 + rule("Cnt.d")                      # poly pad half-size around a contact
     gl, m1w, m2w = rule("Gat.a"), r["metal1"]["width"], r["metal2"]["width"]
@@ -164,34 +197,46 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     v1e = rule("V1.a") / 2 + rule("V1.c1")              # Via1 centre to its Metal1 pad's end
     y_v = snap(y_c + cw / 2 + rule("M1.c1") + v1e)
     dv.wire(c, "m1", [(x_cv, y_c), (x_cv, y_v)], m1w)
-    if y_v + v1e > hh["clk_y"] + 1e-9:
-        raise err("head.clk_y too low for the lbl_ccd CLK via stack")
+    # the Metal2 jumper runs up to head.clk_y, or down to it when a wide band B puts the Via1
+    # above the track (the Via1 then moves up, clear of the Via2's pads)
+    if abs(y_v - hh["clk_y"]) < 2 * v1e + rule("Mn.b") - 1e-9 and y_v > hh["clk_y"]:
+        y_v = snap(hh["clk_y"] + 2 * v1e + rule("Mn.b"))
+        dv.wire(c, "m1", [(x_cv, y_c), (x_cv, y_v)], m1w)
     dv.stack_m1_m3(c, x_cv, y_v, hh["clk_y"], m2w, m1_wire=y_v - y_c, grow="+y")
     c.port("CLK", "m3", c.paint("m3", 0, hh["clk_y"] - r["metal3"]["width"] / 2, W2,
                                  hh["clk_y"] + r["metal3"]["width"] / 2), "input", "clock")
 
-    # --- band A: [OUT] I2 [VDD] I1 [X] I1 [VDD|, on band B's contact pattern, above the CLK via -
-    band_a = [(C, "OUT"), (G, "I2"), (C, "VDDb"), (G, "I1a"), (C, "X"), (G, "I1b"), (C, "VDDc")]
-    xa0 = bb.contact("VDDb") - (dv.chain_length([(C, "a"), (G, "g"), (C, "b")]) - enc - cw / 2)
+    # --- band A: two chains, [OUT] I2 [VDDb] (the output driver, wp_out) and [X] I1 [VDDc| (the
+    # sense inverter, wp_sense), on band B's VDDb / DYN / VDDc contact columns, above the CLK via.
+    # Split (an Activ space between VDDb and X) so that the driver of the global line can be wide
+    # while the sense inverter, which loads DYN, stays small (issue 12)
+    chain_o = [(C, "OUT"), (G, "I2"), (C, "VDDb")]
+    chain_s = [(C, "X"), (G, "I1"), (C, "VDDc")]
+    xa0 = bb.contact("VDDb") - (dv.chain_length(chain_o) - enc - cw / 2)
+    xs0 = bb.contact("DYN") - cw / 2 - enc
+    if xs0 - (bb.contact("VDDb") + cw / 2 + enc) < rule("Act.b") - 1e-9:
+        raise err("lbl_ccd band A: no Activ space between the driver and the sense inverter")
     y_d0 = y_s + gl / 2 + rule("Gat.b") + pad          # DYN poly bar a poly space above the LBL bar
     a0 = snap(max(y_d0 + pc_act, y_v + v1e + m1s - enc))
     y_d = snap(min(a0 - pc_act, a0 + enc - m1s - v1e))  # DYN Via1 pad a Metal1 space under band A
-    aa = dv.chain(c, xa0, a0, s.wp_inv, "p", band_a)
-    for net in ("VDDb", "VDDc"):
-        if abs(aa.contact(net) - bb.contact(net)) > 1e-6:
+    ao = dv.chain(c, xa0, a0, s.wp_out, "p", chain_o)
+    as_ = dv.chain(c, xs0, a0, s.wp_sense, "p", chain_s)
+    for ch, net in ((ao, "VDDb"), (as_, "VDDc")):
+        if abs(ch.contact(net) - bb.contact(net)) > 1e-6:
             raise err("lbl_ccd band A is off band B's contact pattern")
-    atop = a0 + s.wp_inv
+    atop = a0 + max(s.wp_out, s.wp_sense)
     if atop > nwell_y - rule("NW.c") + 1e-9:
-        raise err(f"lbl_ccd band A ({s.wp_inv} um) overruns head_ccd.nwell_y - NW.c")
-    for net in ("VDDb", "VDDc"):
-        x = aa.contact(net)
-        dv.wire(c, "m1", [(x, yb), (x, a0 + s.wp_inv / 2)], m1w)
-    # DYN: I1 gates joined under band A; contact over band B's DYN column
+        raise err(f"{sec}.nwell_y must be >= {atop + rule('NW.c'):.3f} for band A "
+                  f"({max(s.wp_out, s.wp_sense)} um)")
+    geo["nwell_need"] = atop + rule("NW.c")
+    for ch, net, w in ((ao, "VDDb", s.wp_out), (as_, "VDDc", s.wp_sense)):
+        x = ch.contact(net)
+        dv.wire(c, "m1", [(x, yb), (x, a0 + w / 2)], m1w)
+    # DYN: I1's gate down to a bar under band A; contact over band B's DYN column
     xdy = bb.contact("DYN")
-    for g in ("I1a", "I1b"):
-        x = aa.gate(g)
-        c.paint("poly", x - gl / 2, y_d - gl / 2, x + gl / 2, a0)
-    c.paint("poly", aa.gate("I1a") - gl / 2, y_d - pad, aa.gate("I1b") + gl / 2, y_d + pad)
+    xg1 = as_.gate("I1")
+    c.paint("poly", xg1 - gl / 2, y_d - gl / 2, xg1 + gl / 2, a0)
+    c.paint("poly", xdy - pad, y_d - pad, xg1 + gl / 2, y_d + pad)
     dv.poly_contact(c, xdy, y_d, m1_dir="h")
     dv.wire(c, "m1", [(xdy, yb), (xdy, y_d)], m1w)
     c.label("DYN", "m1", c.paint("m1", xdy - m1w / 2, y_d - m1w / 2, xdy + m1w / 2, y_d + m1w / 2))
@@ -203,27 +248,27 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     dv.via1(c, x_dm, y_d, m1_dir="v")
     dv.wire(c, "m1", [(xdy, y_d), (x_dm, y_d)], m1w)
 
-    # --- NMOS row 1: [OUT] I2 [VSS] I1 [X] I1 [VSS|, under band A's gates -----------------------
+    # --- NMOS row 1: [OUT] I2 [VSSb] (wn_out) and [X] I1 [VSSc| (wn_sense), under band A's gates
     # gap: OUT Metal1 column, X contact of I2 right of the OUT column, OUT over to its exit
     astrip = atop - enc
     y_o = snap(astrip + m1s + v1e)                    # OUT over to its exit Via1, above band A's strips
-    xo = aa.contact("OUT")
+    xo = ao.contact("OUT")
     x_xp = snap(xo + m1w / 2 + m1s + cw / 2)          # X contact a Metal1 space right of OUT
-    if x_xp + pad + rule("Gat.b") > aa.gate("I1a") - gl / 2 + 1e-9:
+    if x_xp + pad + rule("Gat.b") > xg1 - gl / 2 + 1e-9:
         raise err("no room for the X contact of I2 between the OUT column and I1's gate")
     y_x = snap(y_o + v1e + m1s + cw / 2 + rule("M1.c1"))
     n0 = snap(max(nwell_y + rule("NW.d"), y_x + cw / 2 + rule("M1.c1") + m1s - enc,
                   y_x + pc_act))
-    band_n = [(C, "OUT"), (G, "I2"), (C, "VSSb"), (G, "I1a"), (C, "X"), (G, "I1b"), (C, "VSSc")]
-    nn = dv.chain(c, xa0, n0, s.wn_inv, "n", band_n)
-    ntop = n0 + s.wn_inv
-    for g in ("I2", "I1a", "I1b"):
-        x = aa.gate(g)
-        c.paint("poly", x - gl / 2, atop, x + gl / 2, n0)
-    dv.wire(c, "m1", [(xo, a0 + s.wp_inv / 2), (xo, n0 + s.wn_inv / 2)], m1w)
-    xx = aa.contact("X")
-    dv.wire(c, "m1", [(xx, a0 + s.wp_inv / 2), (xx, n0 + s.wn_inv / 2)], m1w)
-    c.paint("poly", aa.gate("I2") - gl / 2, y_x - pad, x_xp + pad, y_x + pad)
+    nn = dv.chain(c, xa0, n0, s.wn_out, "n", [(C, "OUT"), (G, "I2"), (C, "VSSb")])
+    ns = dv.chain(c, xs0, n0, s.wn_sense, "n", [(C, "X"), (G, "I1"), (C, "VSSc")])
+    ntop = n0 + max(s.wn_out, s.wn_sense)
+    for ch, w in ((ao, s.wp_out), (as_, s.wp_sense)):
+        x = ch.gates["I2" if ch is ao else "I1"]
+        c.paint("poly", x - gl / 2, a0 + w, x + gl / 2, n0)
+    dv.wire(c, "m1", [(xo, a0 + s.wp_out / 2), (xo, n0 + s.wn_out / 2)], m1w)
+    xx = as_.contact("X")
+    dv.wire(c, "m1", [(xx, a0 + s.wp_sense / 2), (xx, n0 + s.wn_sense / 2)], m1w)
+    c.paint("poly", ao.gate("I2") - gl / 2, y_x - pad, x_xp + pad, y_x + pad)
     dv.poly_contact(c, x_xp, y_x, m1_dir="v")
     dv.wire(c, "m1", [(x_xp, y_x), (xx, y_x)], m1w)
     xout = hh["out0_x"]
@@ -253,13 +298,14 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     if x_rd < x_dm - 1e-9:
         dv.wire(c, "m1", [(x_rd, r2 + s.keeper_w / 2), (x_dm, r2 + s.keeper_w / 2)], m1w)
     rtop = r2 + s.keeper_w
-    if H - th < rtop + rule("pSD.j") + rule("pSD.c1") - 1e-9:
-        raise err(f"head_ccd.height must be >= {rtop + rule('pSD.j') + rule('pSD.c1') + th:.3f}")
+    geo["height_need"] = rtop + rule("pSD.j") + rule("pSD.c1") + th
+    if H < geo["height_need"] - 1e-9:
+        raise err(f"{sec}.height must be >= {geo['height_need']:.3f} for these sizes")
     # VSS: both rows' contacts rise to the rail (row 1's over the reference's gate)
-    for x, y in ((nn.contact("VSSb"), n0), (nn.contact("VSSc"), n0), (rr.contact("VSS"), r2)):
+    for x, y in ((nn.contact("VSSb"), n0), (ns.contact("VSSc"), n0), (rr.contact("VSS"), r2)):
         dv.wire(c, "m1", [(x, y + enc + m1w / 2), (x, H)], m1w)
     xg0, xg1 = rr.gate("REF") - s.keeper_l / 2, rr.gate("REF") + s.keeper_l / 2
-    for x in (nn.contact("VSSb"), nn.contact("VSSc")):
+    for x in (nn.contact("VSSb"), ns.contact("VSSc")):
         for xc in (rr.contact("VSS"), rr.contact("DYN")):
             if 1e-9 < abs(x - xc) < strip + m1w / 2 + m1s - 1e-9:
                 raise err("a VSS column of row 1 would run into a reference contact")
@@ -269,7 +315,7 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     # and row 1, to a contact on the VDDa column above the CLK contact
     x_rp = bb.contact("VDDa")
     x_tail = snap(x_rp + pad + gl / 2)               # the pad's right edge, whatever the length
-    if x_tail + gl / 2 + rule("Gat.d") > min(nn.diff.x1, aa.diff.x1) + 1e-9:
+    if x_tail + gl / 2 + rule("Gat.d") > min(nn.diff.x1, ao.diff.x1) + 1e-9:
         raise err("no room for the reference's gate tie left of the inverters")
     y_bar = r2 - rule("Gat.d") - gl / 2
     c.paint("poly", xg0, y_bar - gl / 2, xg1, r2)                    # gate foot + bar
@@ -287,12 +333,13 @@ def head_half(r: Rules, s: Sizes = Sizes(), ref_gate: str = "VDD") -> Cell:
     return c
 
 
-def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_ccd_head") -> Cell:
+def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_ccd_head", ref_gate: str = "VDD",
+                sec: str = SECTION) -> Cell:
     """The head slice alone (DRC between tap cells; it has its own taps)."""
-    return hd.mirror_halves(name, r, head_half(r, s),
+    return hd.mirror_halves(name, r, head_half(r, s, ref_gate, sec),
                             {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
                             {"LBL": ("LBL0", "LBL1"), "DYN": ("DYN0", "DYN1")},
-                            height=head_height(r), nwell_y=head_nwell_y(r))
+                            height=head_height(r, sec), nwell_y=head_nwell_y(r, sec))
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:

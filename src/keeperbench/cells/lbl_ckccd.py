@@ -13,6 +13,9 @@ the name and the principle (the keeper controlled by the current comparison), on
 
 The reference's gate tie is the only drawing difference: the poly tail from the reference row
 ends on a contact under the bit line, with a Via1 up to LBLp's Metal2 (lbl_ccd ties it to VDD).
+The sizes are its own (`keeperbench size column_ckccd`), so the head's height and NWell edge are
+its own rule-file section, [head_ckccd]. The 64 x 1 column failed to reset at ss with lbl_ccd's
+earlier sizes (0.30/1.40 reference, 0.40 um output NMOS): see cdl/lbl_ckccd.cdl for the fix.
 """
 from __future__ import annotations
 
@@ -30,16 +33,37 @@ COMPANIONS = {"lbl_ckccd_head": {"layout": "create_head", "cdl": None}}
 
 @dataclass(frozen=True)
 class Sizes(ccd.Sizes):
-    """lbl_ccd's sizes; keeper_l is this reference's length (see `keeperbench size lbl_ckccd`)."""
-    keeper_l: float = 1.40
+    """lbl_ccd's devices at this head's own sizes, equal to cdl/lbl_ckccd.cdl: the chosen point of
+    `keeperbench size column_ckccd` (build/column_ckccd/sweep.json). keeper_l is this reference's
+    length; at 0.13 (the shortest gate) the reference, throttled by LBL during a read, costs the
+    read little and resets DYN fastest in precharge."""
+    keeper_l: float = 0.13
+    keeper_w: float = 0.30
+    wp_band: float = 0.50
+    wp_out: float = 3.50
+    wn_out: float = 0.40      # 0.30 leaves Q 0.55 V at the end of precharge at ss
+    wp_sense: float = 0.45    # 0.30 leaves Q 0.26 V at the end of precharge at ss
+    wn_sense: float = 0.80
 
 
-KEEPER_LADDER = ccd.KEEPER_LADDER
+# Fastest first, not weakest first: the reference's gate is LBL, so during a read it is throttled
+# and a shorter one costs the read nothing while loading LBL less and resetting DYN sooner (the
+# column sweep: 0.13 is the fastest; at 0.50 Q no longer resets in precharge at ss). The
+# ladder's first length that reaches the UNA target and holds is therefore the speed choice.
+KEEPER_LADDER = tuple(sorted(ccd.KEEPER_LADDER))
 PDN_WL = ccd.PDN_WL
 PROBES = ccd.PROBES
 keeper_w = ccd.keeper_w
 keeper_k = ccd.keeper_k
-head_height = ccd.head_height
+SECTION = "head_ckccd"         # its own height and NWell edge: its sizes are not lbl_ccd's
+
+
+def head_height(r: Rules) -> float:
+    return ccd.head_height(r, SECTION)
+
+
+def head_dims(r: Rules, s: Sizes = Sizes()) -> dict:
+    return ccd.head_dims(r, s, SECTION, ref_gate="LBL")
 
 
 def bench_block(netlist):
@@ -50,10 +74,7 @@ def bench_block(netlist):
 
 def create_head(r: Rules, s: Sizes = Sizes(), name: str = "lbl_ckccd_head") -> Cell:
     """The head slice alone (DRC between tap cells; it has its own taps)."""
-    return hd.mirror_halves(name, r, ccd.head_half(r, s, ref_gate="LBL"),
-                            {"OUT": ("OUT0", "OUT1"), "CLK": ("CLK", "CLK")},
-                            {"LBL": ("LBL0", "LBL1"), "DYN": ("DYN0", "DYN1")},
-                            height=head_height(r), nwell_y=ccd.head_nwell_y(r))
+    return ccd.create_head(r, s, name, ref_gate="LBL", sec=SECTION)
 
 
 def create_layout(r: Rules, s: Sizes = Sizes(), name: str = NAME) -> Cell:
