@@ -12,6 +12,7 @@ from keeperbench.cells import get
 from keeperbench.corners import corner
 from keeperbench.errors import FlowError
 from keeperbench.flow import CellFlow
+from conftest import assert_recorded_figures, cell_target
 
 CELLS = ["lbl_ccd", "lbl_ckccd"]
 SWING_HI, SWING_LO = 0.9, 0.1          # the stated swing, fractions of the corner's VDD
@@ -28,36 +29,32 @@ def cellmod(CELL):
 
 
 @pytest.fixture(scope="module")
-def blk(build_root, CELL):
-    f = CellFlow(CELL, build=build_root)
-    f.build()
-    return f
+def blk(CELL):
+    return CellFlow(CELL)
 
 
-def test_drc_head_slice(build_root, CELL):
-    f = CellFlow(f"{CELL}_head", build=build_root)
-    f.build()
-    assert f.drc() == {}
+def test_drc_head_slice(CELL):
+    assert cell_target(f"{CELL}_head", "drc.json")["counts"] == {}
 
 
-def test_drc_block(blk):
-    assert blk.drc() == {}
+def test_drc_block(CELL):
+    assert cell_target(CELL, "drc.json")["counts"] == {}
 
 
-def test_lvs(blk):
-    assert blk.lvs()
+def test_lvs(CELL):
+    assert cell_target(CELL, "lvs.json")["match"]
 
 
 @pytest.fixture(scope="module")
-def bench(blk, cellmod):
-    return cellmod.bench_block(blk.extract())
+def bench(CELL, cellmod):
+    return cellmod.bench_block(cell_target(CELL, f"{CELL}.pex.spice"))
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss"])
-def test_read_swing_static_and_hold(bench, blk, cn):
+def test_read_swing_static_and_hold(bench, blk, CELL, cn):
     c = corner(cn)
     v = c.vdd
-    r = lb.run_read(bench, c, blk.dir / f"t_{cn}")
+    r = cell_target(CELL, f"read_{cn}.json")        # the read bench and an evaluate hold at 125 C
     # a read fires the comparison within the evaluate phase, at full swing; precharge resets it
     assert r["out_high_in_evaluate_v"] >= SWING_HI * v
     assert r["out_low_in_precharge_v"] <= SWING_LO * v
@@ -72,20 +69,33 @@ def test_read_swing_static_and_hold(bench, blk, cn):
     assert s["static_read_supply_a"] > 100 * s["static_before_select_supply_a"] > 0
     t_sel = lb.TCLK / 2 - 2 * lb.TRS - 2 * lb.TR     # the select fully high
     assert r["energy_read_supply_j"] > s["static_read_power_w"] * t_sel
-    h = lb.run_hold(bench, c, blk.dir / f"t_{cn}", temp=125.0)
-    assert h["hold_out_max_v"] <= SWING_LO * v and h["hold_lbl_min_v"] > 0.8 * v
+    assert r["hold_temp_c"] == 125.0
+    assert r["hold_out_max_v"] <= SWING_LO * v and r["hold_lbl_min_v"] > 0.8 * v
+
+
+def test_hold_ff_125(CELL):
+    """Evaluate hold with every input low at the leakiest corner."""
+    c = corner("ff")
+    h = cell_target(CELL, "hold_ff.json")
+    assert h["hold_temp_c"] == 125.0
+    assert h["hold_out_max_v"] <= SWING_LO * c.vdd and h["hold_lbl_min_v"] > 0.8 * c.vdd
 
 
 @pytest.mark.parametrize("cn", ["tt", "ss", "ff"])
-def test_una_reaches_target(bench, blk, cn):
-    c = corner(cn)
-    target = 0.3 * c.vdd                      # recomputed from the corner's supply
-    assert lb.una_excess_at(bench, c, blk.dir / f"u_{cn}", target) < 0
+def test_una_reaches_target(CELL, cn):
+    u = cell_target(CELL, f"unacheck_{cn}.json")
+    assert u["amplitude_v"] == pytest.approx(0.3 * corner(cn).vdd)    # recomputed from the corner's supply
+    assert u["excess_v"] < 0
 
 
-def test_leakage_counts_inputs(bench, blk):
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_recorded_figures(CELL, cn):
+    assert_recorded_figures(CELL, cn)
+
+
+def test_leakage_counts_inputs(CELL):
     v = corner("tt").vdd
-    r = lb.run_leak(bench, corner("tt"), blk.dir / "leak")
+    r = cell_target(CELL, "leak_tt.json")
     for st in ("pre", "eval"):
         assert r[f"leak_{st}_125_w"] > r[f"leak_{st}_25_w"] > 0
         assert r[f"leak_{st}_25_inputs_a"] > 0
@@ -131,16 +141,15 @@ def test_planted_fault_reference_drain_contact(blk, build_root, CELL, cellmod):
     assert rr["out_low_in_precharge_v"] > SWING_LO * c.vdd
 
 
-def test_views_and_vectors(blk, bench, build_root, CELL):
+def test_views_and_vectors(blk, bench, CELL):
     """LEF and Verilog regenerate equal to the committed ones; the same vectors through ngspice
     (extracted) and the Verilog model agree at tt and ss, SPICE levels read at the stated swing."""
-    from keeperbench import views, vectors as vc
-    blk.measure("tt", only=("read",))       # the model's delays come from this measurement
-    same = views.compare_committed(CELL, build=build_root)
+    from keeperbench import vectors as vc
+    same = cell_target(CELL, "views.json")
     assert same == {"lef": True, "verilog": True}, same
-    model = build_root / CELL / f"{CELL}.v"
-    cyc = vc.default_vectors()
-    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc)
+    model = ROOT / "verilog" / f"{CELL}.v"
+    init, cyc = vc.checkerboard_vectors()          # every word, both ports, both values
+    v_out = vc.verilog_outputs(model, CELL, blk.dir / "vec_v", cyc, init=init)
     for cn in ("tt", "ss"):
-        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc)
+        s_out = vc.spice_outputs(bench, corner(cn), blk.dir / f"vec_{cn}", cyc, init=init)
         assert vc.compare(s_out, v_out) == [], cn
