@@ -153,12 +153,13 @@ def makefile() -> str:
     from keeperbench.cells import rowcell as rc
     libs = steps.liberty_targets()
     row_pex = " ".join(f"build/{n}/{n}.pex.spice" for n in rc.ROW_CELLS)
-    lines += [f"{' '.join(libs)}: {row_pex} {' '.join(_rel(p) for p in closure(PKG / 'cells' / 'rowcell.py'))} "
-              f"{' '.join(benches)}", ""]
+    # the Liberty depends on the extracted netlists and the characteriser (and rowcell.py, which
+    # holds the cells' functions and drives), not on every module rowcell.py imports elsewhere
+    char = " ".join(sorted({_rel(p) for p in closure(PKG / "characterise.py")} | {"src/keeperbench/cells/rowcell.py"}))
+    lines += [f"{' '.join(libs)}: {row_pex} {char} {' '.join(benches)}", ""]
     checks += libs
     for chk, cn in zip(steps.liberty_checks(), rc.CORNERS):
-        lines.append(f"{chk}: {row_pex} {_rel(rc.committed_lib(cn))} "
-                     f"{' '.join(_rel(p) for p in closure(PKG / 'cells' / 'rowcell.py'))} {' '.join(benches)}")
+        lines.append(f"{chk}: {row_pex} {_rel(rc.committed_lib(cn))} {char} {' '.join(benches)}")
     checks += steps.liberty_checks()
     sr = sorted(_rel(p) for p in (ROOT / "static_ref").iterdir() if p.is_file())
     sr_src = " ".join(_rel(p) for p in closure(PKG / "static_ref.py"))

@@ -39,8 +39,9 @@ AREA_TOL_UM2 = 1e-3
 
 
 def units() -> list[str]:
+    """The local blocks and columns (the study's other units keep their own records)."""
     from keeperbench import steps
-    return [u for u in steps.study_units() if u != "static_ref"]
+    return [u for u in steps.study_units() if u not in ("static_ref", "tagcmp")]
 
 
 def load() -> dict:
@@ -95,7 +96,7 @@ def write() -> Path:
         for cn in CORNERS:
             lines.append(f"[{u}.{cn}]")
             for k, v in current(u, cn).items():
-                lines.append(f"{k} = {'true' if v is True else 'false' if v is False else repr(v)}")
+                lines.append(f"{k} = {'true' if v is True else 'false' if v is False else format(v, '.10g')}")
             lines.append("")
     tmp = RECORD.with_name(f".{RECORD.name}.tmp")
     tmp.write_text("\n".join(lines))

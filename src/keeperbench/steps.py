@@ -64,10 +64,8 @@ def check_targets(name: str) -> list[str]:
     k, cdl = kind(name), getattr(get(name), "CDL", None)
     t = [f"{name}.gds", "drc.json"] + (["lvs.json"] if cdl else [])
     if k in ("block", "column"):
-        t += [f"{name}.pex.spice", "read_tt.json", "read_ss.json"]
-        t += [f"unacheck_{cn}.json" for cn in CHECK_CORNERS]
-    if k in ("block", "column"):
-        t += ["leak_tt.json", "leak_ss.json"] + [f"figures_{cn}.json" for cn in STUDY_CORNERS]
+        t += [f"{name}.pex.spice", "read_tt.json", "read_ss.json", "leak_tt.json", "leak_ss.json"]
+        t += [f"unacheck_{cn}.json" for cn in CHECK_CORNERS] + [f"figures_{cn}.json" for cn in STUDY_CORNERS]
     if k == "block":
         t += ["hold_ff.json"]
     if k == "measured":
@@ -99,7 +97,8 @@ def heads(name: str) -> list[str]:
 
 
 def study_units() -> list[str]:
-    """Every local block and column, footless first, then the static reference."""
+    """Every local block, the static reference, every column (footless first in each), and the tag
+    comparators."""
     blocks = sorted((n for n in names() if kind(n) == "block"), key=lambda n: (n != "lbl_footless", n))
     cols = sorted((n for n in names() if kind(n) == "column"), key=lambda n: (n != "column_footless", n))
     return blocks + ["static_ref"] + cols + ["tagcmp"]
