@@ -33,6 +33,12 @@
 + B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 BN0 BN1
 + BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 BN15 BN16 BN17
 + BN18 BN19 CLK MATCH VDD VSS
+*.PININFO AT0:I AT1:I AT2:I AT3:I AT4:I AT5:I AT6:I AT7:I AT8:I AT9:I AT10:I AT11:I AT12:I AT13:I
+*+ AT14:I AT15:I AT16:I AT17:I AT18:I AT19:I AF0:I AF1:I AF2:I AF3:I AF4:I AF5:I AF6:I AF7:I AF8:I
+*+ AF9:I AF10:I AF11:I AF12:I AF13:I AF14:I AF15:I AF16:I AF17:I AF18:I AF19:I B0:I B1:I B2:I B3:I
+*+ B4:I B5:I B6:I B7:I B8:I B9:I B10:I B11:I B12:I B13:I B14:I B15:I B16:I B17:I B18:I B19:I BN0:I
+*+ BN1:I BN2:I BN3:I BN4:I BN5:I BN6:I BN7:I BN8:I BN9:I BN10:I BN11:I BN12:I BN13:I BN14:I BN15:I
+*+ BN16:I BN17:I BN18:I BN19:I CLK:I MATCH:O VDD:B VSS:B
 MN_T0 ML AT0 NT0 VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1
 MN_TB0 NT0 BN0 VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1
 MN_F0 ML AF0 NF0 VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1
