@@ -5,7 +5,8 @@ low-field transconductance of W = L = 1 um devices, benches/mobility.spice), not
 Wpdn/Lpdn is one read port: the two-high stack taken as a single device of the stack's width
 and twice its length.
 
-The loop walks the variant's keeper ladder from the weakest keeper up and stops at the first
+The loop walks the variant's keeper ladder in its order of preference (the fastest first: for a
+keeper, the weakest; for CKCCD's LBL-gated reference, the shortest) and stops at the first
 size whose UNA (average definition, noise on all inputs at once) reaches 0.3 VDD at tt and at
 the fast-hot noise corner and that holds the dynamic node against worst-case leakage for a
 full evaluate phase at ss and ff, 125 C. If the weakest keeper already reaches the UNA target,

@@ -70,7 +70,9 @@ class Sizes:
 
 
 # MP_KB length, weakest first (W = Sizes.w_k); at 0.13 and W 0.50 the replica is mirrored 1:1.
-KEEPER_LADDER = (0.50, 0.35, 0.25, 0.18, 0.13)
+# 0.35 and 0.50 no longer fit the head sized for speed (the second output PMOS's gate would sit
+# too close to MP_KB's pad: the rule file's check refuses them), so the ladder starts at 0.25.
+KEEPER_LADDER = (0.25, 0.18, 0.13)
 PDN_WL = (0.60, 2 * 0.13)     # one read port: two-high 0.60/0.13 stack as one device (W, 2L)
 
 
